@@ -1,0 +1,107 @@
+* ==============================================================================
+* kazbo_clkin.spice         clock buffer, burst gate and low-side command
+* ==============================================================================
+
+.subckt kazbo_clkin clk x_stop x_hs_on x_burst ls_in vddc vbn vbp vss
+
+* ------------------------------------------------------------------------------
+* Clock buffer
+* ------------------------------------------------------------------------------
+
+* The clock's high level can sit 0.15 V below VDDC, so the pull-up is stacked
+* to keep its leakage during the high phase small.
+xclock_b_p1 clock_b_s clk   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xclock_b_p2 clock_b clk     clock_b_s vddc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xclock_b_n  clock_b clk     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclock_p    clock   clock_b vddc   vddc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xclock_n    clock   clock_b vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* x_stop receiver
+* ------------------------------------------------------------------------------
+
+* The line sink is 40 nA, twice the usual, so that a released line falls
+* through about 10 fF of wire within half a clock period. It stays within the
+* 50 nA that a receiver may draw while stop is asserted.
+xstop_sink  x_stop  vbn     vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* small gate, light line
+xstop_input stop_b  x_stop  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 20 nA pull-up
+xstop_pull  stop_b  vbp     vddc   vddc sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* off device, leaks stop_b up while the bias is off
+xstop_keep  stop_b  vddc    vddc   vddc sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* snaps stop_b high once stop starts to fall, which ends the slow crossing
+xstop_snap  stop_b  stop    vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstop_p     stop    stop_b  vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstop_n     stop    stop_b  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgo_p       go      stop    vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgo_n       go      stop    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* x_hs_on receiver
+* ------------------------------------------------------------------------------
+
+* The line sink is a full 100 nA unit because the line must fall within the
+* 0.45 us between a high-side phase and the next rising edge. It conducts only
+* while the high side does, so it draws no static current.
+xhs_sink    x_hs_on vbn     vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* small gate, light line
+xhs_input   hs_b    x_hs_on vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 20 nA pull-up
+xhs_pull    hs_b    vbp     vddc   vddc sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* off device, leaks hs_b up while the bias is off
+xhs_keep    hs_b    vddc    vddc   vddc sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* snaps hs_b high once hs_on starts to fall
+xhs_snap    hs_b    hs_on   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhs_on_p    hs_on   hs_b    vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhs_on_n    hs_on   hs_b    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhs_off_p   hs_off  hs_on   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhs_off_n   hs_off  hs_on   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Burst flip-flop, positive edge
+* ------------------------------------------------------------------------------
+
+* master, open while the clock is low
+xm_in_n     go      clock_b master_in  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_in_p     go      clock   master_in  vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_out_p    master_out master_in vddc  vddc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm_out_n    master_out master_in vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_hold_p   master  master_out vddc    vddc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm_hold_n   master  master_out vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_fb_n     master  clock   master_in  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_fb_p     master  clock_b master_in  vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* slave, open while the clock is high
+xs_in_n     master_out clock  slave_in vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs_in_p     master_out clock_b slave_in vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs_out_p    burst   slave_in vddc   vddc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs_out_n    burst   slave_in vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs_hold_p   slave   burst   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs_hold_n   slave   burst   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs_fb_n     slave   clock_b slave_in vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs_fb_p     slave   clock   slave_in vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Low-side command
+* ------------------------------------------------------------------------------
+
+* The gate takes the master's held copy of burst, which is already valid when
+* the clock rises, so ls_in has no clock-to-output glitch at that edge.
+xls_b_p1    ls_b    clock   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xls_b_p2    ls_b    master  vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xls_b_p3    ls_b    hs_off  vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xls_b_n1    ls_b    clock   ls_n1  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xls_b_n2    ls_n1   master  ls_n2  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xls_b_n3    ls_n2   hs_off  vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* drives about 20 fF
+xls_p       ls_in   ls_b    vddc   vddc sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xls_n       ls_in   ls_b    vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------------------------
+* x_burst sender
+* ------------------------------------------------------------------------------
+
+xburst_send x_burst burst   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends kazbo_clkin

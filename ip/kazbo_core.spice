@@ -1,0 +1,19 @@
+* ==============================================================================
+* kazbo_core.spice          detector, set-reset gate and high-side driver
+* ==============================================================================
+.subckt kazbo_core lx vout clk vref x_burst vbn hs_gate vok x_vok vss
+
+xzcd lx vout en sense vbn pos lxhi vss kazbo_zcd
+xph  clk vref x_burst pos lxhi vbn en sense hs_cmd vok x_vok vout vss kazbo_phase
+xdrv hs_cmd hs_gate vout vss kazbo_hs_driver
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads, dropped once drawn
+* ------------------------------------------------------------------------------
+cw1  pos     vss 5f
+cw2  lxhi    vss 5f
+cw3  en      vss 10f
+cw4  hs_cmd  vss 5f
+cw5  hs_gate vss 20f
+
+.ends kazbo_core

@@ -1,0 +1,146 @@
+* ==============================================================================
+* kazbo_phase.spice         high-side set-reset gate and VOUT power-on
+* ==============================================================================
+.subckt kazbo_phase clk vref x_burst pos lxhi vbn en sense hs_cmd vok x_vok vout vss
+
+* ------------------------------------------------------------------------------
+* Local PMOS bias
+* ------------------------------------------------------------------------------
+xbs  vbp  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 nA
+xbd  vbp  vbp  vout vout sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Burst receiver
+* ------------------------------------------------------------------------------
+* The line is released by 50 nA only, so it takes up to 300 ns to rise. It
+* rises after a rising clock edge and is not read until the falling one.
+xpu  x_burst vbp vout vout sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 nA pull-up
+xpr1 bur  x_burst vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, slow input edge
+xnr1 bur  x_burst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Clock
+* ------------------------------------------------------------------------------
+xpc  clkb clk  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc  clkb clk  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* VOUT power-on detector
+* ------------------------------------------------------------------------------
+* A pfet from VOUT with its gate on VREF outruns a 20 nA sink once VOUT is
+* about a threshold above 0.6 V. A second pfet joins once awake, which gives
+* the hysteresis.
+xpk  k    vref vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets the wake level
+xpkh kh   vref vout vout sky130_fd_pr__pfet_01v8 w=1.68 l=4    ad=0.49 as=0.49 pd=3.94 ps=3.94 $ x4, hysteresis
+xpks k    vok_b kh  vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnk  k    vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 nA
+xpk1 vok_b k   vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, slow input edge
+xnk1 vok_b k   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpk2 vok  vok_b vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnk2 vok  vok_b vss vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpv  x_vok vok_b vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ x_vok sender
+
+* ------------------------------------------------------------------------------
+* High-side window: burst, clock low, VOUT awake
+* ------------------------------------------------------------------------------
+xpw1 cycb bur  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpw2 cycb clkb vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpw3 cycb vok  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnw1 cycb bur  nw1  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xnw2 nw1  clkb nw2  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xnw3 nw2  vok  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xpw4 cyc  cycb vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnw4 cyc  cycb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* Armed latch, set by the LX edge, reset outside the window
+* ------------------------------------------------------------------------------
+xpa1 pa1  cycb vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa2 arm  armb pa1  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna1 arm  cycb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xna2 arm  armb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpa3 pa3  lxhi vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa4 armb arm  pa3  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna3 armb lxhi vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xna4 armb arm  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* Done latch, set by the trip or the backstop, reset outside the window
+* ------------------------------------------------------------------------------
+xpd1 pd1  cycb vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd2 done doneb pd1 vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd1 done cycb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnd2 done doneb vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpd3 pd3  setd vout vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd4 doneb done pd3 vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd3 doneb setd vss vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip path
+xnd4 doneb done vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* High side on: window, armed, not done
+* ------------------------------------------------------------------------------
+xph1 hcb  cyc  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph2 hcb  arm  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph3 hcb  doneb vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnh1 hcb  doneb nh1 vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ trip path
+xnh2 nh1  arm  nh2  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xnh3 nh2  cyc  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xph4 hs_cmd hcb vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnh4 hs_cmd hcb vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* Detector enable: window, not done
+* ------------------------------------------------------------------------------
+xpe1 enb  cyc  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpe2 enb  doneb vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xne1 enb  cyc  ne1  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xne2 ne1  doneb vss vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpe3 en   enb  vout vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xne3 en   enb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Sense hand-over and trip blanking after turn-on
+* ------------------------------------------------------------------------------
+* The detector is switched onto LX about 1 ns after turn-on, once LX has
+* settled at VOUT + I * R, and off again at turn-off before LX moves. The
+* trip counts about 5 ns after the hand-over. A detector
+* that is slow to see positive current ends the phase early, into the body
+* diode, which is safe.
+xpb1 b1    hs_cmd vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow stage, 1 ns hand-over
+xnb1 b1    hs_cmd vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb2 pb2   hcb   vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb5 sense b1    pb2  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb2 sense hcb   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drops at turn-off at once
+xnb5 sense b1    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpb3 b3    sense vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=3   ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb3 b3    sense vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=3   ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb4 blank b3  vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=3     ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb4 blank b3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=3     ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Trip
+* ------------------------------------------------------------------------------
+xpt1 posb pos  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnt1 posb pos  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpt2 tripb blank vout vout sky130_fd_pr__pfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpt3 tripb posb vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnt2 tripb posb nt2  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xnt3 nt2  blank vss  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xps1 setd tripb vout vout sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xps2 setd bsok vout vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xns1 setd tripb ns1 vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xns2 ns1  bsok vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+* ------------------------------------------------------------------------------
+* Backstop, 100 ns after turn-on
+* ------------------------------------------------------------------------------
+xpq1 bsn  hs_cmd vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnq1 bsn  hs_cmd nq1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnq2 nq1  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 400 nA into 50 fF, 100 ns
+xcq  bsn  vss  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                $ 50 fF
+xpq2 bsq  bsn  vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnq3 bsq  bsn  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpq3 bsok bsq  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnq4 bsok bsq  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+.ends kazbo_phase

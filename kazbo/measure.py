@@ -1,0 +1,361 @@
+# ==============================================================================
+# measure.py                  figures from a converter waveform
+# ==============================================================================
+import argparse
+import sys
+import warnings
+
+import numpy as np
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+STARTUP_LEVEL_V    = 1.74
+VDDC_LEVEL_V       = 1.0
+GATE_OFFSET_V      = 0.5
+BURST_GAP_PERIODS  = 1.5
+PERIOD_S           = 1e-6
+COUT_F             = 1e-9
+TIME_SLACK_S       = 1e-12
+
+BENCH_FIGURES = {
+    "light":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "lx_max_v", "lx_min_v"],
+    "heavy":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "efficiency_pct", "lx_max_v", "lx_min_v"],
+    "function": ["vout_mean_v", "vddc_min_v"],
+    "startup":  ["startup_us", "vddc_min_v", "lx_max_v", "lx_min_v"],
+    "holdup":   ["vout_min_v", "vddc_min_v"],
+    "idle":     ["control_ua"],
+    "sustain":  ["vout_min_v"],
+}
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform file
+# ------------------------------------------------------------------------------
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def header_of(handle):
+    for number, line in enumerate(handle, 1):
+        if line.strip():
+            return number, line.split()
+    return None, []
+
+
+def data_lines(path, header_line):
+    with open(path) as handle:
+        return [number for number, line in enumerate(handle, 1) if number > header_line and line.strip()]
+
+
+def parse_rows(path, header_line, width):
+    with open(path) as handle:
+        numbered = [(number, line.split()) for number, line in enumerate(handle, 1)
+                    if number > header_line and line.strip()]
+    rows = []
+    for number, fields in numbered:
+        if len(fields) != width:
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, the header has {width}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numeric: {' '.join(fields)}")
+    return np.array(rows).reshape(-1, width)
+
+
+def read_waveform(path):
+    try:
+        with open(path) as handle:
+            header_line, names = header_of(handle)
+            if header_line is None:
+                raise MeasureError(f"{path}: empty file")
+            if any(is_number(name) for name in names):
+                raise MeasureError(f"{path}: line {header_line} is not a header of column names")
+
+            # Parse in numpy first and line by line only to name a faulty line.
+            try:
+                with warnings.catch_warnings():
+                    warnings.simplefilter("ignore")
+                    table = np.loadtxt(handle, comments=None, ndmin=2)
+            except ValueError:
+                table = None
+        if table is None or (table.size and table.shape[1] != len(names)):
+            table = parse_rows(path, header_line, len(names))
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: column {' '.join(repeated)} appears more than once")
+    if "time" not in names:
+        raise MeasureError(f"{path}: no time column (columns: {' '.join(names)})")
+    if len(table) < 2:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+
+    bad = np.nonzero(~np.isfinite(table))
+    if bad[0].size:
+        row, column = bad[0][0], bad[1][0]
+        line = data_lines(path, header_line)[row]
+        raise MeasureError(f"{path}: line {line} has a non-finite {names[column]}")
+    stalls = np.nonzero(np.diff(table[:, names.index("time")]) <= 0)[0]
+    if stalls.size:
+        line = data_lines(path, header_line)[stalls[0] + 1]
+        raise MeasureError(f"{path}: time does not increase at line {line}")
+
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def require(wave, columns, user):
+    missing = [name for name in columns if name not in wave]
+    if missing:
+        raise MeasureError(f"missing column {' '.join(missing)} needed by {user} (columns: {' '.join(wave)})")
+
+
+# ------------------------------------------------------------------------------
+# Window and integrals
+# ------------------------------------------------------------------------------
+def resolve_window(time, start=None, stop=None):
+    first, last = time[0], time[-1]
+    start = first if start is None else start
+    stop = last if stop is None else stop
+
+    # Allow a picosecond of slack at the ends because printed times are rounded.
+    if start < first - TIME_SLACK_S or stop > last + TIME_SLACK_S:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s lies outside the data, {first:.6g} to {last:.6g} s")
+    start, stop = max(start, first), min(stop, last)
+    if not start < stop:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s is empty")
+    return start, stop
+
+
+def clip(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, values)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate(([edges[0]], values[inside], [edges[1]])))
+
+
+def window(wave, start, stop):
+    time = wave["time"]
+    return {name: clip(time, values, start, stop)[1] for name, values in wave.items()}
+
+
+def integral(time, values):
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)))
+
+
+def time_mean(time, values):
+    return integral(time, values) / float(time[-1] - time[0])
+
+
+def rising_zero_crossings(time, values):
+    index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    fraction = -values[index] / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_reach(time, values, level):
+    if values[0] >= level:
+        return float(time[0])
+    crossings = rising_zero_crossings(time, values - level)
+    return float(crossings[0]) if crossings.size else None
+
+
+# ------------------------------------------------------------------------------
+# Output voltage and switch node
+# ------------------------------------------------------------------------------
+def vout_mean_v(time, vout):
+    return time_mean(time, vout)
+
+
+def ripple_mv(vout):
+    return 1e3 * float(np.max(vout) - np.min(vout))
+
+
+def vout_min_v(vout):
+    return float(np.min(vout))
+
+
+def lx_max_v(lx):
+    return float(np.max(lx))
+
+
+def lx_min_v(lx):
+    return float(np.min(lx))
+
+
+def startup_us(time, vout, level=STARTUP_LEVEL_V):
+    reached = first_reach(time, vout, level)
+    if reached is None:
+        raise MeasureError(f"vout never reaches {level} V")
+    return 1e6 * reached
+
+
+# ------------------------------------------------------------------------------
+# Control rail and control current
+# ------------------------------------------------------------------------------
+def vddc_min_v(time, vddc, start, stop, level=VDDC_LEVEL_V):
+    reached = first_reach(time, vddc, level)
+    if reached is None:
+        raise MeasureError(f"vddc never reaches {level} V")
+    if reached >= stop:
+        raise MeasureError(f"vddc reaches {level} V only after the window closes")
+
+    # Drop the point interpolated at the crossing, which sits on the level itself,
+    # so that a clean ramp reads its first sample above the level.
+    _, values = clip(time, vddc, max(start, reached), stop)
+    if reached > start:
+        values = values[1:]
+    return float(np.min(values))
+
+
+def control_ua(time, ivout):
+    return 1e6 * time_mean(time, ivout)
+
+
+# ------------------------------------------------------------------------------
+# High-side turn-off
+# ------------------------------------------------------------------------------
+def turn_offs(time, hsg, vout):
+    return rising_zero_crossings(time, hsg - (vout - GATE_OFFSET_V))
+
+
+def turn_off_shares(time, hsg, vout, il, start, stop, period=PERIOD_S):
+    shares = []
+    previous = -np.inf
+    for instant in turn_offs(time, hsg, vout):
+        if start <= instant <= stop:
+            begin = max(previous, instant - period, time[0])
+            _, current = clip(time, il, begin, instant)
+            peak = float(np.max(current))
+            if peak <= 0:
+                raise MeasureError(f"no positive inductor current before the turn-off at {1e6 * instant:.6g} us")
+            shares.append(100 * current[-1] / peak)
+        previous = instant
+    if not shares:
+        raise MeasureError("no high-side turn-off in the window")
+    return np.array(shares)
+
+
+def hs_off_pct(time, hsg, vout, il, start, stop, period=PERIOD_S):
+    shares = turn_off_shares(time, hsg, vout, il, start, stop, period)
+    return float(np.min(shares)), float(np.max(shares))
+
+
+# ------------------------------------------------------------------------------
+# Efficiency
+# ------------------------------------------------------------------------------
+def burst_ends(instants, record_end, period=PERIOD_S):
+    gap = BURST_GAP_PERIODS * period
+    following = np.append(instants[1:], np.inf)
+
+    # A turn-off too close to the end of the record may still be followed by one.
+    ended = (following - instants > gap) & (instants + gap <= record_end)
+    return instants[ended]
+
+
+def efficiency_pct(time, vteg, il, vout, iload, hsg, start, stop, period=PERIOD_S, cout=COUT_F):
+    ends = burst_ends(turn_offs(time, hsg, vout), time[-1], period)
+    ends = ends[(ends >= start) & (ends <= stop)]
+    if ends.size < 2:
+        raise MeasureError(f"{ends.size} burst end(s) in the window, two are needed for efficiency")
+    first, last = ends[0], ends[-1]
+
+    energy_teg = integral(*clip(time, vteg * il, first, last))
+    vout_first, vout_last = np.interp([first, last], time, vout)
+    energy_load = (integral(*clip(time, vout * iload, first, last))
+                   + 0.5 * cout * (vout_last ** 2 - vout_first ** 2))
+    if energy_teg <= 0:
+        raise MeasureError("no energy drawn from the TEG between the burst ends")
+    return 100 * energy_load / energy_teg
+
+
+# ------------------------------------------------------------------------------
+# Figures of a bench
+# ------------------------------------------------------------------------------
+FIGURE_COLUMNS = {
+    "vout_mean_v":    ["vout"],
+    "ripple_mv":      ["vout"],
+    "vout_min_v":     ["vout"],
+    "lx_max_v":       ["lx"],
+    "lx_min_v":       ["lx"],
+    "vddc_min_v":     ["vddc"],
+    "startup_us":     ["vout"],
+    "hs_off_pct":     ["hsg", "vout", "il"],
+    "efficiency_pct": ["vteg", "il", "vout", "iload", "hsg"],
+    "control_ua":     ["ivout"],
+}
+
+
+def figure(name, wave, part, start, stop, period, cout):
+    full = wave["time"]
+    if name == "vout_mean_v":
+        return [vout_mean_v(part["time"], part["vout"])]
+    if name == "ripple_mv":
+        return [ripple_mv(part["vout"])]
+    if name == "vout_min_v":
+        return [vout_min_v(part["vout"])]
+    if name == "lx_max_v":
+        return [lx_max_v(part["lx"])]
+    if name == "lx_min_v":
+        return [lx_min_v(part["lx"])]
+    if name == "vddc_min_v":
+        return [vddc_min_v(full, wave["vddc"], start, stop)]
+    if name == "startup_us":
+        return [startup_us(full, wave["vout"])]
+    if name == "hs_off_pct":
+        return list(hs_off_pct(full, wave["hsg"], wave["vout"], wave["il"], start, stop, period))
+    if name == "efficiency_pct":
+        return [efficiency_pct(full, wave["vteg"], wave["il"], wave["vout"], wave["iload"], wave["hsg"],
+                               start, stop, period, cout)]
+    if name == "control_ua":
+        return [control_ua(part["time"], part["ivout"])]
+    raise MeasureError(f"unknown figure {name}")
+
+
+def measure(bench, wave, start=None, stop=None, period=PERIOD_S, cout=COUT_F):
+    names = BENCH_FIGURES[bench]
+    require(wave, sorted({column for name in names for column in FIGURE_COLUMNS[name]}), f"bench {bench}")
+    start, stop = resolve_window(wave["time"], start, stop)
+    part = window(wave, start, stop)
+    return [(name, value) for name in names
+            for value in figure(name, wave, part, start, stop, period, cout)]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kazbo.measure")
+    parser.add_argument("bench", choices=list(BENCH_FIGURES))
+    parser.add_argument("file")
+    parser.add_argument("--from", dest="start", type=float)
+    parser.add_argument("--to", dest="stop", type=float)
+    parser.add_argument("--period", type=float, default=PERIOD_S)
+    parser.add_argument("--cout", type=float, default=COUT_F)
+    options = parser.parse_args(arguments)
+
+    try:
+        if not (0 < options.period < np.inf and 0 < options.cout < np.inf):
+            raise MeasureError("period and cout must be positive and finite")
+        results = measure(options.bench, read_waveform(options.file),
+                          options.start, options.stop, options.period, options.cout)
+    except MeasureError as error:
+        print(f"kazbo.measure: {options.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

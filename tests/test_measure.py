@@ -1,0 +1,474 @@
+# ==============================================================================
+# test_measure.py             measurement figures on synthetic waveforms
+# ==============================================================================
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kazbo import measure
+from kazbo.measure import MeasureError
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+US = 1e-6
+NS = 1e-9
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+def uneven_grid(start, stop, count, breaks=(), seed=1):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.1, 3.0, count)
+    time = start + (stop - start) * np.concatenate(([0.0], np.cumsum(steps) / steps.sum()))
+    time[-1] = stop
+    breaks = np.asarray(breaks, dtype=float)
+    return np.union1d(time, breaks[(breaks > start) & (breaks < stop)])
+
+
+def write_wave(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write("".join(f" {name:<15}" for name in names) + "\n")
+        for row in table:
+            handle.write("".join(f" {value:.14e}" for value in row) + " \n")
+    return path
+
+
+def run(module, *arguments):
+    return subprocess.run([sys.executable, "-m", module, *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def printed(result):
+    assert result.returncode == 0, result.stderr
+    figures = []
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures.append((name, float(value)))
+    return figures
+
+
+def assert_fails(result, *words):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    message = result.stderr.strip()
+    assert len(message.splitlines()) == 1, message
+    for word in words:
+        assert word in message, message
+
+
+# ------------------------------------------------------------------------------
+# Mean and ripple
+# ------------------------------------------------------------------------------
+def triangle(time, low=1.76, high=1.84, rise=0.2 * US, period=1 * US):
+    phase = np.mod(time, period)
+    up = low + (high - low) * phase / rise
+    down = high - (high - low) * (phase - rise) / (period - rise)
+    return np.where(phase < rise, up, down)
+
+
+def triangle_grid(periods=20, period=1 * US, rise=0.2 * US):
+    corners = np.concatenate([[k * period, k * period + rise] for k in range(periods + 1)])
+    # Crowd samples near each peak so that a plain sample average reads high.
+    crowd = np.concatenate([k * period + np.linspace(0.15, 0.25, 80) * US for k in range(periods)])
+    return uneven_grid(0.0, periods * period, 40 * periods, np.union1d(corners, crowd))
+
+
+def test_triangle_mean_and_ripple():
+    time = triangle_grid()
+    vout = triangle(time)
+    assert abs(np.mean(vout) - 1.80) > 5e-3
+    assert measure.vout_mean_v(time, vout) == pytest.approx(1.80, abs=1e-9)
+    assert measure.ripple_mv(vout) == pytest.approx(80.0, abs=1e-9)
+    assert measure.vout_min_v(vout) == pytest.approx(1.76, abs=1e-12)
+
+
+@pytest.mark.parametrize("start, stop, mean, ripple, low", [
+    (3.37 * US, 13.37 * US, 1.80, 80.0, 1.76),
+    (0.1 * US,  0.2 * US,   1.82, 40.0, 1.80),
+    (0.6 * US,  1.1 * US,   1.78, 40.0, 1.76),
+])
+def test_window_edges_are_interpolated(start, stop, mean, ripple, low):
+    time = triangle_grid()
+    part = measure.window({"time": time, "vout": triangle(time)}, start, stop)
+    assert part["time"][0] == start and part["time"][-1] == stop
+    assert measure.vout_mean_v(part["time"], part["vout"]) == pytest.approx(mean, abs=1e-9)
+    assert measure.ripple_mv(part["vout"]) == pytest.approx(ripple, abs=1e-9)
+    assert measure.vout_min_v(part["vout"]) == pytest.approx(low, abs=1e-9)
+
+
+def test_sine_mean_on_uneven_steps():
+    period = 5 * US
+    # dense upper half cycles
+    upper = np.concatenate([k * period + np.linspace(0, 0.5, 400) * period for k in range(10)])
+    lower = np.concatenate([k * period + np.linspace(0.5, 1, 40) * period for k in range(10)])
+    peaks = (np.arange(10) + 0.25) * period
+    troughs = (np.arange(10) + 0.75) * period
+    time = np.unique(np.concatenate((upper, lower, peaks, troughs)))
+    vout = 1.8 + 0.05 * np.sin(2 * np.pi * time / period)
+    assert np.mean(vout) > 1.82
+    assert measure.vout_mean_v(time, vout) == pytest.approx(1.8, abs=2e-5)
+    assert measure.ripple_mv(vout) == pytest.approx(100.0, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Start-up and control rail
+# ------------------------------------------------------------------------------
+def ramp(time, corners):
+    return np.interp(time, *zip(*corners))
+
+
+STARTUP_CORNERS = [(0, 0.0), (20 * US, 1.2), (40 * US, 1.70), (50 * US, 1.78), (100 * US, 1.80)]
+
+
+def test_startup_crossing():
+    time = uneven_grid(0, 100 * US, 900, [corner[0] for corner in STARTUP_CORNERS])
+    vout = ramp(time, STARTUP_CORNERS)
+    assert measure.startup_us(time, vout) == pytest.approx(45.0, abs=1e-9)
+
+
+def test_startup_takes_the_first_crossing():
+    corners = [(0, 0.0), (30 * US, 1.76), (35 * US, 1.70), (60 * US, 1.80)]
+    time = uneven_grid(0, 60 * US, 700, [corner[0] for corner in corners])
+    vout = ramp(time, corners)
+    assert measure.startup_us(time, vout) == pytest.approx(30 * 1.74 / 1.76, abs=1e-9)
+
+
+def test_startup_never_reached():
+    time = uneven_grid(0, 100 * US, 500)
+    with pytest.raises(MeasureError, match="never reaches 1.74"):
+        measure.startup_us(time, 1.7 * time / time[-1])
+
+
+VDDC_CORNERS = [(0, 0.0), (2 * US, 0.6), (3 * US, 0.4), (5 * US, 1.1),
+                (20 * US, 1.1), (22 * US, 0.97), (24 * US, 1.1), (60 * US, 1.1)]
+
+
+@pytest.mark.parametrize("start, stop, expected", [
+    (0,        60 * US, 0.97),
+    (21 * US,  60 * US, 0.97),
+    (23 * US,  60 * US, 1.035),
+    (30 * US,  60 * US, 1.1),
+])
+def test_vddc_minimum_after_reaching_one_volt(start, stop, expected):
+    time = uneven_grid(0, 60 * US, 800, [corner[0] for corner in VDDC_CORNERS])
+    vddc = ramp(time, VDDC_CORNERS)
+    assert measure.vddc_min_v(time, vddc, start, stop) == pytest.approx(expected, abs=1e-9)
+
+
+def test_vddc_clean_ramp_reads_at_least_one_volt():
+    time = uneven_grid(0, 20 * US, 300, seed=4)
+    vddc = ramp(time, [(0, 0.0), (10 * US, 1.2), (20 * US, 1.2)])
+    first_above = vddc[vddc >= 1.0][0]
+    assert first_above < 1.02
+    assert measure.vddc_min_v(time, vddc, 0, 20 * US) == first_above
+
+
+def test_vddc_never_reaches_one_volt():
+    time = uneven_grid(0, 20 * US, 300)
+    with pytest.raises(MeasureError, match="vddc never reaches"):
+        measure.vddc_min_v(time, np.full_like(time, 0.98), 0, 20 * US)
+
+
+def test_control_current_of_pulses():
+    pulses = 0.3 * US + np.arange(12) * US
+    corners = np.concatenate([pulse + np.array([0, 1, 25, 26]) * NS for pulse in pulses])
+    levels = np.tile([2e-6, 50e-6, 50e-6, 2e-6], len(pulses))
+    crowd = np.concatenate([pulse + np.linspace(0, 26, 60) * NS for pulse in pulses])
+    time = uneven_grid(0, 12 * US, 600, np.union1d(corners, crowd))
+    ivout = np.interp(time, corners, levels)
+    part = measure.window({"time": time, "ivout": ivout}, 0.5 * US, 10.5 * US)
+    assert np.mean(ivout) > 10e-6
+    assert measure.control_ua(part["time"], part["ivout"]) == pytest.approx(3.2, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# High-side turn-off
+# ------------------------------------------------------------------------------
+RISE = 500 * NS
+FALL = 50 * NS
+EDGE = 10 * NS
+
+
+def turn_off_train(cycles, period=1 * US, lx_high=0.3, lx_low=-0.4):
+    il_points, gate_points, vout_points, lx_points = [], [], [], []
+    for k, (peak, share, level) in enumerate(cycles):
+        begin = (k + 0.2) * period
+        crossing = begin + RISE + FALL * (1 - share)
+        edge_start = crossing - EDGE * (1 - measure.GATE_OFFSET_V / level)
+        late = crossing + 3 * NS
+        il_points += [(begin, 0), (begin + RISE, peak),
+                      (late, peak * (1 - (late - begin - RISE) / FALL)), (late + 5 * NS, 0)]
+        gate_points += [(begin + RISE, 1), (begin + RISE + 2 * NS, 0),
+                        (edge_start, 0), (edge_start + EDGE, 1)]
+        vout_points += [(begin, level), (begin + 0.9 * period, level)]
+        lx_points += [(begin, level), (begin + 1 * NS, 0), (begin + RISE, 0),
+                      (begin + RISE + 1 * NS, level + lx_high), (late + 5 * NS, level),
+                      (late + 7 * NS, lx_low), (late + 9 * NS, level)]
+    stop = (len(cycles) + 0.2) * period
+    breaks = [point[0] for point in il_points + gate_points + vout_points + lx_points]
+    time = uneven_grid(0, stop, 3000 * len(cycles), breaks, seed=len(cycles))
+    vout = np.interp(time, *zip(*vout_points))
+    gate = np.interp(time, *zip(*gate_points), left=1, right=1)
+    return {
+        "time": time,
+        "vout": vout,
+        "lx":   np.interp(time, *zip(*lx_points)),
+        "il":   np.interp(time, *zip(*il_points), left=0, right=0),
+        "hsg":  vout * gate,
+    }
+
+
+def shares_of(wave, start=None, stop=None):
+    start, stop = measure.resolve_window(wave["time"], start, stop)
+    return measure.hs_off_pct(wave["time"], wave["hsg"], wave["vout"], wave["il"], start, stop)
+
+
+@pytest.mark.parametrize("cycles, expected", [
+    ([(4e-3, 0.10, 1.75), (2e-3, -0.25, 1.85)], (-25.0, 10.0)),
+    ([(2e-3, -0.25, 1.85), (4e-3, 0.10, 1.75)], (-25.0, 10.0)),
+    ([(4e-3, 0.30, 1.85), (2e-3, 0.10, 1.75)], (10.0, 30.0)),
+    ([(2e-3, 0.10, 1.75), (4e-3, 0.30, 1.85)], (10.0, 30.0)),
+    ([(3e-3, -0.05, 1.80), (1e-3, -0.20, 1.80), (2e-3, 0.35, 1.80)], (-20.0, 35.0)),
+])
+def test_turn_off_shares_worst_both_ways(cycles, expected):
+    assert shares_of(turn_off_train(cycles)) == pytest.approx(expected, abs=1e-6)
+
+
+def test_turn_off_window_keeps_its_own_cycles():
+    wave = turn_off_train([(4e-3, 0.10, 1.75), (2e-3, -0.25, 1.85)])
+    assert shares_of(wave, 1.0 * US, 2.2 * US) == pytest.approx((-25.0, -25.0), abs=1e-6)
+    assert shares_of(wave, 0.0, 1.0 * US) == pytest.approx((10.0, 10.0), abs=1e-6)
+
+
+def test_turn_off_peak_starts_after_the_previous_turn_off():
+    wave = turn_off_train([(4e-3, 0.10, 1.75), (2e-3, -0.25, 1.85)])
+    shares = measure.hs_off_pct(wave["time"], wave["hsg"], wave["vout"], wave["il"],
+                                0.0, wave["time"][-1], period=2 * US)
+    assert shares == pytest.approx((-25.0, 10.0), abs=1e-6)
+
+
+def test_turn_off_missing_in_window():
+    wave = turn_off_train([(4e-3, 0.10, 1.75)])
+    with pytest.raises(MeasureError, match="no high-side turn-off"):
+        shares_of(wave, 0.0, 0.7 * US)
+
+
+def test_light_bench_prints_its_figures(tmp_path):
+    wave = turn_off_train([(4e-3, 0.10, 1.75), (2e-3, -0.25, 1.85)])
+    path = write_wave(tmp_path / "light.dat", wave)
+    vout_corners = [(0, 1.75), (0.2 * US, 1.75), (1.1 * US, 1.75), (1.2 * US, 1.85), (2.2 * US, 1.85)]
+    times, levels = zip(*vout_corners)
+    mean = np.sum(0.5 * np.diff(times) * (np.array(levels[1:]) + np.array(levels[:-1]))) / (2.2 * US)
+    assert printed(run("kazbo.measure", "light", path)) == [
+        ("vout_mean_v", pytest.approx(mean, abs=1e-5)),
+        ("ripple_mv",   pytest.approx(100.0, abs=1e-3)),
+        ("hs_off_pct",  pytest.approx(-25.0, abs=1e-4)),
+        ("hs_off_pct",  pytest.approx(10.0, abs=1e-4)),
+        ("lx_max_v",    pytest.approx(2.15, abs=1e-5)),
+        ("lx_min_v",    pytest.approx(-0.4, abs=1e-5)),
+    ]
+
+
+def test_single_turn_off_prints_twice(tmp_path):
+    wave = turn_off_train([(4e-3, 0.20, 1.80)])
+    path = write_wave(tmp_path / "single.dat", wave)
+    figures = printed(run("kazbo.measure", "light", path))
+    assert [value for name, value in figures if name == "hs_off_pct"] == \
+        [pytest.approx(20.0, abs=1e-4)] * 2
+
+
+# ------------------------------------------------------------------------------
+# Efficiency over a burst train
+# ------------------------------------------------------------------------------
+EFFICIENCY = 0.62
+VTEG       = 0.1
+PEAK       = 4e-3
+LOAD_W     = 36e-6
+COUT       = 1e-9
+PULSE_J    = VTEG * 0.5 * PEAK * (RISE + FALL)
+
+
+def burst_train(bursts, gaps, period=1 * US):
+    slots = []
+    for pulses, idle in zip(bursts, gaps):
+        slots += [True] * pulses + [False] * idle
+    il_points, gate_points, energy_points = [(0.0, 0.0)], [], [(0.0, 0.5 * COUT * 1.8 ** 2)]
+    ends = []
+    for k, switching in enumerate(slots):
+        if not switching:
+            continue
+        begin = (k + 0.1) * period
+        release = begin + RISE
+        done = release + FALL
+        il_points += [(begin, 0.0), (release, PEAK), (done, 0.0)]
+        gate_points += [(release, 1), (release + 2 * NS, 0), (done + 1 * NS, 0), (done + 6 * NS, 1)]
+        last_time, last_energy = energy_points[-1]
+        at_release = last_energy - LOAD_W * (release - last_time)
+        at_done = at_release + (EFFICIENCY * PULSE_J / FALL - LOAD_W) * FALL
+        energy_points += [(release, at_release), (done, at_done)]
+        ends.append(done)
+    stop = len(slots) * period
+    last_time, last_energy = energy_points[-1]
+    energy_points.append((stop, last_energy - LOAD_W * (stop - last_time)))
+
+    breaks = [point[0] for point in il_points + gate_points + energy_points]
+    time = uneven_grid(0, stop, 400 * len(slots), breaks, seed=7)
+    vout = np.sqrt(2 * np.interp(time, *zip(*energy_points)) / COUT)
+    gate = np.interp(time, *zip(*gate_points), left=1, right=1)
+    il = np.interp(time, *zip(*il_points), right=0)
+    wave = {
+        "time":  time,
+        "vout":  vout,
+        "lx":    np.where(gate < 1, vout + 0.2, np.where(il > 0, 0.0, VTEG)),
+        "il":    il,
+        "hsg":   vout * gate,
+        "vteg":  np.full_like(time, VTEG),
+        "iload": LOAD_W / vout,
+    }
+    return wave, np.array(ends)
+
+
+BURSTS = [3, 1, 2, 4, 2, 3, 1, 2, 1]
+GAPS   = [3, 1, 2, 3, 2, 3, 1, 2, 0]
+
+
+def efficiency_of(wave, start=None, stop=None, cout=COUT):
+    start, stop = measure.resolve_window(wave["time"], start, stop)
+    return measure.efficiency_pct(wave["time"], wave["vteg"], wave["il"], wave["vout"],
+                                  wave["iload"], wave["hsg"], start, stop, cout=cout)
+
+
+def test_burst_train_is_plausible():
+    wave, _ = burst_train(BURSTS, GAPS)
+    assert 1.70 < wave["vout"].min() and wave["vout"].max() < 1.90
+
+
+def test_burst_ends_found():
+    wave, ends = burst_train(BURSTS, GAPS)
+    instants = measure.turn_offs(wave["time"], wave["hsg"], wave["vout"])
+    assert len(instants) == sum(BURSTS)
+    found = measure.burst_ends(instants, wave["time"][-1])
+
+    # The final pulse ends less than 1.5 periods before the record does.
+    last_of_burst = np.cumsum(BURSTS)[:-1] - 1
+    assert found == pytest.approx(instants[last_of_burst], abs=1e-15)
+    level = np.interp(ends[last_of_burst], wave["time"], wave["vout"])
+    assert found == pytest.approx(ends[last_of_burst] + 1 * NS + 5 * NS * (1 - 0.5 / level), abs=1e-12)
+
+
+@pytest.mark.parametrize("start, stop", [
+    (0.0,       None),
+    (2.3 * US,  None),
+    (5.7 * US,  None),
+    (9.05 * US, None),
+    (12.4 * US, 30.9 * US),
+    (0.0,       18.2 * US),
+])
+def test_efficiency_known_from_any_window(start, stop):
+    wave, _ = burst_train(BURSTS, GAPS)
+    assert efficiency_of(wave, start, stop) == pytest.approx(100 * EFFICIENCY, abs=1e-6)
+
+
+def test_efficiency_depends_on_the_capacitor_term():
+    wave, _ = burst_train(BURSTS, GAPS)
+    windows = [(0.0, None), (2.3 * US, None), (5.7 * US, None), (12.4 * US, 30.9 * US)]
+    for cout in (0.0, 0.5 * COUT, 2 * COUT, -COUT):
+        values = [efficiency_of(wave, start, stop, cout) for start, stop in windows]
+        assert max(abs(value - 100 * EFFICIENCY) for value in values) > 0.5
+
+
+def test_efficiency_needs_two_burst_ends():
+    wave, _ = burst_train(BURSTS, GAPS)
+    with pytest.raises(MeasureError, match="1 burst end"):
+        efficiency_of(wave, 0.0, 6.0 * US)
+
+
+def test_heavy_bench_prints_efficiency(tmp_path):
+    wave, _ = burst_train(BURSTS, GAPS)
+    path = write_wave(tmp_path / "heavy.dat", wave)
+    figures = dict(printed(run("kazbo.measure", "heavy", path, "--from", 2.3e-6)))
+    assert figures["efficiency_pct"] == pytest.approx(100 * EFFICIENCY, abs=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Command line and bad input
+# ------------------------------------------------------------------------------
+def test_startup_bench_ignores_the_window(tmp_path):
+    lx_corners = [(0, 0.0), (50 * US, 2.1), (60 * US, -0.3), (100 * US, 0.1)]
+    time = uneven_grid(0, 100 * US, 900, [corner[0] for corner in STARTUP_CORNERS + lx_corners])
+    wave = {
+        "time": time,
+        "vout": ramp(time, STARTUP_CORNERS),
+        "vddc": ramp(time, [(0, 0.0), (5 * US, 1.05), (100 * US, 1.05)]),
+        "lx":   ramp(time, lx_corners),
+    }
+    path = write_wave(tmp_path / "startup.dat", wave)
+    assert printed(run("kazbo.measure", "startup", path, "--from", 60e-6)) == [
+        ("startup_us", pytest.approx(45.0, abs=1e-4)),
+        ("vddc_min_v", pytest.approx(1.05, abs=1e-5)),
+        ("lx_max_v",   pytest.approx(0.1, abs=1e-5)),
+        ("lx_min_v",   pytest.approx(-0.3, abs=1e-5)),
+    ]
+
+
+def test_idle_bench_prints_microamperes(tmp_path):
+    time = uneven_grid(0, 4 * US, 500)
+    path = write_wave(tmp_path / "idle.dat", {"time": time, "ivout": np.full_like(time, 2.95e-6)})
+    assert printed(run("kazbo.measure", "idle", path)) == [("control_ua", pytest.approx(2.95, abs=1e-5))]
+
+
+@pytest.mark.parametrize("name, words", [
+    ("absent.dat",         ["cannot read", "absent.dat"]),
+    ("empty.dat",          ["empty file"]),
+    ("garbled.dat",        ["line 4", "not numeric"]),
+    ("short_line.dat",     ["line 4", "4 fields"]),
+    ("missing_column.dat", ["missing column il"]),
+    ("not_a_number.dat",   ["line 3", "non-finite lx"]),
+    ("time_stalls.dat",    ["time does not increase", "line 4"]),
+    ("no_header.dat",      ["not a header"]),
+    ("header_only.dat",    ["fewer than two rows"]),
+])
+def test_bad_file_fails(name, words):
+    assert_fails(run("kazbo.measure", "light", CASES / name), *words)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--to", 5e-6],                    ["outside the data"]),
+    (["--from=-1e-6"],                  ["outside the data"]),
+    (["--from", 2e-6, "--to", 1e-6],    ["empty"]),
+])
+def test_window_outside_data_fails(tmp_path, arguments, words):
+    path = write_wave(tmp_path / "light.dat", turn_off_train([(4e-3, 0.10, 1.75)]))
+    assert_fails(run("kazbo.measure", "light", path, *arguments), *words)
+
+
+def test_missing_figure_fails(tmp_path):
+    time = uneven_grid(0, 20 * US, 300)
+    wave = {"time": time, "vout": np.full_like(time, 1.5), "vddc": np.full_like(time, 1.1),
+            "lx": np.zeros_like(time)}
+    assert_fails(run("kazbo.measure", "startup", write_wave(tmp_path / "low.dat", wave)),
+                 "never reaches 1.74")
+
+
+def test_plot_writes_small_png(tmp_path):
+    path = write_wave(tmp_path / "light.dat", turn_off_train([(4e-3, 0.10, 1.75)]))
+    out = tmp_path / "light.png"
+    result = run("kazbo.plot", path, out, "--from", 0.5e-6)
+    assert result.returncode == 0, result.stderr
+    header = out.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    assert struct.unpack(">II", header[16:24]) == (1000, 700)
+
+
+def test_plot_missing_column_fails(tmp_path):
+    out = tmp_path / "none.png"
+    assert_fails(run("kazbo.plot", CASES / "missing_column.dat", out), "missing column il")
+    assert not out.exists()
