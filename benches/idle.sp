@@ -4,6 +4,7 @@ KAZBO idle: VOUT held at 1.85 V, no kick rail, clock running
 * ==============================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
+.param teg=0.05
 .include ../ip/kazbo_top.spice
 .include ../ip/kazbo_core.spice
 .include ../ip/kazbo_bias.spice

@@ -4,12 +4,6 @@
 .subckt kazbo_zcd lx vout en sense vbn pos lxhi vss
 
 * ------------------------------------------------------------------------------
-* Enable
-* ------------------------------------------------------------------------------
-xpe  en_b  en    vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
-xne  en_b  en    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15  as=0.15  pd=1.58   ps=1.58
-
-* ------------------------------------------------------------------------------
 * Sense source: VOUT until the high side conducts, then LX
 * ------------------------------------------------------------------------------
 * The sense device never sees the LX edge, only VOUT + I * R once the high
@@ -17,7 +11,7 @@ xne  en_b  en    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15  as=0.1
 * gate on the higher of LX and VOUT, because LX overshoots VOUT by a body
 * diode before the high side takes over and sits at 0 V while the low side is
 * on.
-xsa  src   sense vout vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+xsa  src   sense vout vout sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58  ps=20.58  $ outruns the LX switch's leak after turn-off
 xsb  src   swg   lx   vout sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58  ps=20.58  $ 4 mV at 12 uA, part of the offset
 xsx1 swg   vout  lx   vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
 xsx2 swg   lx    vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
@@ -27,7 +21,7 @@ xsbn swg   sense vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.5
 * Common-gate pair, one n-well on VOUT
 * ------------------------------------------------------------------------------
 * The reference side is a stack at 1/100 of the sense side's W/L, so it runs
-* always at 100 nA near the sense side's current density. The density ratio
+* always at 200 nA near the sense side's current density. The density ratio
 * and the sense switch set the trip at LX - VOUT of about 25 mV, early by the
 * detector, gate and driver delay.
 xm1  d1    gate  src  vout sky130_fd_pr__pfet_01v8 w=40   l=1    ad=11.6  as=11.6  pd=80.6   ps=80.6   $ 40 um2, 3 sigma offset 4 mV
@@ -50,10 +44,12 @@ xcg  gate  vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30                            
 * switching does not kick the line.
 xrf  vbn   vbf   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=18                                          $ 100 kohm
 xcf  vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=39 l=39                                                 $ 3 pF, 300 ns
-xen1 d1    en    s1   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
-xs1  s1    vbf   vss  vss  sky130_fd_pr__nfet_01v8 w=40   l=0.15 ad=11.6  as=11.6  pd=80.6   ps=80.6   $ 9 uA while enabled, short for little Miller charge
-xs2  gate  vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 100 nA, always
-xoff d1    en_b  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
+xen1 d1    en    s1   vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58  ps=16.58
+xs1  s1    vbf   vss  vss  sky130_fd_pr__nfet_01v8 w=80   l=0.15 ad=23.2  as=23.2  pd=160.6  ps=160.6  $ 18 uA while enabled, short for little Miller charge
+xs2  gate  vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 200 nA, always
+* Disabled, the sense drain is parked at VOUT so the sense device, whose
+* source stays on VOUT, carries no current.
+xoff d1    en    vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
 * Inverter gain stage
