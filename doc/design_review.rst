@@ -1,0 +1,116 @@
+.. ==============================================================================
+.. design_review.rst         faults found in the plan, fixes and coverage
+.. ==============================================================================
+
+Design review
+=============
+
+The plan was reviewed before design work, and a second review of the plan
+added two cases about the hand-over between the kick rail and VOUT. The table
+below lists each fault with its failing case, severity, fix and the test or
+run that covers it. Cases S1 and S2 come from the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Start-up at ss_cold from a 1.1 V kick rail. The cross-coupled pair
+       leaves VDDC a junction drop below both rails while VKICK and VOUT
+       are within a threshold, the low side gets no drive and VOUT stalls.
+     - high
+     - Kick and VOUT hold switches carry the control current. The pair only
+       biases the n-well. A hand-over latch in the VDDC domain selects the
+       hold switch.
+     - startup row at every corner; vddc_min_v of the function, startup and
+       holdup benches; selector design bench.
+   * - R2
+     - Start-up. An interlock reading the high-side gate sees an unpowered
+       VOUT domain as "high side on" and never lets the low side switch.
+     - high
+     - hs_on comes from a pfet replica with its source on VOUT. Every
+       crossing is open drain, so an unpowered sender reads as its safe
+       state (section 3 of the architecture).
+     - startup row at every corner.
+   * - R3
+     - The set-reset gate starts set or misses a trip. The 40 ohm switch
+       joins the output to the inductor and VOUT collapses.
+     - high
+     - The gate is reset-dominant and is held reset outside the high-side
+       window, below the VOUT power-on level and 100 ns after turn-on by a
+       backstop.
+     - light bench starts with the gate forced on; heavy bench starts with
+       the hand-over latch forced to the absent kick rail; holdup row.
+   * - R4
+     - Heavy at 100 mV. The body diode carries 4.4 mA at 0.9 V for the
+       detector's arming time and LX reaches about 2.7 V.
+     - high
+     - The high side is turned on by an arming inverter on the LX edge, and
+       the detector's sense source joins LX only once the high side
+       conducts. The body diode still conducts for about 0.5 ns before the
+       high side takes over, and LX peaks near 2.6 V at tt. This part stays
+       open.
+     - lx_max_v and lx_min_v of the light, heavy and startup benches.
+   * - R5
+     - Turn-off at 50 mV with the kit's matching constant for pfet_01v8.
+       6 um2 input devices give 1.45 ns of 3 sigma error.
+     - medium
+     - The sense device is 40 um2 and the reference side is a stack of ten
+       4 um2 devices, 40 um2 in all.
+     - hs_off_light_mismatch and hs_off_heavy_mismatch rows, 20 seeds at tt.
+   * - R6
+     - Heavy at tt. A comparator that needs 300 ns at 3 mV overdrive adds a
+       second cycle to a burst and ripple passes 100 mV.
+     - medium
+     - The comparator decides within 100 ns at 3 mV of tap overdrive at
+       ss_cold, with under 10 mV of hysteresis at VOUT, and a speed-up MIM
+       across the upper divider resistor.
+     - ripple rows; regcmp design bench (decision_ns, hysteresis_mv).
+   * - R7
+     - Energy per cycle at 35, 50 and 100 mV. The diode phase, the low-side
+       gate and the switch node were left out of the loss budget.
+     - medium
+     - Every line is in the budget. The low side is 600 um of
+       nfet_01v8_lvt.
+     - efficiency row; sustain stretch row.
+   * - R8
+     - Heavy at tt. The efficiency read 70 % to 77 % depending on where the
+       window fell.
+     - medium
+     - The window opens and closes at the turn-off that ends a burst, and
+       the change of energy in the 1 nF capacitor is added to the load
+       energy.
+     - pytest case measuring one burst train from several window starts.
+   * - R9
+     - CI time. LX rings near 70 MHz after every turn-off and keeps the
+       time step small.
+     - medium
+     - Steady-state benches start in regulation and measure over 20 to
+       25 us, with gear integration capped at 1 ns steps.
+     - seconds per simulated microsecond recorded in the README.
+   * - S1
+     - Start-up from a 1.1 V kick rail at 50 mV, 1 uA and 70 C. With the
+       hand-over at regulation, VOUT back-feeds the kick source through the
+       selector near 1.7 V and stalls before hand-over.
+     - high
+     - The hand-over no longer waits for regulation. The latch is set when
+       VOUT passes about 1.36 V (the core's power-on level, sent as x_vok),
+       which is above any kick rail below 1.3 V.
+     - selector design bench (hand-over at 1.36 V at tt, ss and ff); a
+       start-up run at 50 mV and 70 C is not built yet and is listed as
+       pending.
+   * - S2
+     - Regulating with a 1.35 V kick rail, the TEG pauses and VOUT falls to
+       0.8 V. The latch stays on VOUT, whose hold drags VDDC below the
+       1.0 V that the control needs.
+     - high
+     - The latch is also reset when x_vok falls, below about 1.17 V of
+       VOUT, which returns VDDC to the kick rail.
+     - selector design bench (VOUT collapse with a 1.35 V kick rail: VDDC
+       at least 1.00 V at tt, ss and ff); a converter run with the TEG
+       interrupted is not built yet and is listed as pending.
