@@ -2,7 +2,9 @@
 * env.spice                 converter testbench parts around kazbo_top
 * ==============================================================================
 * Parameters set by each bench: teg (V), iload (A), kick (kick rail, V),
-* kick_off (time the kick rail is removed, s).
+* kick_off (time the kick rail is removed, s). A bench that interrupts the
+* TEG sets teg_off and teg_on after this file.
+.param teg_off=1 teg_on=2
 
 .include ../ip/kazbo_top.spice
 .include ../ip/kazbo_core.spice
@@ -23,7 +25,7 @@
 * ------------------------------------------------------------------------------
 * TEG, 2 ohm with 100 nF at its terminals
 * ------------------------------------------------------------------------------
-vteg  teg_emf 0    {teg}
+vteg  teg_emf 0    pwl(0 {teg} {teg_off} {teg} {teg_off + 0.1u} 0 {teg_on} 0 {teg_on + 0.1u} {teg})
 rteg  teg_emf teg  2
 cteg  teg     0    100n
 

@@ -11,7 +11,7 @@ KAZBO function: 75 mV TEG, 10 uA load, kick rail at the corner's rail
 
 .control
 set num_threads=1
-tran 1n 30u
+tran 1n 35u
 let vout = v(vout)
 let lx = v(lx)
 let il = i(lind)

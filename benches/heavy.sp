@@ -11,7 +11,7 @@ KAZBO heavy load: 100 mV TEG, 20 uA load, no kick rail
 
 .control
 set num_threads=1
-tran 1n 25u
+tran 1n 35u
 let vout = v(vout)
 let lx = v(lx)
 let il = i(lind)

@@ -12,7 +12,7 @@ KAZBO light load: 50 mV TEG, 1 uA load, no kick rail
 
 .control
 set num_threads=1
-tran 1n 25u
+tran 1n 35u
 let vout = v(vout)
 let lx = v(lx)
 let il = i(lind)

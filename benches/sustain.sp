@@ -11,7 +11,7 @@ KAZBO sustain: 35 mV TEG, no load, no kick rail
 
 .control
 set num_threads=1
-tran 1n 30u
+tran 1n 35u
 let vout = v(vout)
 let lx = v(lx)
 let il = i(lind)

@@ -90,8 +90,8 @@ run that covers it. Cases S1 and S2 come from the second review.
      - CI time. LX rings near 70 MHz after every turn-off and keeps the
        time step small.
      - medium
-     - Steady-state benches start in regulation and measure over 20 to
-       25 us, with gear integration capped at 1 ns steps.
+     - Steady-state benches start in regulation and measure over 30 us,
+       with gear integration capped at 1 ns steps.
      - seconds per simulated microsecond recorded in the README.
    * - S1
      - Start-up from a 1.1 V kick rail at 50 mV, 1 uA and 70 C. With the

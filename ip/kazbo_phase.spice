@@ -7,7 +7,7 @@
 * Local PMOS bias
 * ------------------------------------------------------------------------------
 xbs  vbp  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 nA
-xbd  vbp  vbp  vout vout sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbd  vbp  vbp  vout vout sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode of the 50 nA mirror
 
 * ------------------------------------------------------------------------------
 * Burst receiver
@@ -16,13 +16,13 @@ xbd  vbp  vbp  vout vout sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29 as=0.29 p
 * rises after a rising clock edge and is not read until the falling one.
 xpu  x_burst vbp vout vout sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 nA pull-up
 xpr1 bur  x_burst vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, slow input edge
-xnr1 bur  x_burst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnr1 bur  x_burst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, slow input edge
 
 * ------------------------------------------------------------------------------
 * Clock
 * ------------------------------------------------------------------------------
-xpc  clkb clk  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnc  clkb clk  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpc  clkb clk  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clock inverter, 1 fF-class load on the pin
+xnc  clkb clk  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ clock inverter, 1 fF-class load on the pin
 
 * ------------------------------------------------------------------------------
 * VOUT power-on detector
@@ -32,71 +32,71 @@ xnc  clkb clk  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 p
 * the hysteresis.
 xpk  k    vref vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets the wake level
 xpkh kh   vref vout vout sky130_fd_pr__pfet_01v8 w=1.68 l=4    ad=0.49 as=0.49 pd=3.94 ps=3.94 $ x4, hysteresis
-xpks k    vok_b kh  vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpks k    vok_b kh  vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
 xnk  k    vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 nA
 xpk1 vok_b k   vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, slow input edge
-xnk1 vok_b k   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpk2 vok  vok_b vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnk2 vok  vok_b vss vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnk1 vok_b k   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, slow input edge
+xpk2 vok  vok_b vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic
+xnk2 vok  vok_b vss vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ minimum logic
 xpv  x_vok vok_b vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ x_vok sender
 
 * ------------------------------------------------------------------------------
 * High-side window: burst, clock low, VOUT awake
 * ------------------------------------------------------------------------------
-xpw1 cycb bur  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpw2 cycb clkb vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpw3 cycb vok  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnw1 cycb bur  nw1  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xnw2 nw1  clkb nw2  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xnw3 nw2  vok  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xpw4 cyc  cycb vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnw4 cyc  cycb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpw1 cycb bur  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND3, nfets 1.5x for the stack
+xpw2 cycb clkb vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND3, nfets 1.5x for the stack
+xpw3 cycb vok  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND3, nfets 1.5x for the stack
+xnw1 cycb bur  nw1  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ NAND3, nfets 1.5x for the stack
+xnw2 nw1  clkb nw2  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ NAND3, nfets 1.5x for the stack
+xnw3 nw2  vok  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ NAND3, nfets 1.5x for the stack
+xpw4 cyc  cycb vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND3, nfets 1.5x for the stack
+xnw4 cyc  cycb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NAND3, nfets 1.5x for the stack
 
 * ------------------------------------------------------------------------------
 * Armed latch, set by the LX edge, reset outside the window
 * ------------------------------------------------------------------------------
-xpa1 pa1  cycb vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpa2 arm  armb pa1  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna1 arm  cycb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xna2 arm  armb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpa3 pa3  lxhi vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpa4 armb arm  pa3  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna3 armb lxhi vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xna4 armb arm  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpa1 pa1  cycb vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR latch, minimum
+xpa2 arm  armb pa1  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR latch, minimum
+xna1 arm  cycb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum
+xna2 arm  armb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum
+xpa3 pa3  lxhi vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR latch, minimum
+xpa4 armb arm  pa3  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR latch, minimum
+xna3 armb lxhi vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum
+xna4 armb arm  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum
 
 * ------------------------------------------------------------------------------
 * Done latch, set by the trip or the backstop, reset outside the window
 * ------------------------------------------------------------------------------
-xpd1 pd1  cycb vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd2 done doneb pd1 vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd1 done cycb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xnd2 done doneb vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpd3 pd3  setd vout vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd4 doneb done pd3 vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd1 pd1  cycb vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR latch, minimum
+xpd2 done doneb pd1 vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR latch, minimum
+xnd1 done cycb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum
+xnd2 done doneb vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum
+xpd3 pd3  setd vout vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NOR latch, minimum
+xpd4 doneb done pd3 vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NOR latch, minimum
 xnd3 doneb setd vss vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip path
-xnd4 doneb done vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnd4 doneb done vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum
 
 * ------------------------------------------------------------------------------
 * High side on: window, armed, not done
 * ------------------------------------------------------------------------------
-xph1 hcb  cyc  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph2 hcb  arm  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph3 hcb  doneb vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph1 hcb  cyc  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND3 on the trip path, nfets 1.5x for the stack
+xph2 hcb  arm  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND3 on the trip path, nfets 1.5x for the stack
+xph3 hcb  doneb vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND3 on the trip path, nfets 1.5x for the stack
 xnh1 hcb  doneb nh1 vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ trip path
-xnh2 nh1  arm  nh2  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xnh3 nh2  cyc  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xph4 hs_cmd hcb vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnh4 hs_cmd hcb vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnh2 nh1  arm  nh2  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ NAND3 on the trip path, nfets 1.5x for the stack
+xnh3 nh2  cyc  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ NAND3 on the trip path, nfets 1.5x for the stack
+xph4 hs_cmd hcb vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND3 on the trip path, nfets 1.5x for the stack
+xnh4 hs_cmd hcb vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NAND3 on the trip path, nfets 1.5x for the stack
 
 * ------------------------------------------------------------------------------
 * Detector enable: window, not done
 * ------------------------------------------------------------------------------
-xpe1 enb  cyc  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpe2 enb  doneb vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xne1 enb  cyc  ne1  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xne2 ne1  doneb vss vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpe3 en   enb  vout vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xne3 en   enb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpe1 enb  cyc  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND2 and buffer, drives 10 fF of enable
+xpe2 enb  doneb vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND2 and buffer, drives 10 fF of enable
+xne1 enb  cyc  ne1  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND2 and buffer, drives 10 fF of enable
+xne2 ne1  doneb vss vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND2 and buffer, drives 10 fF of enable
+xpe3 en   enb  vout vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NAND2 and buffer, drives 10 fF of enable
+xne3 en   enb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND2 and buffer, drives 10 fF of enable
 
 * ------------------------------------------------------------------------------
 * Sense hand-over and trip blanking after turn-on
@@ -107,40 +107,40 @@ xne3 en   enb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 p
 * that is slow to see positive current ends the phase early, into the body
 * diode, which is safe.
 xpb1 b1    hs_cmd vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow stage, 1 ns hand-over
-xnb1 b1    hs_cmd vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpb2 pb2   hcb   vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb5 sense b1    pb2  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb1 b1    hs_cmd vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage, 1 ns hand-over
+xpb2 pb2   hcb   vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic
+xpb5 sense b1    pb2  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic
 xnb2 sense hcb   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drops at turn-off at once
-xnb5 sense b1    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpb3 b3    sense vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=3   ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb3 b3    sense vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=3   ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpb4 blank b3  vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=3     ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb4 blank b3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=3     ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb5 sense b1    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ minimum logic
+xpb3 b3    sense vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=3   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage, sets the blanking
+xnb3 b3    sense vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=3   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage, sets the blanking
+xpb4 blank b3  vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=3     ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage, sets the blanking
+xnb4 blank b3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=3     ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage, sets the blanking
 
 * ------------------------------------------------------------------------------
 * Trip
 * ------------------------------------------------------------------------------
-xpt1 posb pos  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnt1 posb pos  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpt2 tripb blank vout vout sky130_fd_pr__pfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpt3 tripb posb vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnt2 tripb posb nt2  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xnt3 nt2  blank vss  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xps1 setd tripb vout vout sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xps2 setd bsok vout vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns1 setd tripb ns1 vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xns2 ns1  bsok vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xpt1 posb pos  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND on the trip path, nfets 1.5x for the stack
+xnt1 posb pos  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NAND on the trip path, nfets 1.5x for the stack
+xpt2 tripb blank vout vout sky130_fd_pr__pfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND on the trip path, nfets 1.5x for the stack
+xpt3 tripb posb vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND on the trip path, nfets 1.5x for the stack
+xnt2 tripb posb nt2  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ NAND on the trip path, nfets 1.5x for the stack
+xnt3 nt2  blank vss  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ NAND on the trip path, nfets 1.5x for the stack
+xps1 setd tripb vout vout sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NAND on the trip path, nfets 1.5x for the stack
+xps2 setd bsok vout vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NAND on the trip path, nfets 1.5x for the stack
+xns1 setd tripb ns1 vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ NAND on the trip path, nfets 1.5x for the stack
+xns2 ns1  bsok vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ NAND on the trip path, nfets 1.5x for the stack
 
 * ------------------------------------------------------------------------------
 * Backstop, 100 ns after turn-on
 * ------------------------------------------------------------------------------
-xpq1 bsn  hs_cmd vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnq1 bsn  hs_cmd nq1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpq1 bsn  hs_cmd vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
+xnq1 bsn  hs_cmd nq1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
 xnq2 nq1  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 400 nA into 50 fF, 100 ns
 xcq  bsn  vss  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                $ 50 fF
-xpq2 bsq  bsn  vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnq3 bsq  bsn  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpq3 bsok bsq  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnq4 bsok bsq  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpq2 bsq  bsn  vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, slow input edge
+xnq3 bsq  bsn  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, slow input edge
+xpq3 bsok bsq  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic
+xnq4 bsok bsq  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ minimum logic
 
 .ends kazbo_phase
