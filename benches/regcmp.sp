@@ -45,9 +45,9 @@ xreceiver  received    x_stop     0          0          sky130_fd_pr__nfet_01v8 
 * comparator's own draw can be told from the divider's.
 ereplica   replica     0          vout       0          1
 vdivider   replica     replica1   0
-xreplica1  replica1    replica2   0          sky130_fd_pr__res_xhigh_po w=0.35 l=203
-xreplica2  replica2    replica3   0          sky130_fd_pr__res_xhigh_po w=0.35 l=203
-xreplica3  replica3    0          0          sky130_fd_pr__res_xhigh_po w=0.35 l=203
+xreplica1  replica1    replica2   0          sky130_fd_pr__res_xhigh_po w=0.69 l=791
+xreplica2  replica2    replica3   0          sky130_fd_pr__res_xhigh_po w=0.69 l=791
+xreplica3  replica3    0          0          sky130_fd_pr__res_xhigh_po w=0.69 l=791
 
 .control
 set num_threads=1

@@ -30,8 +30,8 @@ xnc  clkb clk  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 p
 * A pfet from VOUT with its gate on VREF outruns a 20 nA sink once VOUT is
 * about a threshold above 0.6 V. A second pfet joins once awake, which gives
 * the hysteresis.
-xpk  k    vref vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets the wake level
-xpkh kh   vref vout vout sky130_fd_pr__pfet_01v8 w=1.68 l=4    ad=0.49 as=0.49 pd=3.94 ps=3.94 $ x4, hysteresis
+xpk  k    vref vout vout sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wakes at 1.38 V, sleeps at 1.30 V at tt
+xpkh kh   vref vout vout sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58 $ x4, hysteresis
 xpks k    vok_b kh  vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
 xnk  k    vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 nA
 xpk1 vok_b k   vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, slow input edge

@@ -7,13 +7,13 @@
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
-* 1.5 Mohm each, tap at one third of VOUT
-xr1  vout         upper_middle vss                       sky130_fd_pr__res_xhigh_po  w=0.35 l=203
-xr2  upper_middle tap          vss                       sky130_fd_pr__res_xhigh_po  w=0.35 l=203
-xr3  tap          vss          vss                       sky130_fd_pr__res_xhigh_po  w=0.35 l=203
+* 2.5 Mohm each, tap at one third of VOUT, wide for 0.3 % matching
+xr1  vout         upper_middle vss                       sky130_fd_pr__res_xhigh_po  w=0.69 l=791
+xr2  upper_middle tap          vss                       sky130_fd_pr__res_xhigh_po  w=0.69 l=791
+xr3  tap          vss          vss                       sky130_fd_pr__res_xhigh_po  w=0.69 l=791
 
-* half the tap's own capacitance
-xc1  vout         tap                                    sky130_fd_pr__cap_mim_m3_1  w=1.8  l=1.8
+* speed-up, in the divider's ratio with the tap's capacitance
+xc2  vout         upper_middle                           sky130_fd_pr__cap_mim_m3_1  w=6    l=6
 
 * ------------------------------------------------------------------------------
 * Tail bias
@@ -24,7 +24,7 @@ xn1  tail_gate    vbn          vss          vss          sky130_fd_pr__nfet_01v8
 * mirror diode
 xp1  tail_gate    tail_gate    vout         vout         sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, 7 units
+* tail, 8 units
 xp2a tail         tail_gate    vout         vout         sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2b tail         tail_gate    vout         vout         sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2c tail         tail_gate    vout         vout         sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -32,55 +32,57 @@ xp2d tail         tail_gate    vout         vout         sky130_fd_pr__pfet_01v8
 xp2e tail         tail_gate    vout         vout         sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2f tail         tail_gate    vout         vout         sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2g tail         tail_gate    vout         vout         sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2h tail         tail_gate    vout         vout         sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Input pair and cross-coupled loads
 * ------------------------------------------------------------------------------
-* The cross-coupled devices match the diodes, so the loads add gain but no
-* hysteresis of their own. A wider cross pair slowed the decision past 100 ns
-* at ss, so the hysteresis comes instead from a small hold current that a stop
-* decision draws from the left node.
+* The cross-coupled devices are weaker than the diodes, so the loads add gain
+* but never latch, and the first stage stays fast enough. The hysteresis comes
+* from a small hold current that a stop decision draws from the left node.
 
-* weak inversion, small drain
-xp3  left         tap          tail         vout         sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp4  right        vref         tail         vout         sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 50 um2 each for matching, weak inversion
+xp3  left         tap          tail         vout         sky130_fd_pr__pfet_01v8     w=20   l=2.5   ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp4  right        vref         tail         vout         sky130_fd_pr__pfet_01v8     w=20   l=2.5   ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* low swing, least capacitance
-xn2  left         left         vss          vss          sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn3  right        right        vss          vss          sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long for matching, low swing
+xn2  left         left         vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=3     ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn3  right        right        vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=3     ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* equal to the diodes
-xn4  left         right        vss          vss          sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn5  right        left         vss          vss          sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.6 of the diodes, gain without latching
+xn4  left         right        vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=5     ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn5  right        left         vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=5     ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * hold switch
 xn11 left         stop         hold         vss          sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold current
-xn12 hold         vbn          hold_stack   vss          sky130_fd_pr__nfet_01v8     w=1    l=15   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn13 hold_stack   vbn          vss          vss          sky130_fd_pr__nfet_01v8     w=1    l=15   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn12 hold         vbn          hold_stack   vss          sky130_fd_pr__nfet_01v8     w=1    l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn13 hold_stack   vbn          vss          vss          sky130_fd_pr__nfet_01v8     w=1    l=8     ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-* quarter current, saves idle draw
-xn6  mirror       left         vss          vss          sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
+* second-stage pair, 300 nA tail
+xn6  mirror       left         sense_tail         vss          sky130_fd_pr__nfet_01v8     w=0.6  l=0.6   ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* full current, fast stop edge
-xn7  below        right        vss          vss          sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn7  below        right        sense_tail         vss          sky130_fd_pr__nfet_01v8     w=0.6  l=0.6   ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* small, turns off fast
-xp5  mirror       mirror       vout         vout         sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp6  below        mirror       vout         vout         sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+* three units
+xn14 sense_tail   vbn          vss          vss          sky130_fd_pr__nfet_01v8     w=3    l=1     ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* mirror load
+xp5  mirror       mirror       vout         vout         sky130_fd_pr__pfet_01v8     w=0.6  l=1     ad=0.174 as=0.174 pd=1.78 ps=1.78
+xp6  below        mirror       vout         vout         sky130_fd_pr__pfet_01v8     w=0.6  l=1     ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * ------------------------------------------------------------------------------
 * Stop logic and sender
 * ------------------------------------------------------------------------------
 * short, trip near mid-rail
-xp7  stop         below        vout         vout         sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp7  stop         below        vout         vout         sky130_fd_pr__pfet_01v8     w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * minimum inverter
-xn8  stop         below        vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn8  stop         below        vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=0.5   ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * minimum nand
 xp8  send_bar     stop         vout         vout         sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
