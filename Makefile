@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
 
-.PHONY: deps test function signoff zcd regcmp selector clkin corners
+.PHONY: deps test function signoff
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -35,9 +35,23 @@ signoff:
 	done
 
 # ------------------------------------------------------------------------------
-# Design benches that no row reads, by hand at one corner
+# Benches that no row reads, by hand at one corner
 # ------------------------------------------------------------------------------
-zcd regcmp selector clkin:
-	mkdir -p build/design/$@ && cp -r ip benches build/design/$@/
-	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/design/$@/benches/.spiceinit
-	cd build/design/$@/benches && ngspice -b $@.sp | tee ../$@.log | grep -E '^[a-z_]+ += '
+# make startup_weak SECTION=ff TEMP=70 VDD=1.95 runs the deck on the kit's ff
+# models at 70 C. Passive corners stay typical in these runs.
+SECTION ?= tt
+TEMP    ?= 27
+VDD     ?= 1.8
+HAND     = zcd regcmp selector clkin startup_weak interrupt
+MEASURE_startup_weak = startup
+MEASURE_interrupt    = interrupt --from 16e-6
+
+.PHONY: $(HAND)
+$(HAND):
+	rm -rf build/hand/$@ && mkdir -p build/hand/$@ && cp -r ip benches build/hand/$@/
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/hand/$@/benches/.spiceinit
+	sed -i 's#^\(\.lib .*sky130.lib.spice\) tt$$#\1 $(SECTION)\n.temp $(TEMP)#; s#^\.param vdd=1.8$$#.param vdd=$(VDD)#' \
+		build/hand/$@/benches/$@.sp
+	cd build/hand/$@/benches && ngspice -b $@.sp > ../$@.log
+	grep -E '^[a-z_]+ += ' build/hand/$@/$@.log || true
+	$(if $(MEASURE_$@),$(PYTHON) -m kazbo.measure $(MEASURE_$@) build/hand/$@/benches/wave.txt)

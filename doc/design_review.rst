@@ -99,18 +99,18 @@ run that covers it. Cases S1 and S2 come from the second review.
        selector near 1.7 V and stalls before hand-over.
      - high
      - The hand-over no longer waits for regulation. The latch is set when
-       VOUT passes about 1.36 V (the core's power-on level, sent as x_vok),
+       VOUT passes about 1.38 V (the core's power-on level, sent as x_vok),
        which is above any kick rail below 1.3 V.
-     - selector design bench (hand-over at 1.36 V at tt, ss and ff); a
-       start-up run at 50 mV and 70 C is not built yet and is listed as
-       pending.
+     - selector design bench (hand-over at 1.36 V at tt, ss and ff with
+       an ideal x_vok sender); startup_weak bench, run by hand at ff and
+       70 C.
    * - S2
      - Regulating with a 1.35 V kick rail, the TEG pauses and VOUT falls to
        0.8 V. The latch stays on VOUT, whose hold drags VDDC below the
        1.0 V that the control needs.
      - high
-     - The latch is also reset when x_vok falls, below about 1.17 V of
-       VOUT, which returns VDDC to the kick rail.
+     - The latch is also reset when x_vok falls, below about 1.30 V of
+       VOUT at tt, which returns VDDC to the kick rail.
      - selector design bench (VOUT collapse with a 1.35 V kick rail: VDDC
-       at least 1.00 V at tt, ss and ff); a converter run with the TEG
-       interrupted is not built yet and is listed as pending.
+       at least 1.00 V at tt, ss and ff); interrupt bench, run by hand at
+       tt with the kick rail at 1.8 V.

@@ -26,6 +26,7 @@ BENCH_FIGURES = {
     "holdup":   ["vout_min_v", "vddc_min_v"],
     "idle":     ["control_ua"],
     "sustain":  ["vout_min_v"],
+    "interrupt": ["vout_min_v", "vddc_min_v", "recovery_us"],
 }
 
 
@@ -199,6 +200,13 @@ def startup_us(time, vout, level=STARTUP_LEVEL_V):
     return 1e6 * reached
 
 
+def recovery_us(time, vout, level=STARTUP_LEVEL_V):
+    reached = first_reach(time, vout, level)
+    if reached is None:
+        raise MeasureError(f"vout never recovers to {level} V in the window")
+    return 1e6 * (reached - time[0])
+
+
 # ------------------------------------------------------------------------------
 # Control rail and control current
 # ------------------------------------------------------------------------------
@@ -289,6 +297,7 @@ FIGURE_COLUMNS = {
     "lx_min_v":       ["lx"],
     "vddc_min_v":     ["vddc"],
     "startup_us":     ["vout"],
+    "recovery_us":    ["vout"],
     "hs_off_pct":     ["hsg", "vout", "il"],
     "efficiency_pct": ["vteg", "il", "vout", "iload", "hsg"],
     "control_ua":     ["ivout"],
@@ -311,6 +320,8 @@ def figure(name, wave, part, start, stop, period, cout):
         return [vddc_min_v(full, wave["vddc"], start, stop)]
     if name == "startup_us":
         return [startup_us(full, wave["vout"])]
+    if name == "recovery_us":
+        return [recovery_us(part["time"], part["vout"])]
     if name == "hs_off_pct":
         return list(hs_off_pct(full, wave["hsg"], wave["vout"], wave["il"], start, stop, period))
     if name == "efficiency_pct":

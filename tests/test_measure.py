@@ -147,6 +147,21 @@ def test_startup_never_reached():
         measure.startup_us(time, 1.7 * time / time[-1])
 
 
+def test_recovery_from_the_window_start():
+    corners = [(0, 1.78), (5 * US, 0.80), (16 * US, 0.75), (66 * US, 1.76), (90 * US, 1.78)]
+    time = uneven_grid(0, 90 * US, 800, [corner[0] for corner in corners])
+    vout = ramp(time, corners)
+    inside = time >= 16 * US
+    expected = (0.99 / 1.01) * 50.0
+    assert measure.recovery_us(time[inside], vout[inside]) == pytest.approx(expected, abs=1e-6)
+
+
+def test_recovery_never_reached():
+    time = uneven_grid(0, 50 * US, 400)
+    with pytest.raises(MeasureError, match="never recovers"):
+        measure.recovery_us(time, 0.8 + 0.9 * time / time[-1])
+
+
 VDDC_CORNERS = [(0, 0.0), (2 * US, 0.6), (3 * US, 0.4), (5 * US, 1.1),
                 (20 * US, 1.1), (22 * US, 0.97), (24 * US, 1.1), (60 * US, 1.1)]
 

@@ -32,7 +32,7 @@ The VOUT domain (hs_switch, hs_driver, zcd, phase, regcmp) is unpowered at
 the start of start-up, which leaves the high side off and lets its body diode
 conduct. The VDDC domain (ls_stage, clkin, bias, selector) runs from the
 control rail that the selector takes from the kick rail until VOUT passes
-about 1.36 V, and from VOUT after that.
+about 1.38 V, and from VOUT after that.
 
 ## 2. Results
 
