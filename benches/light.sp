@@ -7,7 +7,7 @@ KAZBO light load: 50 mV TEG, 1 uA load, no kick rail
 .param teg=0.05 iload=1u kick=0 kick_off=1
 .include env.spice
 .include start.spice
-.include latch_vout.spice
+.include forced_kick.spice
 .include forced_on.spice
 
 .control

@@ -44,8 +44,9 @@ run that covers it. Cases S1 and S2 come from the second review.
      - The gate is reset-dominant and is held reset outside the high-side
        window, below the VOUT power-on level and 100 ns after turn-on by a
        backstop.
-     - light bench starts with the gate forced on; heavy bench starts with
-       the hand-over latch forced to the absent kick rail; holdup row.
+     - light bench starts with the gate forced on and the hand-over latch
+       forced to the absent kick rail, and its rows are read from 5 us on;
+       holdup row.
    * - R4
      - Heavy at 100 mV. The body diode carries 4.4 mA at 0.9 V for the
        detector's arming time and LX reaches about 2.7 V.
@@ -67,9 +68,11 @@ run that covers it. Cases S1 and S2 come from the second review.
      - Heavy at tt. A comparator that needs 300 ns at 3 mV overdrive adds a
        second cycle to a burst and ripple passes 100 mV.
      - medium
-     - The comparator decides within 100 ns at 3 mV of tap overdrive at
-       ss_cold, with under 10 mV of hysteresis at VOUT, and a speed-up MIM
-       across the upper divider resistor.
+     - Under 10 mV of hysteresis at VOUT and a speed-up MIM across the upper
+       divider resistor. The decision at 3 mV of tap overdrive takes 122 ns
+       at tt and 142 ns at ss and 0 C, past the 100 ns aimed for, because
+       the devices were enlarged for matching. The ripple rows bound the
+       effect. This part stays open.
      - ripple rows; regcmp design bench (decision_ns, hysteresis_mv).
    * - R7
      - Energy per cycle at 35, 50 and 100 mV. The diode phase, the low-side
@@ -102,8 +105,10 @@ run that covers it. Cases S1 and S2 come from the second review.
        VOUT passes about 1.38 V (the core's power-on level, sent as x_vok),
        which is above any kick rail below 1.3 V.
      - selector design bench (hand-over at 1.36 V at tt, ss and ff with
-       an ideal x_vok sender); startup_weak bench, run by hand at ff and
-       70 C.
+       an ideal x_vok sender); startup_weak bench at ff and 70 C, run by
+       hand with ``make startup_weak SECTION=ff TEMP=70``: VOUT reached
+       1.74 V after 248.8 us. VDDC fell to 0.994 V there, 6 mV under the
+       plan's 1.0 V floor, which stays open.
    * - S2
      - Regulating with a 1.35 V kick rail, the TEG pauses and VOUT falls to
        0.8 V. The latch stays on VOUT, whose hold drags VDDC below the
@@ -112,5 +117,7 @@ run that covers it. Cases S1 and S2 come from the second review.
      - The latch is also reset when x_vok falls, below about 1.30 V of
        VOUT at tt, which returns VDDC to the kick rail.
      - selector design bench (VOUT collapse with a 1.35 V kick rail: VDDC
-       at least 1.00 V at tt, ss and ff); interrupt bench, run by hand at
-       tt with the kick rail at 1.8 V.
+       at least 1.00 V at tt, ss and ff); interrupt bench at tt, run by hand
+       with ``make interrupt VDD=1.1`` and ``VDD=1.95``: VDDC at least
+       1.054 V and 1.362 V, VOUT back at 1.74 V 64.8 us and 57.8 us after
+       the TEG returns.

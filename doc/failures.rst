@@ -72,5 +72,10 @@ is now parked at VOUT, and the idle bench reads 1.84 uA.
 
 In the 20-seed mismatch run at tt, 2 seeds never switched: the comparator's
 minimum-size input pair and lvt loads gave about 20 mV of offset at the tap,
-60 mV at VOUT, and it stayed in stop. The pair and loads are being resized
-for matching.
+60 mV at VOUT, and it stayed in stop. The input pair is now 50 um2 a device,
+the loads are long non-lvt devices whose cross pair no longer latches, a
+second differential stage follows, and the divider is wide enough to match
+to 0.3 %. A 20-seed trip sweep at tt gave 12.3 mV of offset sigma at VOUT
+(58 mV before), with every seed between 1.768 V and 1.830 V. The price is a
+slower decision, 122 ns at tt and 142 ns at ss and 0 C at 3 mV of tap
+overdrive, against the plan's 100 ns.

@@ -36,12 +36,44 @@ about 1.38 V, and from VOUT after that.
 
 ## 2. Results
 
-The table below gives each row of the specification as measured so far. Every
-figure is from the schematic (transistor-level netlists with junction areas
-and estimated wire loads), simulated by `signoff sim` or by the named deck at
-tt (1.8 V kick rail, 27 C).
+The table below gives every row of the specification from one run of
+`signoff run signoff/kazbo.toml` on the schematic (transistor-level
+netlists with junction areas and estimated wire loads), made on 2026-12-20
+with the circuits of commit 303b345. The corners are tt (1.8 V kick rail,
+27 C), ss_cold (ss, 1.1 V, 0 C, resistors and capacitors high) and ff_hot
+(ff, 1.95 V, 70 C, low). A range gives the least and greatest value that
+the bench printed. The mismatch rows are 20 fixed seeds at tt. Nothing is
+extracted from a layout yet, and the rows for the model, the phase logic
+and its flow have no bench yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| VOUT mean, 50 mV, 1 uA | 1.74 to 1.86 V | 1.795 | 1.753 | 1.750 | met |
+| VOUT mean, 100 mV, 20 uA | 1.74 to 1.86 V | 1.780 | 1.782 | 1.776 | met |
+| ripple, 50 mV, 1 uA | at most 100 mV | 17.5 | 44.8 | 31.4 | met |
+| ripple, 100 mV, 20 uA | at most 100 mV | 83.3 | 86.1 | 85.2 | met |
+| turn-off current, 50 mV | -30 to +40 % | -2.2 to +0.5 | -75.1 to -63.2 | +59.5 to +63.5 | missed |
+| turn-off current, 100 mV | -30 to +40 % | -4.4 to -2.7 | -36.2 to -31.9 | +33.6 to +37.6 | missed |
+| turn-off current, 50 mV, 20 seeds | -30 to +40 % | -32.6 to +18.5 | - | - | missed |
+| turn-off current, 100 mV, 20 seeds | -30 to +40 % | -20.5 to +7.9 | - | - | met |
+| start-up from a 1.1 V kick rail | at most 100 us | 31.8 | 34.8 | 29.8 | met |
+| VOUT minimum after the kick rail goes | at least 1.70 V | 1.786 | 1.715 | 1.720 | met |
+| control current, switching off | at most 4 uA | 1.89 | - | - | met |
+| efficiency, 100 mV, 20 uA | at least 40 % | 59.1 | 57.8 | 51.9 | met |
+| VOUT mean, 75 mV, 10 uA (function) | 1.74 to 1.86 V | 1.787 | 1.786 | 1.787 | met |
+| bias settling after a rail ramp | at most 20 us | 0.00 to 2.12 | 0.00 to 3.88 | 0.00 to 1.57 | met |
+| stretch: VOUT minimum at 35 mV, no load | at least 1.70 V | 1.669 | - | - | missed (stretch) |
+| detector input noise, .noise estimate, uV rms | none (stretch) | 361 | 355 | 378 | estimate |
+
+The detector is seen working at tt: the high side stops within 5 % of its
+peak current at 50 and 100 mV. Its delay follows the bias current over the
+process corners, so the turn-off current leaves the window at ss_cold and
+at 50 mV at ff_hot, and one of the 20 seeds at 50 mV reads -32.6 %. These
+rows are on the pending list. The efficiency goal of 55 % was not measured in
+this run, because the heavy bench did not yet use the corner's rail. The
+bench now holds the kick rail at the corner's rail for its first
+microsecond. The efficiency figures of this run, 59.1, 57.8 and 51.9 %,
+would meet the goal at tt and ss_cold and miss it at ff_hot.
 
 ## 3. Pins
 
@@ -87,6 +119,33 @@ delay), `make regcmp` (decision time and hysteresis), `make selector` and
 | `signoff/` | sign-off configuration, the locked limits and the pending list     |
 | `doc/`     | design review table, design failures, plots                        |
 
-## 6. Simulation cost
+## 6. Operation
 
-SIMCOST
+Each clock cycle starts at the rising edge, where the burst gate in clkin
+samples the regulation comparator. When VOUT is below its threshold and the
+high-side replica reads off, the low side is on for the clock's high phase.
+At the falling edge the low side turns off, the detector is enabled and the
+inductor lifts LX. An inverter on LX arms the set-reset gate in phase, which
+turns the high side on. About 1 ns later the detector's sense source moves
+from VOUT onto LX, and about 5 ns after that a trip is accepted. The
+detector fires when LX - VOUT falls to its built-in offset of about 24 mV,
+early by its own delay and that of the gate and driver, so the channel stops
+near zero current. The gate is reset-dominant: it is held reset outside the
+high-side window, below the core's power-on level and 100 ns after turn-on.
+
+The selector feeds VDDC from the kick rail through a hold switch until the
+core's power-on detector sees VOUT above 1.38 V (tt). The hand-over latch
+then moves VDDC to VOUT, and returns it to the kick rail if VOUT falls below
+1.30 V or VDDC falls below its own power-on level.
+
+## 7. Simulation cost
+
+After every turn-off LX rings near 70 MHz, so the converter benches run with
+gear integration and a 1 ns step limit, start in regulation and measure over
+30 us. One heavy run at tt took 8.3 s of CPU per simulated microsecond, and
+one mismatch seed of the heavy bench on ss models at 0 C and 1.1 V took
+7.9 s per microsecond, both on one thread of this machine with the 8 s model
+load left out (`ngspice -b benches/heavy.sp`, run by hand while other runs
+shared the machine). The whole sign-off run of section 2 took 45.4 minutes
+on 8 cores, 281 CPU-minutes, which is over the 30 minutes that CI aims at.
+The 20-seed rows account for 40 of its 57 converter transients.
