@@ -36,44 +36,49 @@ about 1.38 V, and from VOUT after that.
 
 ## 2. Results
 
-The table below gives every row of the specification from one run of
-`signoff run signoff/kazbo.toml` on the schematic (transistor-level
-netlists with junction areas and estimated wire loads), made on 2026-12-20
-with the circuits of commit 303b345. The corners are tt (1.8 V kick rail,
-27 C), ss_cold (ss, 1.1 V, 0 C, resistors and capacitors high) and ff_hot
-(ff, 1.95 V, 70 C, low). A range gives the least and greatest value that
-the bench printed. The mismatch rows are 20 fixed seeds at tt. Nothing is
-extracted from a layout yet, and the rows for the model, the phase logic
-and its flow have no bench yet.
+The table below gives every row of the specification from the CI run of
+commit 013eb70 (`.ci/run` on a clean clone, which runs `signoff run
+signoff/kazbo.toml`), made on 2026-12-20 on the schematic: transistor-level
+netlists with junction areas and estimated wire loads. The corners are tt
+(1.8 V kick rail, 27 C), ss_cold (ss, 1.1 V, 0 C, resistors and capacitors
+high) and ff_hot (ff, 1.95 V, 70 C, low). A range gives the least and
+greatest value that the bench printed. The mismatch rows are 20 fixed seeds
+at tt. Nothing is extracted from a layout yet, and the rows for the model,
+the phase logic and its flow have no bench yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| VOUT mean, 50 mV, 1 uA | 1.74 to 1.86 V | 1.795 | 1.753 | 1.750 | met |
-| VOUT mean, 100 mV, 20 uA | 1.74 to 1.86 V | 1.780 | 1.782 | 1.776 | met |
-| ripple, 50 mV, 1 uA | at most 100 mV | 17.5 | 44.8 | 31.4 | met |
-| ripple, 100 mV, 20 uA | at most 100 mV | 83.3 | 86.1 | 85.2 | met |
-| turn-off current, 50 mV | -30 to +40 % | -2.2 to +0.5 | -75.1 to -63.2 | +59.5 to +63.5 | missed |
-| turn-off current, 100 mV | -30 to +40 % | -4.4 to -2.7 | -36.2 to -31.9 | +33.6 to +37.6 | missed |
-| turn-off current, 50 mV, 20 seeds | -30 to +40 % | -32.6 to +18.5 | - | - | missed |
-| turn-off current, 100 mV, 20 seeds | -30 to +40 % | -20.5 to +7.9 | - | - | met |
+| VOUT mean, 50 mV, 1 uA | 1.74 to 1.86 V | 1.795 | 1.753 | 1.749 | met |
+| VOUT mean, 100 mV, 20 uA | 1.74 to 1.86 V | 1.781 | 1.781 | 1.777 | met |
+| ripple, 50 mV, 1 uA | at most 100 mV | 18.3 | 44.2 | 31.9 | met |
+| ripple, 100 mV, 20 uA | at most 100 mV | 84.1 | 85.6 | 83.7 | met |
+| turn-off current, 50 mV | -30 to +40 % | -4.8 to +0.3 | -74.5 to -64.5 | +58.8 to +63.1 | missed |
+| turn-off current, 100 mV | -30 to +40 % | -4.6 to -1.2 | -34.0 to -31.9 | +33.4 to +37.4 | missed |
+| turn-off current, 50 mV, 20 seeds | -30 to +40 % | -32.8 to +18.5 | - | - | missed |
+| turn-off current, 100 mV, 20 seeds | -30 to +40 % | -20.3 to +8.1 | - | - | met |
 | start-up from a 1.1 V kick rail | at most 100 us | 31.8 | 34.8 | 29.8 | met |
 | VOUT minimum after the kick rail goes | at least 1.70 V | 1.786 | 1.715 | 1.720 | met |
 | control current, switching off | at most 4 uA | 1.89 | - | - | met |
-| efficiency, 100 mV, 20 uA | at least 40 % | 59.1 | 57.8 | 51.9 | met |
-| VOUT mean, 75 mV, 10 uA (function) | 1.74 to 1.86 V | 1.787 | 1.786 | 1.787 | met |
+| efficiency, 100 mV, 20 uA | at least 40 % | 58.5 | 57.9 | 51.1 | met |
+| stretch: efficiency, 100 mV, 20 uA | at least 55 % | 58.5 | 57.9 | 51.1 | missed (stretch) |
+| VOUT mean, 75 mV, 10 uA, tt alone | 1.74 to 1.86 V | 1.787 | - | - | met |
+| VOUT mean, 75 mV, 10 uA | 1.74 to 1.86 V | 1.787 | 1.786 | 1.787 | met |
 | bias settling after a rail ramp | at most 20 us | 0.00 to 2.12 | 0.00 to 3.88 | 0.00 to 1.57 | met |
 | stretch: VOUT minimum at 35 mV, no load | at least 1.70 V | 1.669 | - | - | missed (stretch) |
 | detector input noise, .noise estimate, uV rms | none (stretch) | 361 | 355 | 378 | estimate |
 
 The detector is seen working at tt: the high side stops within 5 % of its
 peak current at 50 and 100 mV. Its delay follows the bias current over the
-process corners, so the turn-off current leaves the window at ss_cold and
-at 50 mV at ff_hot, and one of the 20 seeds at 50 mV reads -32.6 %. These
-rows are on the pending list. The efficiency goal of 55 % was not measured in
-this run, because the heavy bench did not yet use the corner's rail. The
-bench now holds the kick rail at the corner's rail for its first
-microsecond. The efficiency figures of this run, 59.1, 57.8 and 51.9 %,
-would meet the goal at tt and ss_cold and miss it at ff_hot.
+process corners, so the turn-off current leaves the window at ss_cold, and
+at 50 mV at ff_hot, and one of the 20 seeds at 50 mV reads -32.8 %. These
+rows are on the pending list.
+
+The function bench at tt in the same run, from 20 to 30 us, is drawn below:
+bursts of one or two cycles hold VOUT near 1.79 V, the inductor current
+returns to zero where the high side turns off, and LX rings after each
+turn-off.
+
+![function bench at tt](doc/function_tt.png)
 
 ## 3. Pins
 
@@ -146,6 +151,6 @@ gear integration and a 1 ns step limit, start in regulation and measure over
 one mismatch seed of the heavy bench on ss models at 0 C and 1.1 V took
 7.9 s per microsecond, both on one thread of this machine with the 8 s model
 load left out (`ngspice -b benches/heavy.sp`, run by hand while other runs
-shared the machine). The whole sign-off run of section 2 took 45.4 minutes
-on 8 cores, 281 CPU-minutes, which is over the 30 minutes that CI aims at.
-The 20-seed rows account for 40 of its 57 converter transients.
+shared the machine). The CI run of section 2 took 37.7 minutes on 8 cores,
+267 CPU-minutes, which is over the 30 minutes that CI aims at. The 20-seed
+rows account for 40 of its 57 converter transients.
