@@ -42,8 +42,9 @@ run that covers it. Cases S1 and S2 come from the second review.
        joins the output to the inductor and VOUT collapses.
      - high
      - The gate is reset-dominant and is held reset outside the high-side
-       window, below the VOUT power-on level and 100 ns after turn-on by a
-       backstop.
+       window, below the VOUT power-on level, and by a backstop about 100 ns
+       after turn-on. The backstop's delay is a design figure, not yet
+       timed in a bench of its own.
      - light bench starts with the gate forced on and the hand-over latch
        forced to the absent kick rail, and its rows are read from 5 us on;
        holdup row.

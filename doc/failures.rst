@@ -65,7 +65,7 @@ current is 18 uA.
 Between phases the sense source stayed on VOUT while the disabled drain was
 pulled to ground, so the sense device carried its full current all the
 time and the idle bench read 15.2 uA of control current. The disabled drain
-is now parked at VOUT, and the idle bench reads 1.84 uA.
+is now parked at VOUT, and after the fix the idle bench read 1.84 uA at tt.
 
 8. Regulation comparator offset under mismatch
 ----------------------------------------------

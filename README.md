@@ -109,9 +109,13 @@ the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list `signoff/pending`, which CI
 prints.
 
-Other targets run a design bench by hand at tt: `make zcd` (trip point and
-delay), `make regcmp` (decision time and hysteresis), `make selector` and
-`make clkin`.
+Other targets run a bench that no row reads, by hand: `make zcd` (trip
+point and delay), `make regcmp` (decision time and hysteresis),
+`make selector`, `make clkin`, and the two cases of the second design review,
+`make startup_weak` (start-up at 50 mV from a 1.1 V kick rail) and
+`make interrupt` (the TEG pauses with a kick rail present). They run at tt
+and 27 C unless SECTION, TEMP and VDD name another corner, for example
+`make startup_weak SECTION=ff TEMP=70`.
 
 ## 5. Files
 
@@ -136,7 +140,9 @@ from VOUT onto LX, and about 5 ns after that a trip is accepted. The
 detector fires when LX - VOUT falls to its built-in offset of about 24 mV,
 early by its own delay and that of the gate and driver, so the channel stops
 near zero current. The gate is reset-dominant: it is held reset outside the
-high-side window, below the core's power-on level and 100 ns after turn-on.
+high-side window, below the core's power-on level, and by a backstop about
+100 ns after turn-on (400 nA into 50 fF by design; the backstop has not yet
+been timed in a bench of its own).
 
 The selector feeds VDDC from the kick rail through a hold switch until the
 core's power-on detector sees VOUT above 1.38 V (tt). The hand-over latch
