@@ -14,7 +14,7 @@ converter was brought up at tt, with its cause and the fix that was made.
 The common-gate reference diode was switched with the detector, so its gate
 floated to VOUT less a threshold between high-side phases and took about
 50 ns to settle once enabled. The detector never saw positive current.
-The reference side is now a stack of ten pfets that runs at 200 nA all the
+The reference side is now a stack of ten pfets that runs at 170 nA all the
 time, at the sense side's current density, and a 1.8 pF MIM holds the gate
 to VOUT.
 
@@ -57,7 +57,7 @@ behind a 100 kohm and 3 pF filter.
 The trip was blanked for only 2.5 ns after the hand-over, less than the
 detector needed to see positive current at 50 mV, so the high side turned
 off at 55 % to 60 % of the peak. Blanking is now about 5 ns and the sense
-current is 18 uA.
+current is 21 uA at tt.
 
 7. Disabled detector drew 14 uA
 -------------------------------

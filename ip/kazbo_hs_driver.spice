@@ -9,6 +9,6 @@ xp2  n2      n1     vout vout sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74 as=1.
 xn2  n2      n1     vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58  $ half of xp2
 * Strong pull-up, so the switch turns off within 0.3 ns of the trip
 xp3  hs_gate n2     vout vout sky130_fd_pr__pfet_01v8 w=5   l=0.15 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ x4, 0.15 pF switch gate
-xn3  hs_gate n2     vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ pull-down turns the switch on, 2 ns is enough
+xn3  hs_gate n2     vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ pull-down turns the switch on
 
 .ends kazbo_hs_driver

@@ -12,7 +12,7 @@
 * diode before the high side takes over and sits at 0 V while the low side is
 * on.
 xsa  src   sense vout vout sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58  ps=20.58  $ outruns the LX switch's leak after turn-off
-xsb  src   swg   lx   vout sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58  ps=20.58  $ 4 mV at 12 uA, part of the offset
+xsb  src   swg   lx   vout sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58  ps=20.58  $ 6 mV at 21 uA at tt, part of the offset
 xsx1 swg   vout  lx   vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42  $ minimum, gate charge only
 xsx2 swg   lx    vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42  $ minimum, gate charge only
 xsbn swg   sense vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ overrides the pair once LX is near VOUT
@@ -21,7 +21,7 @@ xsbn swg   sense vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.5
 * Common-gate pair, one n-well on VOUT
 * ------------------------------------------------------------------------------
 * The reference side is a stack at 1/100 of the sense side's W/L, so it runs
-* always at 200 nA near the sense side's current density. The density ratio
+* always at about 170 nA near the sense side's current density. The density ratio
 * and the sense switch set the trip at LX - VOUT of about 25 mV, early by the
 * detector, gate and driver delay.
 xm1  d1    gate  src  vout sky130_fd_pr__pfet_01v8 w=40   l=1    ad=11.6  as=11.6  pd=80.6   ps=80.6   $ 40 um2, 3 sigma offset 4 mV
@@ -44,9 +44,9 @@ xcg  gate  vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30                            
 * switching does not kick the line.
 xrf  vbn   vbf   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=18                                          $ 100 kohm
 xcf  vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=39 l=39                                                 $ 3 pF, 300 ns
-xen1 d1    en    s1   vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58  ps=16.58  $ switch, 20 mV at 18 uA
-xs1  s1    vbf   vss  vss  sky130_fd_pr__nfet_01v8 w=80   l=0.15 ad=23.2  as=23.2  pd=160.6  ps=160.6  $ 18 uA while enabled, short for little Miller charge
-xs2  gate  vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 200 nA, always
+xen1 d1    en    s1   vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58  ps=16.58  $ switch in series with the sink
+xs1  s1    vbf   vss  vss  sky130_fd_pr__nfet_01v8 w=80   l=0.15 ad=23.2  as=23.2  pd=160.6  ps=160.6  $ 21 uA while enabled at tt, short for little Miller charge
+xs2  gate  vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 170 nA at tt, always
 * Disabled, the sense drain is parked at VOUT so the sense device, whose
 * source stays on VOUT, carries no current.
 xoff d1    en    vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42  $ minimum, parks d1
