@@ -79,3 +79,12 @@ to 0.3 %. A 20-seed trip sweep at tt gave 12.3 mV of offset sigma at VOUT
 (58 mV before), with every seed between 1.768 V and 1.830 V. The price is a
 slower decision, 122 ns at tt and 142 ns at ss and 0 C at 3 mV of tap
 overdrive, against the plan's 100 ns.
+
+9. Core woke too late for the hand-over
+---------------------------------------
+
+The core's power-on detector, a long w=0.42 um pfet with its gate on VREF
+against a 20 nA sink, woke at 1.575 V and slept at 1.514 V at tt, well above
+the 1.35 V that the hand-over from a 1.1 V kick rail needs. The pfet is now
+w=4 um and l=0.5 um, and the detector wakes at 1.38 V and sleeps at 1.30 V
+at tt (a VOUT ramp on the phase block alone).
