@@ -16,6 +16,7 @@
 .include ../ip/kazbo_hs_driver.spice
 .include ../ip/kazbo_zcd.spice
 .include ../ip/kazbo_phase.spice
+.include ../ip/kazbo_vok.spice
 .include ../ip/kazbo_regcmp.spice
 
 * LX rings near 70 MHz after every turn-off. Gear damps the integration

@@ -1,10 +1,10 @@
 * ==============================================================================
 * kazbo_core.spice          detector, set-reset gate and high-side driver
 * ==============================================================================
-.subckt kazbo_core lx vout clk vref x_burst vbn hs_gate vok x_vok vss
+.subckt kazbo_core lx vout clk x_burst vbn hs_gate vok vss
 
-xzcd lx vout en sense vbn pos lxhi vss kazbo_zcd
-xph  clk vref x_burst pos lxhi vbn en sense hs_cmd vok x_vok vout vss kazbo_phase
+xzcd lx vout en hs_gate vbn pos lxhi vss kazbo_zcd
+xph  clk x_burst pos lxhi vbn en hs_cmd vok vout vss kazbo_phase
 xdrv hs_cmd hs_gate vout vss kazbo_hs_driver
 
 * ------------------------------------------------------------------------------

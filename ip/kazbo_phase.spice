@@ -1,7 +1,7 @@
 * ==============================================================================
 * kazbo_phase.spice         high-side set-reset gate and VOUT power-on
 * ==============================================================================
-.subckt kazbo_phase clk vref x_burst pos lxhi vbn en sense hs_cmd vok x_vok vout vss
+.subckt kazbo_phase clk x_burst pos lxhi vbn en hs_cmd vok vout vss
 
 * ------------------------------------------------------------------------------
 * Local PMOS bias
@@ -23,22 +23,6 @@ xnr1 bur  x_burst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 
 * ------------------------------------------------------------------------------
 xpc  clkb clk  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clock inverter, 1 fF-class load on the pin
 xnc  clkb clk  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ clock inverter, 1 fF-class load on the pin
-
-* ------------------------------------------------------------------------------
-* VOUT power-on detector
-* ------------------------------------------------------------------------------
-* A pfet from VOUT with its gate on VREF outruns a 20 nA sink once VOUT is
-* about a threshold above 0.6 V. A second pfet joins once awake, which gives
-* the hysteresis.
-xpk  k    vref vout vout sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wakes at 1.38 V, sleeps at 1.30 V at tt
-xpkh kh   vref vout vout sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58 $ x4, hysteresis
-xpks k    vok_b kh  vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
-xnk  k    vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 nA
-xpk1 vok_b k   vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, slow input edge
-xnk1 vok_b k   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, slow input edge
-xpk2 vok  vok_b vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic
-xnk2 vok  vok_b vss vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ minimum logic
-xpv  x_vok vok_b vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ x_vok sender
 
 * ------------------------------------------------------------------------------
 * High-side window: burst, clock low, VOUT awake
@@ -99,21 +83,20 @@ xpe3 en   enb  vout vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 p
 xne3 en   enb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND2 and buffer, drives 10 fF of enable
 
 * ------------------------------------------------------------------------------
-* Sense hand-over and trip blanking after turn-on
+* Trip blanking after turn-on
 * ------------------------------------------------------------------------------
-* The detector is switched onto LX about 1 ns after turn-on, once LX has
-* settled at VOUT + I * R, and off again at turn-off before LX moves. The
-* trip counts about 5 ns after the hand-over. A detector
+* The trip is ignored for about 6 ns after the high side is commanded on,
+* while the sense switch closes and the detector settles on LX. A detector
 * that is slow to see positive current ends the phase early, into the body
 * diode, which is safe.
-xpb1 b1    hs_cmd vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow stage, 1 ns hand-over
-xnb1 b1    hs_cmd vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage, 1 ns hand-over
+xpb1 b1    hs_cmd vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow stage, 1 ns
+xnb1 b1    hs_cmd vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage, 1 ns
 xpb2 pb2   hcb   vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic
-xpb5 sense b1    pb2  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic
-xnb2 sense hcb   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drops at turn-off at once
-xnb5 sense b1    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ minimum logic
-xpb3 b3    sense vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=3   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage, sets the blanking
-xnb3 b3    sense vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=3   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage, sets the blanking
+xpb5 settle b1    pb2  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic
+xnb2 settle hcb   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drops at turn-off at once
+xnb5 settle b1    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ minimum logic
+xpb3 b3    settle vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=3   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage, sets the blanking
+xnb3 b3    settle vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=3   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage, sets the blanking
 xpb4 blank b3  vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=3     ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage, sets the blanking
 xnb4 blank b3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=3     ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage, sets the blanking
 
