@@ -6,11 +6,11 @@
 * ------------------------------------------------------------------------------
 * Sense switch and park switch
 * ------------------------------------------------------------------------------
-* The sense switch is a 1/32 slice of the high-side switch on the same gate,
+* The sense switch is a 1/80 slice of the high-side switch on the same gate,
 * so it conducts exactly while the switch does and never forms a path from
 * LX to VOUT after turn-off. Its drop at the sink current is the offset, a
 * trip current that tracks the switch's resistance.
-xsb  src   hs_gate lx   vout sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.73 as=0.73 pd=5.58  ps=5.58  $ 1/32 of the switch, 1.3 kohm
+xsb  src   hs_gate lx   vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ 1/80 of the switch, 3.2 kohm
 xsa  src   hgb   vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ parks src at VOUT while the switch is off
 * High threshold: the park switch opens before the sense switch closes and
 * closes only after it has opened.
@@ -22,19 +22,21 @@ xhn  hgb   hs_gate vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12
 * ------------------------------------------------------------------------------
 * Equal devices at equal currents, each side as two units for the common
 * centroid.
-xm1a d1    g     src  vout sky130_fd_pr__pfet_01v8 w=5    l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense, 10 um2 a side
-xm1b d1    g     src  vout sky130_fd_pr__pfet_01v8 w=5    l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense unit
-xm2a g     g     vout vout sky130_fd_pr__pfet_01v8 w=5    l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58 $ reference unit
-xm2b g     g     vout vout sky130_fd_pr__pfet_01v8 w=5    l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58 $ reference unit
+xm1a d1    g     src  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ sense, 10 um2 a side, weak inversion
+xm1b d1    g     src  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ sense unit
+xm2a g     g     vout vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ reference unit
+xm2b g     g     vout vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ reference unit
 
 * ------------------------------------------------------------------------------
 * Sinks
 * ------------------------------------------------------------------------------
-* 200 units of the bias at the same length, on a filtered copy of the line
-* so the enable edges do not kick it.
+* 100 units of the bias at the same length, on a filtered copy of the line
+* so the enable edges do not kick it. The sinks' drains swing by about
+* 0.8 V at each enable, which the reservoir capacitor holds to a few mV.
 xrf  vbn   vbf   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=18                                          $ 100 kohm
-xs1  n1    vbf   vss  vss  sky130_fd_pr__nfet_01v8 w=100  l=1    ad=29   as=29   pd=200.6 ps=200.6 $ sense sink, 20 uA
-xs2  n2    vbf   vss  vss  sky130_fd_pr__nfet_01v8 w=100  l=1    ad=29   as=29   pd=200.6 ps=200.6 $ reference sink, 20 uA
+xcf  vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                $ 1.8 pF, holds vbf against the enable kick
+xs1  n1    vbf   vss  vss  sky130_fd_pr__nfet_01v8 w=100  l=1    ad=29   as=29   pd=200.6 ps=200.6 $ sense sink, 9 uA at tt
+xs2  n2    vbf   vss  vss  sky130_fd_pr__nfet_01v8 w=100  l=1    ad=29   as=29   pd=200.6 ps=200.6 $ reference sink
 xe1  d1    en    n1   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ enable, small on d1
 xe2  g     en    n2   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ enable, matches xe1
 xoff d1    en    vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ parks d1 high while disabled
