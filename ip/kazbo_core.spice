@@ -3,8 +3,8 @@
 * ==============================================================================
 .subckt kazbo_core lx vout clk x_burst vbn hs_gate vok vss
 
-xzcd lx vout en hs_gate vbn pos lxhi vss kazbo_zcd
-xph  clk x_burst pos lxhi vbn en hs_cmd vok vout vss kazbo_phase
+xzcd lx vout hs_gate vbn pos lxhi vss kazbo_zcd
+xph  clk x_burst pos lxhi vbn hs_cmd vok vout vss kazbo_phase
 xdrv hs_cmd hs_gate vout vss kazbo_hs_driver
 
 * ------------------------------------------------------------------------------
@@ -12,7 +12,6 @@ xdrv hs_cmd hs_gate vout vss kazbo_hs_driver
 * ------------------------------------------------------------------------------
 cw1  pos     vss 5f
 cw2  lxhi    vss 5f
-cw3  en      vss 10f
 cw4  hs_cmd  vss 5f
 cw5  hs_gate vss 20f
 

@@ -1,7 +1,7 @@
 * ==============================================================================
 * kazbo_phase.spice         high-side set-reset gate and VOUT power-on
 * ==============================================================================
-.subckt kazbo_phase clk x_burst pos lxhi vbn en hs_cmd vok vout vss
+.subckt kazbo_phase clk x_burst pos lxhi vbn hs_cmd vok vout vss
 
 * ------------------------------------------------------------------------------
 * Local PMOS bias
@@ -71,16 +71,6 @@ xnh2 nh1  arm  nh2  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 p
 xnh3 nh2  cyc  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ NAND3 on the trip path, nfets 1.5x for the stack
 xph4 hs_cmd hcb vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND3 on the trip path, nfets 1.5x for the stack
 xnh4 hs_cmd hcb vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NAND3 on the trip path, nfets 1.5x for the stack
-
-* ------------------------------------------------------------------------------
-* Detector enable: window, not done
-* ------------------------------------------------------------------------------
-xpe1 enb  cyc  vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND2 and buffer, drives 10 fF of enable
-xpe2 enb  doneb vout vout sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND2 and buffer, drives 10 fF of enable
-xne1 enb  cyc  ne1  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND2 and buffer, drives 10 fF of enable
-xne2 ne1  doneb vss vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND2 and buffer, drives 10 fF of enable
-xpe3 en   enb  vout vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NAND2 and buffer, drives 10 fF of enable
-xne3 en   enb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND2 and buffer, drives 10 fF of enable
 
 * ------------------------------------------------------------------------------
 * Trip blanking after turn-on
