@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
 
-.PHONY: deps test function signoff
+.PHONY: deps test tables function signoff
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -17,6 +17,14 @@ deps:
 
 test: deps
 	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Sizer tables, gm/ID and inverter delay at every locked corner
+# ------------------------------------------------------------------------------
+TABLES = build/tables
+
+tables:
+	$(PYTHON) -m kazbo.tables $(TABLES)
 
 # ------------------------------------------------------------------------------
 # Main job: the function bench with a plot of VOUT, LX and the inductor current
