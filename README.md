@@ -117,16 +117,37 @@ point and delay), `make regcmp` (decision time and hysteresis),
 and 27 C unless SECTION, TEMP and VDD name another corner, for example
 `make startup_weak SECTION=ff TEMP=70`.
 
+The devices are sized from tables that `make tables` sweeps in ngspice at
+the three corners into `build/tables/` (about 15 s of CPU, run by CI). The
+gm/ID tables hold nfet_01v8, nfet_01v8_lvt and pfet_01v8 at 5 um of width,
+lengths from the shortest allowed to 4 um, VGS from 0 to 1.8 V and VDS of
+0.9 V. The delay table holds inverters with a pfet twice the nfet at 1.8 V,
+from 0.42 to 16 um of nfet into 5 to 300 fF, each driven by an inverter a
+quarter of its width. `python3 -m kazbo.sizer` reads them, for example:
+
+```
+python3 -m kazbo.sizer --corner tt --corner ss_cold device pfet_01v8 --length-um 1 --current-ua 20 --gm-id 8
+python3 -m kazbo.sizer --corner ff_hot stage --load-ff 150 --delay-ps 100
+python3 -m kazbo.sizer chain --load-ff 150 0.75,1.5 3,6 10,25
+```
+
+The first prints the width, VGS, current density, gm, intrinsic gain,
+transit frequency and capacitances of a device (`--width-um` in place of
+`--gm-id` gives the figures of a drawn device). The second gives the widths
+of an inverter for a delay, the third the delays of a tapered chain. A
+request outside a table, a length that is not swept or a missing or garbled
+table is an error.
+
 ## 5. Files
 
-| Folder     | Contents                                                          |
-|------------|-------------------------------------------------------------------|
-| `ip/`      | one hand-written SPICE subcircuit for each block, and kazbo_top   |
-| `benches/` | ngspice decks, the shared testbench parts and start states         |
-| `kazbo/`   | measurement of the converter waveforms, and the plot              |
-| `tests/`   | pytest cases on synthetic waveforms, inputs in `tests/cases/`     |
-| `signoff/` | sign-off configuration, the locked limits and the pending list     |
-| `doc/`     | design review table, design failures, plots                        |
+| Folder     | Contents                                                                       |
+|------------|--------------------------------------------------------------------------------|
+| `ip/`      | one hand-written SPICE subcircuit for each block, and kazbo_top                |
+| `benches/` | ngspice decks, the shared testbench parts and start states, the sizer's sweeps |
+| `kazbo/`   | measurement of the converter waveforms, the plot, the sizer and its tables     |
+| `tests/`   | pytest cases on synthetic waveforms and tables, inputs in `tests/cases/`       |
+| `signoff/` | sign-off configuration, the locked limits and the pending list                 |
+| `doc/`     | design review table, design failures, plots                                    |
 
 ## 6. Operation
 
