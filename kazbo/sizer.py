@@ -8,11 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-TABLES = Path("build/tables")
+from kazbo.tables import DELAY_COLUMNS, GMID_COLUMNS
 
-GMID_COLUMNS  = ["device", "length_um", "vgs_v", "id_ua_um", "gm_id_per_v", "gds_id_per_v",
-                 "cgg_ff_um", "cdd_ff_um"]
-DELAY_COLUMNS = ["width_n_um", "width_p_um", "load_ff", "rise_ps", "fall_ps", "input_ff"]
+TABLES = Path("build/tables")
 
 # Below this relative change of gm/ID between rows the device is on its
 # weak-inversion plateau, where gm/ID no longer sets the width.
@@ -137,19 +135,19 @@ def size_device(folder, corner, device, length_um, current_ua, gm_id=None, width
         place = place_of(np.log(id_ua_um), math.log(density), f"{device} L = {length_um:g} um, log id/W")
 
     density = math.exp(between(np.log(id_ua_um), place))
-    point = {"gm_id_per_v": between(gm_id_curve, place), "gds_id_per_v": between(gds_id, place),
-             "cgg_ff_um": between(cgg_ff_um, place), "cdd_ff_um": between(cdd_ff_um, place)}
+    gm_over_id = between(gm_id_curve, place)
     width = current_ua / density
-    gm_us = point["gm_id_per_v"] * current_ua
-    return {"width_um":      width,
-            "vgs_v":         between(vgs, place),
-            "gm_id_per_v":   point["gm_id_per_v"],
-            "id_ua_um":      density,
-            "gm_us":         gm_us,
-            "gain":          point["gm_id_per_v"] / point["gds_id_per_v"],
-            "ft_mhz":        gm_us * 1e-6 / (2 * math.pi * point["cgg_ff_um"] * width * 1e-15) / 1e6,
-            "cgg_ff":        point["cgg_ff_um"] * width,
-            "cdd_ff":        point["cdd_ff_um"] * width}
+    gm_us = gm_over_id * current_ua
+    cgg_ff = between(cgg_ff_um, place) * width
+    return {"width_um":    width,
+            "vgs_v":       between(vgs, place),
+            "gm_id_per_v": gm_over_id,
+            "id_ua_um":    density,
+            "gm_us":       gm_us,
+            "gain":        gm_over_id / between(gds_id, place),
+            "ft_mhz":      gm_us / (2 * math.pi * cgg_ff) * 1e3,
+            "cgg_ff":      cgg_ff,
+            "cdd_ff":      between(cdd_ff_um, place) * width}
 
 
 # ------------------------------------------------------------------------------

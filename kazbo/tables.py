@@ -19,7 +19,7 @@ LIMITS = ROOT / "signoff" / "kazbo.limits.toml"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 VDD_V     = 1.8
 SETTLED   = 0.05
-HALF_S    = 10.5e-9
+HALF_S    = 10.5e-9    # just before the deck's source falls
 
 GMID_COLUMNS  = ["device", "length_um", "vgs_v", "id_ua_um", "gm_id_per_v", "gds_id_per_v",
                  "cgg_ff_um", "cdd_ff_um"]
@@ -88,8 +88,9 @@ def fet_models(process):
 
 
 def simulate(folder, process, temp):
-    # The whole .lib section costs about 9 s of CPU a run, its FET files 0.2 s
-    # and the same figures, because the rest holds other devices.
+    # Only the FET files of the kit's .lib section are loaded. The whole
+    # section costs about 9 s of CPU a run against 0.2 s, and gave the same
+    # tables at all three corners.
     models = fet_models(process)
 
     folder.mkdir(parents=True, exist_ok=True)
