@@ -1,33 +1,39 @@
-KAZBO detector: trip point and delay on a falling LX ramp
+KAZBO detector: trip current and delay on a falling inductor current
 * ==============================================================================
-* zcd.sp                    detector trip current and delay
+* zcd.sp                    detector trip point and delay
 * ==============================================================================
-* The detector is enabled and sensing throughout. LX falls towards VOUT at
-* 7 mV/ns, the rate of 0.175 mA/ns through 40 ohm.
+* The inductor current flows through the real high-side switch into a 1.8 V
+* VOUT. The gate opens twice and the second phase is measured, so the
+* detector starts from the state a previous phase left. The ramp falls at
+* 0.175 mA/ns, the inductor's slope with VOUT at 1.8 V.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../ip/kazbo_zcd.spice
 .include ../ip/kazbo_bias.spice
+.include ../ip/kazbo_hs_switch.spice
 
-vout  vout  0 {1.8 + 0}
-vlx   lx    0 pwl(0 1.9 20n 1.9 40n 1.76)
-ven   en    0 {1.8 + 0}
-vsns  sense 0 {1.8 + 0}
+vout  vout    0 {1.8 + 0}
+vhsg  gate_in 0 dc 0 pwl(0 1.8 5n 1.8 5.5n 0 45n 0 45.5n 1.8 305n 1.8 305.5n 0)
+rhsg  gate_in hs_gate 100
+iind  0       lx dc 1m pwl(0 3m 20n 3m 42.86n -1m 50n -1m 51n 3m 320n 3m 342.86n -1m)
 xbias vout vbn vbp 0 kazbo_bias
-xzcd  lx vout en sense vbn pos lxhi 0 kazbo_zcd
+xhs   lx vout hs_gate hs_on 0 kazbo_hs_switch
+chs   hs_on   0 10f
+xzcd  lx vout hs_gate vbn pos lxhi 0 kazbo_zcd
+cpos  pos     0 5f
 
 .control
 set num_threads=1
-dc vlx 1.75 1.90 0.0005
-meas dc vtrip when v(pos)=0.9 rise=1
-let trip_mv = (vtrip - 1.8) * 1000
-print trip_mv
-tran 20p 40n
-meas tran tfire when v(pos)=0.9 fall=1
-let lx_at_fire = 1.9 - (tfire - 20n) * 7e6
-let fire_mv = (lx_at_fire - 1.8) * 1000
-let delay_ns = (dc1.vtrip - lx_at_fire) / 7e6 * 1e9
-print fire_mv
-print delay_ns
+dc iind 3m -1m -5u
+meas dc itrip when v(pos)=0.9 fall=1
+meas dc vtrip find v(lx) when v(pos)=0.9 fall=1
+tran 10p 345n
+meas tran tfire when v(pos)=0.9 fall=last
+meas tran ifire find i(vout) at=tfire
+let trip_ua = dc1.itrip * 1e6
+let trip_mv = (dc1.vtrip - 1.8) * 1000
+let fire_ua = ifire * 1e6
+let delay_ns = (dc1.itrip - ifire) / 0.175e-3
+print trip_ua trip_mv fire_ua delay_ns
 .endc
 .end

@@ -8,10 +8,11 @@
 * ------------------------------------------------------------------------------
 * Slices are fingers of the high-side switch (w=5, l=0.15) on its gate, so
 * they conduct exactly while it does and never join LX to VOUT after
-* turn-off. Eight in series on the sense side and one on the reference side
-* give a drop difference of 112 switch resistances at the sink current, so
-* the trip is a current (about 1 mA) that does not move with the switch's
-* resistance.
+* turn-off. Ten in series on the sense side and one on the reference side
+* give a drop difference of 144 switch resistances at the sink current, so
+* the trip is a current that does not move with the switch's resistance.
+* The count sets how early the trip comes, to cover the detector's own
+* delay and the gate's.
 xsb0 lx    hs_gate sb1   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1/16 of the switch each
 xsb1 sb1   hs_gate sb2   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
 xsb2 sb2   hs_gate sb3   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
@@ -19,7 +20,9 @@ xsb3 sb3   hs_gate sb4   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1
 xsb4 sb4   hs_gate sb5   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
 xsb5 sb5   hs_gate sb6   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
 xsb6 sb6   hs_gate sb7   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
-xsb7 sb7   hs_gate src   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
+xsb7 sb7   hs_gate sb8   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
+xsb8 sb8   hs_gate sb9   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
+xsb9 sb9   hs_gate src   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
 xrb  refs  hs_gate vout  vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ reference slice
 xsa  src   hgb     vout  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ parks src at VOUT while the switch is off
 
