@@ -4,4 +4,4 @@
 * Steady-state benches start in regulation: VOUT and VDDC up, the bias
 * running, the detector's gate and filter settled, the control on VOUT.
 .ic v(vout)=1.79 v(xdut.vddc)=1.79 v(teg)={teg}
-.ic v(xdut.vbn)=0.544 v(xdut.xcore.xzcd.vbf)=0.544
+.ic v(xdut.vbn)=0.544

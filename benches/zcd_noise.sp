@@ -8,13 +8,11 @@ KAZBO detector noise: .noise at the trip point, VOUT at 1.8 V
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../ip/kazbo_zcd.spice
-.include ../ip/kazbo_bias.spice
 
 vout  vout    0 {1.8 + 0}
 vlx   lx      0 {1.8 + 0} ac 1
 vhsg  hs_gate 0 0
-xbias vout vbn vbp 0 kazbo_bias
-xzcd  lx vout hs_gate vbn pos lxhi 0 kazbo_zcd
+xzcd  lx vout hs_gate pos lxhi 0 kazbo_zcd
 
 .control
 set num_threads=1

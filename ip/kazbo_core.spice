@@ -3,7 +3,7 @@
 * ==============================================================================
 .subckt kazbo_core lx vout clk x_burst vbn hs_gate vok vss
 
-xzcd lx vout hs_gate vbn pos lxhi vss kazbo_zcd
+xzcd lx vout hs_gate pos lxhi vss kazbo_zcd
 xph  clk x_burst pos lxhi vbn hs_cmd vok vout vss kazbo_phase
 xdrv hs_cmd hs_gate vout vss kazbo_hs_driver
 

@@ -49,11 +49,11 @@ xna3 armb lxhi vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 p
 xna4 armb arm  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum
 
 * ------------------------------------------------------------------------------
-* Done latch, set by the trip or the backstop, reset outside the window
+* Done latch, set by the trip or the backstop, reset after the armed latch
 * ------------------------------------------------------------------------------
-xpd1 pd1  cycb vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR latch, minimum
+xpd1 pd1  armb vout vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR latch, minimum
 xpd2 done doneb pd1 vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR latch, minimum
-xnd1 done cycb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum
+xnd1 done armb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum
 xnd2 done doneb vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum
 xpd3 pd3  setd vout vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NOR latch, minimum
 xpd4 doneb done pd3 vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NOR latch, minimum

@@ -1,7 +1,7 @@
 * ==============================================================================
 * kazbo_zcd.spice           zero-current detector, common gate on LX
 * ==============================================================================
-.subckt kazbo_zcd lx vout hs_gate vbn pos lxhi vss
+.subckt kazbo_zcd lx vout hs_gate pos lxhi vss
 
 * ------------------------------------------------------------------------------
 * Sense and reference slices
@@ -13,29 +13,17 @@
 * the trip is a current that does not move with the switch's resistance.
 * The count sets how early the trip comes, to cover the detector's own
 * delay and the gate's.
-xsb0 lx    hs_gate sb1   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1/16 of the switch each
-xsb1 sb1   hs_gate sb2   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
-xsb2 sb2   hs_gate sb3   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
-xsb3 sb3   hs_gate sb4   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
-xsb4 sb4   hs_gate sb5   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
-xsb5 sb5   hs_gate sb6   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
-xsb6 sb6   hs_gate sb7   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
-xsb7 sb7   hs_gate sb8   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
-xsb8 sb8   hs_gate sb9   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
-xsb9 sb9   hs_gate src   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice
+xsb0 lx    hs_gate src   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrb  refs  hs_gate vout  vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ reference slice
 xsa  src   hgb     vout  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ parks src at VOUT while the switch is off
 
 * ------------------------------------------------------------------------------
-* Switch-state inverters
+* Park switch control
 * ------------------------------------------------------------------------------
-* The park switch opens before the slices close and closes only after they
-* have opened (threshold near 1.2 V). The sinks run only while the switch is
-* firmly on (threshold near 0.5 V).
-xhp  hgb   hs_gate vout  vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ strong, high threshold
+* High threshold: the park switch opens before the slices close and closes
+* only after they have opened.
+xhp  hgb   hs_gate vout  vout sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ strong, threshold near 1.2 V
 xhn  hgb   hs_gate vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42  ps=1.42  $ weak
-xlp  en    hs_gate vout  vout sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42  ps=1.42  $ weak, low threshold
-xln  en    hs_gate vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ strong
 
 * ------------------------------------------------------------------------------
 * Common-gate pair, one n-well on VOUT
@@ -46,24 +34,24 @@ xln  en    hs_gate vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0
 xm1a d1    g       src   vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ sense, 10 um2 a side, weak inversion
 xm1b d1    g       src   vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ sense unit
 xm2a g     g       refs  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ reference unit
-xm2b g     g       refs  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ reference unit
+xm2b g     g       refs  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm2c g     g       refs  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm2d g     g       refs  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
 xgp  g     hs_gate vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ holds g low while the switch is off
 
 * ------------------------------------------------------------------------------
 * Sinks
 * ------------------------------------------------------------------------------
-* 100 units of the bias at the same length, on a filtered copy of the line.
-* Switches on both ends leave the sinks' drains where they were between
-* phases, so an enable moves vbf by a few mV only.
-xrf  vbn   vbf     vss        sky130_fd_pr__res_xhigh_po w=0.35 l=18                                        $ 100 kohm
-xcf  vbf   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                    $ 1.8 pF, 300 ns with xrf
-xs1  n1    vbf     s1    vss  sky130_fd_pr__nfet_01v8 w=100  l=1    ad=29   as=29   pd=200.6 ps=200.6 $ sense sink, 9 uA at tt
-xs2  n2    vbf     s2    vss  sky130_fd_pr__nfet_01v8 w=100  l=1    ad=29   as=29   pd=200.6 ps=200.6 $ reference sink
-xe1  d1    en      n1    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ enable, small on d1
-xe2  g     en      n2    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ enable, matches xe1
-xq1  s1    en      vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ source enable, 2 mV at 9 uA
-xq2  s2    en      vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ source enable, matches xq1
-xoff d1    en      vout  vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ parks d1 high while disabled
+* A resistor from VOUT sets the sink current only while the switch is on,
+* so the detector draws nothing between phases and needs no bias line. The
+* current sets the detector's speed, not its trip.
+xen  rt    hs_gate vout  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ opens with the slices
+xrf  rt    vb      vss        sky130_fd_pr__res_xhigh_po w=0.35 l=18                                         $ 100 kohm, 11 uA at tt
+xd   vb    vb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ reference diode
+xvbo vb    hs_gate vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ clears vb at turn-off
+xs1  d1    vb      vss   vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense sink, 2.5 diodes
+xs2  g     vb      vss   vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58 $ reference sink
+xoff d1    hgb     vout  vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ parks d1 high while the switch is off
 
 * ------------------------------------------------------------------------------
 * Gain stages
