@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
 
-.PHONY: deps test function signoff
+.PHONY: deps test function signoff layout layout_png
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -27,9 +27,20 @@ function: deps
 		doc/function_$(CORNER).png --from 20e-6 --to 30e-6
 
 # ------------------------------------------------------------------------------
+# Drawn core: the GDS under build/ and its picture in doc/
+# ------------------------------------------------------------------------------
+GDS = build/layout/kazbo_core.gds
+
+layout:
+	$(PYTHON) layout/kazbo_core.py $(GDS)
+
+layout_png: layout
+	MPLCONFIGDIR=$${MPLCONFIGDIR:-$$(mktemp -d)} $(PYTHON) layout/plot_gds.py $(GDS) doc/kazbo_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Sign-off, every configuration whole
 # ------------------------------------------------------------------------------
-signoff:
+signoff: layout
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; \
 	done

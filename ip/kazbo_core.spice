@@ -7,13 +7,4 @@ xzcd lx vout en hs_gate vbn pos lxhi vss kazbo_zcd
 xph  clk x_burst pos lxhi vbn en hs_cmd vok vout vss kazbo_phase
 xdrv hs_cmd hs_gate vout vss kazbo_hs_driver
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads, dropped once drawn
-* ------------------------------------------------------------------------------
-cw1  pos     vss 5f
-cw2  lxhi    vss 5f
-cw3  en      vss 10f
-cw4  hs_cmd  vss 5f
-cw5  hs_gate vss 20f
-
 .ends kazbo_core
