@@ -191,9 +191,12 @@ FILTER = ("xrf", "vbn", "vbf", FILTER_W, FILTER_L)     # res_xhigh_po, body on V
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
-PORTS  = ["lx", "vout", "clk", "x_burst", "vbn", "hs_gate", "vok", "vss"]
-SHARED = ["en", "pos", "lxhi", "hs_cmd", "hs_gate", "vbn"]
-SUPPLY = {"p": "vout", "n": "vss"}
+PORTS   = ["lx", "vout", "clk", "x_burst", "vbn", "hs_gate", "vok", "vss"]
+LEAVING = ["en", "pos", "lxhi", "hs_cmd", "hs_gate", "vbn", "lx", "clk", "x_burst", "vok"]
+SUPPLY  = {"p": "vout", "n": "vss"}
+SPINE   = {"vss": 0.5, "vout": 3.0}   # left edges of the 1.8 um met2 supply spines
+SPINE_X = 5.6                        # first met3 spine of a net that leaves a block
+X0      = SPINE_X + 0.8 * len(LEAVING) + 0.6
 
 top = gdstk.Cell("kazbo_core")
 
@@ -313,12 +316,12 @@ def block(devices, y0, x0, resistor_part=None, capacitor=None):
     if capacitor:
         track_x[capacitor[1]].append(cap_x + capacitor[3] / 2)
 
-    # Nets whose spans do not overlap share a track; nets that leave the block
-    # run to the right edge and keep a track of their own.
+    # Nets whose spans do not overlap share a track. A net that leaves the
+    # block runs left to its spine.
     ends, track = [], {}
-    for net in sorted(track_x, key=lambda net: min(track_x[net])):
-        start = min(track_x[net]) - 0.2
-        end = float("inf") if net in SHARED + PORTS else max(track_x[net]) + 0.2
+    for net in sorted(track_x, key=lambda net: min(track_x[net]) - 1000 * (net in LEAVING)):
+        start = -1000 if net in LEAVING else min(track_x[net]) - 0.2
+        end = max(track_x[net]) + 0.2
         free = [i for i, last in enumerate(ends) if last + 0.3 < start]
         track[net] = free[0] if free else len(ends)
         ends[track[net]:track[net] + 1] = [end]
@@ -365,7 +368,7 @@ def block(devices, y0, x0, resistor_part=None, capacitor=None):
 
         # Rail with its taps
         r0, r1 = origin + sign * rail, origin + sign * (rail + RAIL)
-        box(MET1, x0 - 6.0, r0, right, r1)
+        box(MET1, SPINE["vss"] - 0.2, r0, right, r1)
         t0, t1 = origin + sign * (rail + 0.095), origin + sign * (rail + 0.505)
         box(TAP, x0, t0, right - 0.5, t1)
         box(LI, x0, t0, right - 0.5, t1)
@@ -379,9 +382,8 @@ def block(devices, y0, x0, resistor_part=None, capacitor=None):
             box(NWELL, x0 - 0.6, origin - 0.5, right + 0.1, origin + rail + RAIL + 0.4)
 
         # Vias onto the supply spine
-        spine = x0 - 3.0 if kind == "p" else x0 - 5.5
         for i in range(3):
-            square(VIA1, spine + 0.5 + i * 0.4, (r0 + r1) / 2, 0.15)
+            square(VIA1, SPINE[SUPPLY[kind]] + 0.5 + i * 0.4, (r0 + r1) / 2, 0.15)
 
     # Backstop capacitor at the end of the n-row, bottom plate on VSS. The
     # top plate lands on its track through a met3 island well over 1.34 um
@@ -413,7 +415,6 @@ def block(devices, y0, x0, resistor_part=None, capacitor=None):
 # ------------------------------------------------------------------------------
 # Placement: driver at the bottom, set-reset gate, detector on top
 # ------------------------------------------------------------------------------
-X0 = 6.0
 blocks = []
 y = 0.0
 for devices, extra in ((DRIVER, {}), (PHASE, {"capacitor": BACKSTOP_CAP}), (ZCD, {"resistor_part": FILTER})):
@@ -421,35 +422,28 @@ for devices, extra in ((DRIVER, {}), (PHASE, {"capacitor": BACKSTOP_CAP}), (ZCD,
     y = blocks[-1]["top"] + 1.5
 height = blocks[-1]["top"]
 
-# Shared nets on met3 spines, ports at the right edge
-spines = {}
-edge = max(part["right"] for part in blocks) + 1.5
-for net in SHARED:
-    spines[net] = edge + 0.4
-    edge += 1.2
-width = edge + 1.0
+# Tracks and met3 spines of the nets that leave a block; signal ports run down
+# to the bottom edge
 for part in blocks:
     for net in part["nets"]:
         xs, y = part["track_x"][net], part["track_y"][net]
-        x1 = max(xs) + 0.2
-        if net in spines:
-            x1 = spines[net] + 0.3
-            square(VIA2, spines[net], y, 0.2)
-        elif net in PORTS:
-            x1 = width
-            label(MET2, net, width - 0.3, y)
-        box(MET2, min(xs) - 0.2, y - WIRE / 2, x1, y + WIRE / 2)
-for net, x in spines.items():
+        start = min(xs) - 0.2
+        if net in LEAVING:
+            start = SPINE_X + 0.8 * LEAVING.index(net) - 0.2
+            square(VIA2, start + 0.2, y, 0.2)
+        box(MET2, start, y - WIRE / 2, max(xs) + 0.2, y + WIRE / 2)
+for i, net in enumerate(LEAVING):
+    x = SPINE_X + 0.8 * i
     ys = [part["track_y"][net] for part in blocks if net in part["track_y"]]
-    box(MET3, x - 0.25, min(ys) - 0.3, x + 0.25, max(ys) + 0.3)
+    bottom = 0.0 if net in PORTS else min(ys) - 0.25
+    box(MET3, x - 0.2, bottom, x + 0.2, max(ys) + 0.25)
     if net in PORTS:
-        label(MET3, net, x, max(ys))
+        label(MET3, net, x, 0.3)
 
 # Supply spines on met2
-box(MET2, X0 - 5.5, 0.3, X0 - 3.7, height)
-box(MET2, X0 - 3.0, 0.3, X0 - 1.2, height)
-label(MET2, "vss", X0 - 4.6, 1.0)
-label(MET2, "vout", X0 - 2.1, height - 1.0)
+for net, x in SPINE.items():
+    box(MET2, x, 0.0, x + 1.8, height)
+    label(MET2, net, x + 0.9, 0.3)
 
 # ------------------------------------------------------------------------------
 # Output
@@ -459,4 +453,5 @@ output.parent.mkdir(parents=True, exist_ok=True)
 library = gdstk.Library("kazbo", unit=1e-6, precision=1e-9)
 library.add(top)
 library.write_gds(output)
-print(f"{output}: {width:.2f} x {height:.2f} um")
+(left, bottom), (right, top_edge) = top.bounding_box()
+print(f"{output}: {right - left:.2f} x {top_edge - bottom:.2f} um")

@@ -40,9 +40,9 @@ def main(source, target):
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha, label=name))
     for text in cell.labels:
-        axes.text(*text.origin, text.text, fontsize=6, ha="right", va="center")
+        axes.text(text.origin[0], y0 - 1.5, text.text, fontsize=6, rotation=90, ha="center", va="top")
     axes.set_xlim(x0 - 1, x1 + 1)
-    axes.set_ylim(y0 - 1, y1 + 1)
+    axes.set_ylim(y0 - 9, y1 + 1)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
     axes.set_title(f"{cell.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um", fontsize=9)
