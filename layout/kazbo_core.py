@@ -48,10 +48,38 @@ RAIL       = 0.60          # supply rail width
 # ------------------------------------------------------------------------------
 # Set-reset gate (kazbo_phase), final topology
 # ------------------------------------------------------------------------------
+# In placement order: the trip path (trip, done latch, high side on) stands
+# next to the spines on the left, so that pos and hs_cmd stay short.
 PHASE = [
     # name  type drain      gate       source   w          l          fingers
     ("xbs",  "n", "vbp",     "vbn",     "vss",   1.0,       2.0,       1),
     ("xbd",  "p", "vbp",     "vbp",     "vout",  1.0,       1.0,       1),
+    ("xpt1", "p", "posb",    "pos",     "vout",  1.0,       0.15,      1),
+    ("xnt1", "n", "posb",    "pos",     "vss",   0.5,       0.15,      1),
+    ("xpt2", "p", "tripb",   "blank",   "vout",  1.0,       0.15,      1),
+    ("xpt3", "p", "tripb",   "posb",    "vout",  1.0,       0.15,      1),
+    ("xnt2", "n", "tripb",   "posb",    "nt2",   1.5,       0.15,      1),
+    ("xnt3", "n", "nt2",     "blank",   "vss",   1.5,       0.15,      1),
+    ("xps1", "p", "setd",    "tripb",   "vout",  2.0,       0.15,      1),
+    ("xps2", "p", "setd",    "bsok",    "vout",  2.0,       0.15,      1),
+    ("xns1", "n", "setd",    "tripb",   "ns1",   1.5,       0.15,      1),
+    ("xns2", "n", "ns1",     "bsok",    "vss",   1.5,       0.15,      1),
+    ("xpd1", "p", "pd1",     "cycb",    "vout",  1.0,       0.15,      1),
+    ("xpd2", "p", "done",    "doneb",   "pd1",   1.0,       0.15,      1),
+    ("xnd1", "n", "done",    "cycb",    "vss",   0.5,       0.15,      1),
+    ("xnd2", "n", "done",    "doneb",   "vss",   0.5,       0.15,      1),
+    ("xpd3", "p", "pd3",     "setd",    "vout",  2.0,       0.15,      1),
+    ("xpd4", "p", "doneb",   "done",    "pd3",   2.0,       0.15,      1),
+    ("xnd3", "n", "doneb",   "setd",    "vss",   1.0,       0.15,      1),
+    ("xnd4", "n", "doneb",   "done",    "vss",   0.5,       0.15,      1),
+    ("xph1", "p", "hcb",     "cyc",     "vout",  1.0,       0.15,      1),
+    ("xph2", "p", "hcb",     "arm",     "vout",  1.0,       0.15,      1),
+    ("xph3", "p", "hcb",     "doneb",   "vout",  1.0,       0.15,      1),
+    ("xnh1", "n", "hcb",     "doneb",   "nh1",   1.5,       0.15,      1),
+    ("xnh2", "n", "nh1",     "arm",     "nh2",   1.5,       0.15,      1),
+    ("xnh3", "n", "nh2",     "cyc",     "vss",   1.5,       0.15,      1),
+    ("xph4", "p", "hs_cmd",  "hcb",     "vout",  1.0,       0.15,      1),
+    ("xnh4", "n", "hs_cmd",  "hcb",     "vss",   0.5,       0.15,      1),
     ("xpu",  "p", "x_burst", "vbp",     "vout",  1.0,       1.0,       1),
     ("xpr1", "p", "bur",     "x_burst", "vout",  0.42,      1.0,       1),
     ("xnr1", "n", "bur",     "x_burst", "vss",   0.42,      1.0,       1),
@@ -73,22 +101,6 @@ PHASE = [
     ("xpa4", "p", "armb",    "arm",     "pa3",   1.0,       0.15,      1),
     ("xna3", "n", "armb",    "lxhi",    "vss",   0.5,       0.15,      1),
     ("xna4", "n", "armb",    "arm",     "vss",   0.5,       0.15,      1),
-    ("xpd1", "p", "pd1",     "cycb",    "vout",  1.0,       0.15,      1),
-    ("xpd2", "p", "done",    "doneb",   "pd1",   1.0,       0.15,      1),
-    ("xnd1", "n", "done",    "cycb",    "vss",   0.5,       0.15,      1),
-    ("xnd2", "n", "done",    "doneb",   "vss",   0.5,       0.15,      1),
-    ("xpd3", "p", "pd3",     "setd",    "vout",  2.0,       0.15,      1),
-    ("xpd4", "p", "doneb",   "done",    "pd3",   2.0,       0.15,      1),
-    ("xnd3", "n", "doneb",   "setd",    "vss",   1.0,       0.15,      1),
-    ("xnd4", "n", "doneb",   "done",    "vss",   0.5,       0.15,      1),
-    ("xph1", "p", "hcb",     "cyc",     "vout",  1.0,       0.15,      1),
-    ("xph2", "p", "hcb",     "arm",     "vout",  1.0,       0.15,      1),
-    ("xph3", "p", "hcb",     "doneb",   "vout",  1.0,       0.15,      1),
-    ("xnh1", "n", "hcb",     "doneb",   "nh1",   1.5,       0.15,      1),
-    ("xnh2", "n", "nh1",     "arm",     "nh2",   1.5,       0.15,      1),
-    ("xnh3", "n", "nh2",     "cyc",     "vss",   1.5,       0.15,      1),
-    ("xph4", "p", "hs_cmd",  "hcb",     "vout",  1.0,       0.15,      1),
-    ("xnh4", "n", "hs_cmd",  "hcb",     "vss",   0.5,       0.15,      1),
     ("xpe1", "p", "enb",     "cyc",     "vout",  1.0,       0.15,      1),
     ("xpe2", "p", "enb",     "doneb",   "vout",  1.0,       0.15,      1),
     ("xne1", "n", "enb",     "cyc",     "ne1",   1.0,       0.15,      1),
@@ -105,16 +117,6 @@ PHASE = [
     ("xnb3", "n", "b3",      "settle",  "vss",   0.42,      3.0,       1),
     ("xpb4", "p", "blank",   "b3",      "vout",  0.42,      3.0,       1),
     ("xnb4", "n", "blank",   "b3",      "vss",   0.42,      3.0,       1),
-    ("xpt1", "p", "posb",    "pos",     "vout",  1.0,       0.15,      1),
-    ("xnt1", "n", "posb",    "pos",     "vss",   0.5,       0.15,      1),
-    ("xpt2", "p", "tripb",   "blank",   "vout",  1.0,       0.15,      1),
-    ("xpt3", "p", "tripb",   "posb",    "vout",  1.0,       0.15,      1),
-    ("xnt2", "n", "tripb",   "posb",    "nt2",   1.5,       0.15,      1),
-    ("xnt3", "n", "nt2",     "blank",   "vss",   1.5,       0.15,      1),
-    ("xps1", "p", "setd",    "tripb",   "vout",  2.0,       0.15,      1),
-    ("xps2", "p", "setd",    "bsok",    "vout",  2.0,       0.15,      1),
-    ("xns1", "n", "setd",    "tripb",   "ns1",   1.5,       0.15,      1),
-    ("xns2", "n", "ns1",     "bsok",    "vss",   1.5,       0.15,      1),
     ("xpq1", "p", "bsn",     "hs_cmd",  "vout",  0.42,      0.15,      1),
     ("xnq1", "n", "bsn",     "hs_cmd",  "nq1",   0.42,      0.15,      1),
     ("xnq2", "n", "nq1",     "vbn",     "vss",   4.0,       1.0,       1),
@@ -158,10 +160,20 @@ ARM_P_W,  ARM_N_W  = 1.0,  1.0      # xpa xna
 ARMB_P_W, ARMB_N_W = 2.0,  1.0      # xpb xnb
 LOGIC_L            = 0.15
 
-# The pair is placed A B B A between two dummies, which tie every terminal to
-# VOUT so that LVS drops them.
+# The gain and arming stages stand next to the spines, so that pos and lxhi
+# stay short. The pair is placed A B B A between two dummies, which tie every
+# terminal to VOUT so that LVS drops them.
 ZCD = [
     # name  type drain      gate       source   w          l          fingers
+    ("xp1",  "p", "o1",      "d1",      "vout",  GAIN1_P_W, LOGIC_L,   1),
+    ("xp2",  "p", "pos",     "o1",      "vout",  GAIN2_P_W, LOGIC_L,   1),
+    ("xpa",  "p", "a1",      "lx",      "vout",  ARM_P_W,   LOGIC_L,   1),
+    ("xpb",  "p", "lxhi",    "a1",      "vout",  ARMB_P_W,  LOGIC_L,   1),
+    ("xn1",  "n", "o1",      "d1",      "vss",   GAIN1_N_W, LOGIC_L,   1),
+    ("xn2",  "n", "pos",     "o1",      "vss",   GAIN2_N_W, LOGIC_L,   1),
+    ("xna",  "n", "a1",      "lx",      "vss",   ARM_N_W,   LOGIC_L,   1),
+    ("xnb",  "n", "lxhi",    "a1",      "vss",   ARMB_N_W,  LOGIC_L,   1),
+    ("xhn",  "n", "hgb",     "hs_gate", "vss",   HGB_N_W,   HGB_N_L,   1),
     ("dum1", "p", "vout",    "vout",    "vout",  PAIR_W,    PAIR_L,    1),
     ("xm1a", "p", "d1",      "g",       "src",   PAIR_W,    PAIR_L,    1),
     ("xm2a", "p", "g",       "g",       "vout",  PAIR_W,    PAIR_L,    1),
@@ -172,19 +184,10 @@ ZCD = [
     ("xsa",  "p", "src",     "hgb",     "vout",  PARK_W,    PARK_L,    1),
     ("xhp",  "p", "hgb",     "hs_gate", "vout",  HGB_P_W,   HGB_P_L,   1),
     ("xoff", "p", "d1",      "en",      "vout",  OFF_W,     OFF_L,     1),
-    ("xp1",  "p", "o1",      "d1",      "vout",  GAIN1_P_W, LOGIC_L,   1),
-    ("xp2",  "p", "pos",     "o1",      "vout",  GAIN2_P_W, LOGIC_L,   1),
-    ("xpa",  "p", "a1",      "lx",      "vout",  ARM_P_W,   LOGIC_L,   1),
-    ("xpb",  "p", "lxhi",    "a1",      "vout",  ARMB_P_W,  LOGIC_L,   1),
     ("xs1",  "n", "n1",      "vbf",     "vss",   SINK_W,    SINK_L,    SINK_FINGERS),
     ("xe1",  "n", "d1",      "en",      "n1",    ENABLE_W,  ENABLE_L,  1),
     ("xe2",  "n", "g",       "en",      "n2",    ENABLE_W,  ENABLE_L,  1),
     ("xs2",  "n", "n2",      "vbf",     "vss",   SINK_W,    SINK_L,    SINK_FINGERS),
-    ("xhn",  "n", "hgb",     "hs_gate", "vss",   HGB_N_W,   HGB_N_L,   1),
-    ("xn1",  "n", "o1",      "d1",      "vss",   GAIN1_N_W, LOGIC_L,   1),
-    ("xn2",  "n", "pos",     "o1",      "vss",   GAIN2_N_W, LOGIC_L,   1),
-    ("xna",  "n", "a1",      "lx",      "vss",   ARM_N_W,   LOGIC_L,   1),
-    ("xnb",  "n", "lxhi",    "a1",      "vss",   ARMB_N_W,  LOGIC_L,   1),
 ]
 FILTER = ("xrf", "vbn", "vbf", FILTER_W, FILTER_L)     # res_xhigh_po, body on VSS
 
