@@ -39,12 +39,12 @@ def main(source, target):
     for layer, colour, alpha, name in STYLE:
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha, label=name))
-    for text in cell.labels:
-        axes.text(text.origin[0], y0 - 1.5, text.text, fontsize=6, rotation=90, ha="center", va="top")
+    ports = sorted(cell.labels, key=lambda text: (text.origin[0], text.origin[1]))
+    axes.plot([text.origin[0] for text in ports], [text.origin[1] for text in ports], "k^", markersize=3)
     axes.set_xlim(x0 - 1, x1 + 1)
-    axes.set_ylim(y0 - 9, y1 + 1)
+    axes.set_ylim(y0 - 2, y1 + 1)
     axes.set_aspect("equal")
-    axes.set_xlabel("um")
+    axes.set_xlabel("um; ports (triangles) from the left: " + " ".join(text.text for text in ports), fontsize=8)
     axes.set_title(f"{cell.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um", fontsize=9)
     axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
     axes.tick_params(labelsize=7)
