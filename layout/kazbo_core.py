@@ -48,12 +48,24 @@ RAIL       = 0.60          # supply rail width
 # ------------------------------------------------------------------------------
 # Set-reset gate (kazbo_phase), final topology
 # ------------------------------------------------------------------------------
-# In placement order: the trip path (trip, done latch, high side on) stands
-# next to the spines on the left, so that pos and hs_cmd stay short.
+# In placement order: the trip path (blanking, trip, done latch, high side
+# on) stands next to the spines on the left, so that pos and hs_cmd stay
+# short. Blanking must sit beside the trip NAND because its L=3 stages drive
+# blank, and wire on that net lengthens the blanking time.
 PHASE = [
     # name  type drain      gate       source   w          l          fingers
     ("xbs",  "n", "vbp",     "vbn",     "vss",   1.0,       2.0,       1),
     ("xbd",  "p", "vbp",     "vbp",     "vout",  1.0,       1.0,       1),
+    ("xpb1", "p", "b1",      "hs_cmd",  "vout",  0.42,      1.0,       1),
+    ("xnb1", "n", "b1",      "hs_cmd",  "vss",   0.42,      1.0,       1),
+    ("xpb2", "p", "pb2",     "hcb",     "vout",  1.0,       0.15,      1),
+    ("xpb5", "p", "settle",  "b1",      "pb2",   1.0,       0.15,      1),
+    ("xnb2", "n", "settle",  "hcb",     "vss",   1.0,       0.15,      1),
+    ("xnb5", "n", "settle",  "b1",      "vss",   0.5,       0.15,      1),
+    ("xpb3", "p", "b3",      "settle",  "vout",  0.42,      3.0,       1),
+    ("xnb3", "n", "b3",      "settle",  "vss",   0.42,      3.0,       1),
+    ("xpb4", "p", "blank",   "b3",      "vout",  0.42,      3.0,       1),
+    ("xnb4", "n", "blank",   "b3",      "vss",   0.42,      3.0,       1),
     ("xpt1", "p", "posb",    "pos",     "vout",  1.0,       0.15,      1),
     ("xnt1", "n", "posb",    "pos",     "vss",   0.5,       0.15,      1),
     ("xpt2", "p", "tripb",   "blank",   "vout",  1.0,       0.15,      1),
@@ -107,16 +119,6 @@ PHASE = [
     ("xne2", "n", "ne1",     "doneb",   "vss",   1.0,       0.15,      1),
     ("xpe3", "p", "en",      "enb",     "vout",  2.0,       0.15,      1),
     ("xne3", "n", "en",      "enb",     "vss",   1.0,       0.15,      1),
-    ("xpb1", "p", "b1",      "hs_cmd",  "vout",  0.42,      1.0,       1),
-    ("xnb1", "n", "b1",      "hs_cmd",  "vss",   0.42,      1.0,       1),
-    ("xpb2", "p", "pb2",     "hcb",     "vout",  1.0,       0.15,      1),
-    ("xpb5", "p", "settle",  "b1",      "pb2",   1.0,       0.15,      1),
-    ("xnb2", "n", "settle",  "hcb",     "vss",   1.0,       0.15,      1),
-    ("xnb5", "n", "settle",  "b1",      "vss",   0.5,       0.15,      1),
-    ("xpb3", "p", "b3",      "settle",  "vout",  0.42,      3.0,       1),
-    ("xnb3", "n", "b3",      "settle",  "vss",   0.42,      3.0,       1),
-    ("xpb4", "p", "blank",   "b3",      "vout",  0.42,      3.0,       1),
-    ("xnb4", "n", "blank",   "b3",      "vss",   0.42,      3.0,       1),
     ("xpq1", "p", "bsn",     "hs_cmd",  "vout",  0.42,      0.15,      1),
     ("xnq1", "n", "bsn",     "hs_cmd",  "nq1",   0.42,      0.15,      1),
     ("xnq2", "n", "nq1",     "vbn",     "vss",   4.0,       1.0,       1),
