@@ -117,6 +117,10 @@ point and delay), `make regcmp` (decision time and hysteresis),
 and 27 C unless SECTION, TEMP and VDD name another corner, for example
 `make startup_weak SECTION=ff TEMP=70`.
 
+`make layout` draws the core into `build/layout/kazbo_core.gds`, which CI
+builds before `signoff run`, and `make layout_png` redraws its picture in
+`doc/kazbo_core_layout.png`.
+
 ## 5. Files
 
 | Folder     | Contents                                                          |
@@ -126,6 +130,7 @@ and 27 C unless SECTION, TEMP and VDD name another corner, for example
 | `kazbo/`   | measurement of the converter waveforms, and the plot              |
 | `tests/`   | pytest cases on synthetic waveforms, inputs in `tests/cases/`     |
 | `signoff/` | sign-off configuration, the locked limits and the pending list     |
+| `layout/`  | gdstk script of the drawn core, and the script of its picture      |
 | `doc/`     | design review table, design failures, plots                        |
 
 ## 6. Operation
@@ -160,3 +165,47 @@ load left out (`ngspice -b benches/heavy.sp`, run by hand while other runs
 shared the machine). The CI run of section 2 took 37.7 minutes on 8 cores,
 267 CPU-minutes, which is over the 30 minutes that CI aims at. The 20-seed
 rows account for 40 of its 57 converter transients.
+
+## 8. Layout
+
+The core (detector, set-reset gate and high-side driver) is drawn by
+`layout/kazbo_core.py`, one gdstk script, and no GDS is committed. Each block
+is a row of PMOS in an n-well on VOUT above a channel of met2 tracks, and a
+row of NMOS below it. An n-tap strip runs under the VOUT rail and a
+substrate tap strip under the VSS rail, so VSS is the only substrate tie.
+PMOS pins reach their tracks on met1 and NMOS pins on met3, which lets the
+two rows overlap without blocking each other. The blocks are stacked with
+the driver at the bottom and the detector on top. Their rails meet on two
+met2 supply spines at the left edge, and every net that leaves a block has
+a met3 spine beside them. The signal ports run down to the bottom edge.
+
+The detector's input pair is placed A B B A (xm1a, xm2a, xm2b, xm1b) in one
+row between two dummies, whose terminals are all tied to VOUT so that LVS
+drops them. Every unit has the same stubs to the same tracks. The backstop
+MIM capacitor (5 x 5 um) sits at the end of the set-reset gate's NMOS row,
+and the 18 um filter resistor in the detector's NMOS row. The trip path
+(blanking, trip, done latch, high side on) and the detector's gain stages
+stand next to the spines. The blanking stages must stay beside the trip
+NAND, because their long stages drive blank. A placement that left 28 fF on
+blank (7.5 fF here) read -36 % for the turn-off share at tt.
+
+The results below come from `signoff run signoff/kazbo_core.toml --only
+drc,lvs,pex` and `signoff sim signoff/kazbo_core.toml light --corner tt
+--samples 0` on the layout of this commit. The light bench on the extracted
+core is `benches/light_core.sp`, which differs from `benches/light.sp` only
+in the names of its start state, because the extracted core is flat.
+
+| Check | Result |
+|---|---|
+| Magic DRC, full rules | no error |
+| KLayout DRC, kit deck with front end, back end and grid | no error |
+| netgen LVS against ip/kazbo_core.spice | 101 devices and 8 ports match |
+| size | 144.4 x 61.8 um, 8922 um2 |
+| wiring capacitance (Magic, capacitance only) | 641.6 fF |
+| light bench at tt: turn-off share | +5.6 to +10.4 % (-30 to +40 %) |
+| light bench at tt: VOUT mean, ripple | 1.782 V, 32.8 mV |
+
+The ss_cold and ff_hot corners of the light bench have not been run on the
+extracted core.
+
+![layout of kazbo_core](doc/kazbo_core_layout.png)
