@@ -2,10 +2,10 @@ KAZBO light load on the extracted core: 50 mV TEG, 1 uA load, no kick rail
 * ==============================================================================
 * light_core.sp            regulation at light load, extracted core
 * ==============================================================================
-* The same bench as light.sp. Only the start state differs, because the
-* extracted core is flat and names its inner nets xzcd_vbf, xph_arm and so
-* on, and signoff renames inner nets only for a cell that the deck itself
-* instantiates, which kazbo_core is not here.
+* The same bench as light.sp with another start state. The extracted core
+* is flat and names its inner nets xzcd_vbf, xph_arm and so on. signoff
+* renames such probes for a cell that the deck instantiates itself, but here
+* kazbo_core sits inside kazbo_top, so the names are written out.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param teg=0.05 iload=1u kick=0 kick_off=1
