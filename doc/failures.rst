@@ -5,8 +5,11 @@
 Design failures
 ===============
 
-Each entry is a failure seen in simulation while the first transistor-level
-converter was brought up at tt, with its cause and the fix that was made.
+Each entry is a failure seen in simulation, with its cause and the fix that
+was made. Entries 1 to 9 were met while the first transistor-level converter
+was brought up at tt, and some of their fixes were replaced later. Entries
+from 10 on were met while the detector was redesigned for the corners and
+the mismatch seeds.
 
 1. Detector gate settled 50 ns after each enable
 ------------------------------------------------
@@ -88,3 +91,64 @@ against a 20 nA sink, woke at 1.575 V and slept at 1.514 V at tt, well above
 the 1.35 V that the hand-over from a 1.1 V kick rail needs. The pfet is now
 w=4 um and l=0.5 um, and the detector wakes at 1.38 V and sleeps at 1.30 V
 at tt (a VOUT ramp on the phase block alone).
+
+10. Second high-side path through the sense switches
+----------------------------------------------------
+
+The first detector moved its sense source from VOUT onto LX through two
+switches whose gates followed minimum-size logic. After the high side's
+gate rose, both stayed on for about 8 ns and carried the inductor current
+to about -1.1 mA from VOUT into LX. The sense switches are now fingers of
+the high-side switch on its own gate, so they conduct exactly while it
+does, and the park switch that holds the sense source at VOUT closes only
+after they have opened.
+
+11. Enable kicked the sinks' bias
+---------------------------------
+
+With the sinks mirrored from the bias line through a 100 kohm filter, the
+drains of the two 100 um sinks swung by about 0.8 V at every enable and
+lifted the filtered gate by 70 mV (28 mV with a 1.8 pF reservoir), so the
+sinks ran at two to seven times their current during the phase and the
+trip read early. Switching both ends of each sink took the kick to a few
+mV but left their drains floating between phases, and the next enable
+then depended on the history of the previous ones.
+
+12. Pair gate floated between phases
+------------------------------------
+
+Once the sinks were switched off between phases, the pair's gate drifted
+up towards VOUT less a threshold. At the next enable the sense device was
+off until the reference sink had pulled the gate down, about 10 ns, so the
+detector read zero current at once and tripped as soon as blanking ended.
+The gate is now held at ground while the switch is off, so the pair starts
+each phase conducting hard and settles from below.
+
+13. Trip followed the bias current under mismatch
+-------------------------------------------------
+
+With the offset made by the sink current through a chain of switch slices,
+the trip current was proportional to the bias current. The bias core's
+1 um2 units and its lvt mirror gave that current about 20 % of sigma over
+seeds, and a 20-seed run of the detector bench read trips from 612 to
+1589 uA (fire currents from -643 to +1527 uA). The offset now comes from a
+2:1 density ratio in the weak-inversion pair, with one equal slice on each
+side, so the sink current sets the delay but not the trip.
+
+14. Sink drain shared its charge with the compare node
+------------------------------------------------------
+
+A 300 um sink kept behind an enable switch left 0.1 pF on its drain. At
+each enable that charge pulled the compare node to about 0.45 V and the
+trip fired at the end of blanking (+54 % at tt). Parking the drain at VOUT
+instead made the compare node slew 0.1 pF more and the trip came 4 ns
+late. The sinks are now 5 um devices mirrored from a local diode that a
+resistor feeds from VOUT through a pfet on the switch's gate, so they run
+only while the switch is on and add no large node to the compare node.
+
+15. Slices of another width tracked the switch poorly
+-----------------------------------------------------
+
+A single 0.6 um slice against the switch's 5 um fingers gave a trip of
+1.49 mA at ss and 0 C against 1.03 mA at ff and 70 C, because the narrow
+device's threshold moves differently. The slices are whole 5 um fingers.
