@@ -18,8 +18,15 @@ PERIOD_S           = 1e-6
 COUT_F             = 1e-9
 TIME_SLACK_S       = 1e-12
 
+# A path from LX to VOUT conducts while the VOUT pin carries more than this
+# share of the cycle's peak. After conduction the pin carried at most 4 % of
+# the peak at tt (the switch node's ring), so a phase that ends within 10 %
+# of zero reads the edge of that band.
+CONDUCTION_SHARE   = 0.10
+LOOK_AHEAD_S       = 100e-9
+
 BENCH_FIGURES = {
-    "light":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "lx_max_v", "lx_min_v"],
+    "light":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "duty_pct", "lx_max_v", "lx_min_v"],
     "heavy":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "efficiency_pct", "lx_max_v", "lx_min_v"],
     "function": ["vout_mean_v", "vddc_min_v"],
     "startup":  ["startup_us", "vddc_min_v", "lx_max_v", "lx_min_v"],
@@ -193,17 +200,10 @@ def lx_min_v(lx):
     return float(np.min(lx))
 
 
-def startup_us(time, vout, level=STARTUP_LEVEL_V):
+def reach_us(time, vout, level=STARTUP_LEVEL_V):
     reached = first_reach(time, vout, level)
     if reached is None:
-        raise MeasureError(f"vout never reaches {level} V")
-    return 1e6 * reached
-
-
-def recovery_us(time, vout, level=STARTUP_LEVEL_V):
-    reached = first_reach(time, vout, level)
-    if reached is None:
-        raise MeasureError(f"vout never recovers to {level} V in the window")
+        raise MeasureError(f"vout never reaches {level} V after {1e6 * time[0]:.6g} us")
     return 1e6 * (reached - time[0])
 
 
@@ -230,32 +230,88 @@ def control_ua(time, ivout):
 
 
 # ------------------------------------------------------------------------------
-# High-side turn-off
+# High-side phases and turn-off
 # ------------------------------------------------------------------------------
 def turn_offs(time, hsg, vout):
     return rising_zero_crossings(time, hsg - (vout - GATE_OFFSET_V))
 
 
-def turn_off_shares(time, hsg, vout, il, start, stop, period=PERIOD_S):
-    shares = []
-    previous = -np.inf
-    for instant in turn_offs(time, hsg, vout):
-        if start <= instant <= stop:
-            begin = max(previous, instant - period, time[0])
-            _, current = clip(time, il, begin, instant)
-            peak = float(np.max(current))
-            if peak <= 0:
-                raise MeasureError(f"no positive inductor current before the turn-off at {1e6 * instant:.6g} us")
-            shares.append(100 * current[-1] / peak)
-        previous = instant
-    if not shares:
+def turn_ons(time, hsg, vout):
+    return rising_zero_crossings(time, (vout - GATE_OFFSET_V) - hsg)
+
+
+def cycle_peak(time, il, begin, end):
+    times, current = clip(time, il, begin, end)
+    index = int(np.argmax(current))
+    return float(times[index]), float(current[index])
+
+
+def conduction_end(time, ipin, begin, end, threshold):
+    times, current = clip(time, ipin, begin, end)
+    above = np.nonzero(np.abs(current) > threshold)[0]
+    if not above.size:
+        return None
+    last = above[-1]
+    if last == len(times) - 1:
+        return end
+
+    # Interpolate where |ipin| falls back through the threshold.
+    level = np.copysign(threshold, current[last])
+    fraction = (current[last] - level) / (current[last] - current[last + 1])
+    return float(times[last] + fraction * (times[last + 1] - times[last]))
+
+
+def phase_ends(time, hsg, vout, il, ipin, start, stop, period=PERIOD_S):
+    edges = turn_offs(time, hsg, vout)
+    ons = turn_ons(time, hsg, vout)
+    begin = time[0]
+    for edge in edges[edges <= stop]:
+        inside = edge >= start
+        opening = max(begin, edge - period)
+        peak_time, peak = cycle_peak(time, il, opening, edge)
+        if peak <= 0 or peak_time == opening:
+            if inside:
+                raise MeasureError(f"no rise of the inductor current before the turn-off at {1e6 * edge:.6g} us")
+            begin = edge
+            continue
+
+        # A gate that turns on again while the pin still conducts has not ended
+        # the phase, so the phase runs on to a later edge and keeps its peak.
+        following = ons[ons > edge]
+        rejoin = following[0] if following.size and following[0] < edge + LOOK_AHEAD_S else None
+        limit = min(edge + LOOK_AHEAD_S if rejoin is None else rejoin, time[-1])
+        threshold = CONDUCTION_SHARE * peak
+        instant = conduction_end(time, ipin, peak_time, limit, threshold)
+        if instant == limit and rejoin is not None:
+            continue
+        if instant is None or instant == limit:
+            if inside:
+                reason = "no current at the VOUT pin" if instant is None else \
+                         f"VOUT pin still conducts at {1e6 * limit:.6g} us"
+                raise MeasureError(f"{reason} in the phase ending at {1e6 * edge:.6g} us")
+            begin = edge
+            continue
+
+        begin = instant
+        if inside:
+            yield edge, 100 * float(np.interp(instant, time, il)) / peak
+
+
+def turn_off_shares(time, hsg, vout, il, ipin, start, stop, period=PERIOD_S):
+    shares = np.array([share for _, share in phase_ends(time, hsg, vout, il, ipin, start, stop, period)])
+    if not shares.size:
         raise MeasureError("no high-side turn-off in the window")
-    return np.array(shares)
+    return shares
 
 
-def hs_off_pct(time, hsg, vout, il, start, stop, period=PERIOD_S):
-    shares = turn_off_shares(time, hsg, vout, il, start, stop, period)
+def hs_off_pct(time, hsg, vout, il, ipin, start, stop, period=PERIOD_S):
+    shares = turn_off_shares(time, hsg, vout, il, ipin, start, stop, period)
     return float(np.min(shares)), float(np.max(shares))
+
+
+def duty_pct(time, hsg, vout, il, ipin, start, stop, period=PERIOD_S):
+    phases = sum(1 for _ in phase_ends(time, hsg, vout, il, ipin, start, stop, period))
+    return 100 * phases * period / (stop - start)
 
 
 # ------------------------------------------------------------------------------
@@ -298,7 +354,8 @@ FIGURE_COLUMNS = {
     "vddc_min_v":     ["vddc"],
     "startup_us":     ["vout"],
     "recovery_us":    ["vout"],
-    "hs_off_pct":     ["hsg", "vout", "il"],
+    "hs_off_pct":     ["hsg", "vout", "il", "ipin"],
+    "duty_pct":       ["hsg", "vout", "il", "ipin"],
     "efficiency_pct": ["vteg", "il", "vout", "iload", "hsg"],
     "control_ua":     ["ivout"],
 }
@@ -319,11 +376,13 @@ def figure(name, wave, part, start, stop, period, cout):
     if name == "vddc_min_v":
         return [vddc_min_v(full, wave["vddc"], start, stop)]
     if name == "startup_us":
-        return [startup_us(full, wave["vout"])]
+        return [reach_us(full, wave["vout"])]
     if name == "recovery_us":
-        return [recovery_us(part["time"], part["vout"])]
+        return [reach_us(part["time"], part["vout"])]
     if name == "hs_off_pct":
-        return list(hs_off_pct(full, wave["hsg"], wave["vout"], wave["il"], start, stop, period))
+        return list(hs_off_pct(full, wave["hsg"], wave["vout"], wave["il"], wave["ipin"], start, stop, period))
+    if name == "duty_pct":
+        return [duty_pct(full, wave["hsg"], wave["vout"], wave["il"], wave["ipin"], start, stop, period)]
     if name == "efficiency_pct":
         return [efficiency_pct(full, wave["vteg"], wave["il"], wave["vout"], wave["iload"], wave["hsg"],
                                start, stop, period, cout)]

@@ -131,20 +131,20 @@ STARTUP_CORNERS = [(0, 0.0), (20 * US, 1.2), (40 * US, 1.70), (50 * US, 1.78), (
 def test_startup_crossing():
     time = uneven_grid(0, 100 * US, 900, [corner[0] for corner in STARTUP_CORNERS])
     vout = ramp(time, STARTUP_CORNERS)
-    assert measure.startup_us(time, vout) == pytest.approx(45.0, abs=1e-9)
+    assert measure.reach_us(time, vout) == pytest.approx(45.0, abs=1e-9)
 
 
 def test_startup_takes_the_first_crossing():
     corners = [(0, 0.0), (30 * US, 1.76), (35 * US, 1.70), (60 * US, 1.80)]
     time = uneven_grid(0, 60 * US, 700, [corner[0] for corner in corners])
     vout = ramp(time, corners)
-    assert measure.startup_us(time, vout) == pytest.approx(30 * 1.74 / 1.76, abs=1e-9)
+    assert measure.reach_us(time, vout) == pytest.approx(30 * 1.74 / 1.76, abs=1e-9)
 
 
 def test_startup_never_reached():
     time = uneven_grid(0, 100 * US, 500)
     with pytest.raises(MeasureError, match="never reaches 1.74"):
-        measure.startup_us(time, 1.7 * time / time[-1])
+        measure.reach_us(time, 1.7 * time / time[-1])
 
 
 def test_recovery_from_the_window_start():
@@ -153,13 +153,13 @@ def test_recovery_from_the_window_start():
     vout = ramp(time, corners)
     inside = time >= 16 * US
     expected = (0.99 / 1.01) * 50.0
-    assert measure.recovery_us(time[inside], vout[inside]) == pytest.approx(expected, abs=1e-6)
+    assert measure.reach_us(time[inside], vout[inside]) == pytest.approx(expected, abs=1e-6)
 
 
 def test_recovery_never_reached():
     time = uneven_grid(0, 50 * US, 400)
-    with pytest.raises(MeasureError, match="never recovers"):
-        measure.recovery_us(time, 0.8 + 0.9 * time / time[-1])
+    with pytest.raises(MeasureError, match="never reaches 1.74 V after 0 us"):
+        measure.reach_us(time, 0.8 + 0.9 * time / time[-1])
 
 
 VDDC_CORNERS = [(0, 0.0), (2 * US, 0.6), (3 * US, 0.4), (5 * US, 1.1),
@@ -207,77 +207,165 @@ def test_control_current_of_pulses():
 # ------------------------------------------------------------------------------
 # High-side turn-off
 # ------------------------------------------------------------------------------
-RISE = 500 * NS
-FALL = 50 * NS
-EDGE = 10 * NS
+RISE       = 500 * NS
+FALL       = 50 * NS
+EDGE       = 10 * NS
+CUT        = 1e-12
+RING_SHARE = 0.04
+RING_HZ    = 70e6
+RING_TAU   = 200 * NS
+CONTROL_A  = 3e-6
 
 
-def turn_off_train(cycles, period=1 * US, lx_high=0.3, lx_low=-0.4):
-    il_points, gate_points, vout_points, lx_points = [], [], [], []
-    for k, (peak, share, level) in enumerate(cycles):
+def phase_train(cycles, period=1 * US, lx_high=0.3, lx_low=-0.4):
+    # Each cycle is (peak, share at the gate edge, share where the pin stops
+    # conducting, VOUT), or None for a period without a phase.
+    il_points, gate_points, vout_points, lx_points, phases = [], [], [], [], []
+    for k, cycle in enumerate(cycles):
+        if cycle is None:
+            continue
+        peak, gate_share, end_share, level = cycle
         begin = (k + 0.2) * period
-        crossing = begin + RISE + FALL * (1 - share)
+        release = begin + RISE
+        crossing = release + FALL * (1 - gate_share)
+        cut = release + FALL * (1 - end_share)
         edge_start = crossing - EDGE * (1 - measure.GATE_OFFSET_V / level)
-        late = crossing + 3 * NS
-        il_points += [(begin, 0), (begin + RISE, peak),
-                      (late, peak * (1 - (late - begin - RISE) / FALL)), (late + 5 * NS, 0)]
-        gate_points += [(begin + RISE, 1), (begin + RISE + 2 * NS, 0),
-                        (edge_start, 0), (edge_start + EDGE, 1)]
+        il_points += [(begin, 0), (release, peak), (cut, peak * end_share), (cut + 5 * NS, 0)]
+        gate_points += [(release, 1), (release + 2 * NS, 0), (edge_start, 0), (edge_start + EDGE, 1)]
         vout_points += [(begin, level), (begin + 0.9 * period, level)]
-        lx_points += [(begin, level), (begin + 1 * NS, 0), (begin + RISE, 0),
-                      (begin + RISE + 1 * NS, level + lx_high), (late + 5 * NS, level),
-                      (late + 7 * NS, lx_low), (late + 9 * NS, level)]
+        lx_points += [(begin, level), (begin + 1 * NS, 0), (release, 0),
+                      (release + 1 * NS, level + lx_high), (cut + 5 * NS, level),
+                      (cut + 7 * NS, lx_low), (cut + 9 * NS, level)]
+        phases.append((release, cut, peak))
     stop = (len(cycles) + 0.2) * period
     breaks = [point[0] for point in il_points + gate_points + vout_points + lx_points]
+    breaks += [cut + CUT for _, cut, _ in phases]
     time = uneven_grid(0, stop, 3000 * len(cycles), breaks, seed=len(cycles))
     vout = np.interp(time, *zip(*vout_points))
     gate = np.interp(time, *zip(*gate_points), left=1, right=1)
+    il = np.interp(time, *zip(*il_points), left=0, right=0)
+
+    # The pin carries the inductor current while a path conducts, then the
+    # switch node's ring through the switch capacitance, less the control current.
+    ipin = np.full_like(time, -CONTROL_A)
+    for release, cut, peak in phases:
+        conducting = (time >= release) & (time <= cut)
+        ipin[conducting] += il[conducting]
+        lag = time - cut - CUT
+        ringing = lag >= 0
+        ipin[ringing] += (RING_SHARE * peak * np.sin(2 * np.pi * RING_HZ * lag[ringing])
+                          * np.exp(-lag[ringing] / RING_TAU))
     return {
         "time": time,
         "vout": vout,
         "lx":   np.interp(time, *zip(*lx_points)),
-        "il":   np.interp(time, *zip(*il_points), left=0, right=0),
+        "il":   il,
         "hsg":  vout * gate,
+        "ipin": ipin,
     }
 
 
-def shares_of(wave, start=None, stop=None):
+def shares_of(wave, start=None, stop=None, period=1 * US):
     start, stop = measure.resolve_window(wave["time"], start, stop)
-    return measure.hs_off_pct(wave["time"], wave["hsg"], wave["vout"], wave["il"], start, stop)
+    return measure.hs_off_pct(wave["time"], wave["hsg"], wave["vout"], wave["il"], wave["ipin"],
+                              start, stop, period)
+
+
+REVERSE = (2e-3, 0.05, -0.50, 1.80)
+FORWARD = (4e-3, 0.60, 0.20, 1.80)
+
+
+@pytest.mark.parametrize("cycle, expected, by_gate", [
+    (REVERSE,                    -50.0, 5.0),
+    (FORWARD,                    20.0,  60.0),
+    ((3e-3, -0.25, -0.25, 1.80), -25.0, -25.0),
+    ((3e-3, 0.30, 0.30, 1.80),   30.0,  30.0),
+])
+def test_turn_off_where_the_pin_stops(cycle, expected, by_gate):
+    wave = phase_train([cycle])
+    assert shares_of(wave) == pytest.approx((expected, expected), abs=0.01)
+
+    # The gate edge alone reads the other value.
+    edge = measure.turn_offs(wave["time"], wave["hsg"], wave["vout"])[0]
+    peak = cycle[0]
+    assert 100 * np.interp(edge, wave["time"], wave["il"]) / peak == pytest.approx(by_gate, abs=0.01)
+
+
+def test_tail_to_zero_reads_the_threshold():
+    # A body diode that carries the current down to zero leaves the pin at the
+    # threshold share, so a phase that ends inside the band reads its edge.
+    peak = 4e-3
+    wave = phase_train([(peak, 0.60, 0.0, 1.80)])
+    expected = 100 * (measure.CONDUCTION_SHARE + CONTROL_A / peak)
+    assert shares_of(wave) == pytest.approx((expected, expected), abs=0.01)
 
 
 @pytest.mark.parametrize("cycles, expected", [
-    ([(4e-3, 0.10, 1.75), (2e-3, -0.25, 1.85)], (-25.0, 10.0)),
-    ([(2e-3, -0.25, 1.85), (4e-3, 0.10, 1.75)], (-25.0, 10.0)),
-    ([(4e-3, 0.30, 1.85), (2e-3, 0.10, 1.75)], (10.0, 30.0)),
-    ([(2e-3, 0.10, 1.75), (4e-3, 0.30, 1.85)], (10.0, 30.0)),
-    ([(3e-3, -0.05, 1.80), (1e-3, -0.20, 1.80), (2e-3, 0.35, 1.80)], (-20.0, 35.0)),
+    ([REVERSE, FORWARD], (-50.0, 20.0)),
+    ([FORWARD, REVERSE], (-50.0, 20.0)),
+    ([(4e-3, 0.30, 0.30, 1.85), (2e-3, 0.60, 0.15, 1.75)], (15.0, 30.0)),
+    ([(2e-3, 0.60, 0.15, 1.75), (4e-3, 0.30, 0.30, 1.85)], (15.0, 30.0)),
+    ([(3e-3, 0.05, -0.15, 1.80), (1e-3, -0.20, -0.20, 1.80), (2e-3, 0.50, 0.35, 1.80)], (-20.0, 35.0)),
 ])
 def test_turn_off_shares_worst_both_ways(cycles, expected):
-    assert shares_of(turn_off_train(cycles)) == pytest.approx(expected, abs=1e-6)
+    assert shares_of(phase_train(cycles)) == pytest.approx(expected, abs=0.01)
 
 
 def test_turn_off_window_keeps_its_own_cycles():
-    wave = turn_off_train([(4e-3, 0.10, 1.75), (2e-3, -0.25, 1.85)])
-    assert shares_of(wave, 1.0 * US, 2.2 * US) == pytest.approx((-25.0, -25.0), abs=1e-6)
-    assert shares_of(wave, 0.0, 1.0 * US) == pytest.approx((10.0, 10.0), abs=1e-6)
+    wave = phase_train([FORWARD, REVERSE])
+    assert shares_of(wave, 1.0 * US, 2.2 * US) == pytest.approx((-50.0, -50.0), abs=0.01)
+    assert shares_of(wave, 0.0, 1.0 * US) == pytest.approx((20.0, 20.0), abs=0.01)
 
 
 def test_turn_off_peak_starts_after_the_previous_turn_off():
-    wave = turn_off_train([(4e-3, 0.10, 1.75), (2e-3, -0.25, 1.85)])
-    shares = measure.hs_off_pct(wave["time"], wave["hsg"], wave["vout"], wave["il"],
-                                0.0, wave["time"][-1], period=2 * US)
-    assert shares == pytest.approx((-25.0, 10.0), abs=1e-6)
+    wave = phase_train([(4e-3, 0.60, 0.20, 1.75), (2e-3, 0.05, -0.50, 1.85)])
+    assert shares_of(wave, period=2 * US) == pytest.approx((-50.0, 20.0), abs=0.01)
 
 
 def test_turn_off_missing_in_window():
-    wave = turn_off_train([(4e-3, 0.10, 1.75)])
+    wave = phase_train([FORWARD])
     with pytest.raises(MeasureError, match="no high-side turn-off"):
         shares_of(wave, 0.0, 0.7 * US)
 
 
+def test_pin_still_conducting_after_the_look_ahead():
+    wave = phase_train([(2e-3, 0.05, -3.0, 1.80)])
+    with pytest.raises(MeasureError, match="still conducts"):
+        shares_of(wave)
+
+
+def test_phase_without_pin_current():
+    wave = phase_train([FORWARD])
+    wave["ipin"] = np.full_like(wave["time"], -CONTROL_A)
+    with pytest.raises(MeasureError, match="no current at the VOUT pin"):
+        shares_of(wave)
+
+
+def gate_pulse(wave, on, off):
+    pulse = np.interp(wave["time"], [on - 1 * NS, on, off, off + 1 * NS], [0, 1, 1, 0])
+    wave["hsg"] = wave["hsg"] * (1 - pulse)
+    return wave
+
+
+def test_gate_back_on_during_the_tail_is_one_phase():
+    wave = phase_train([FORWARD])
+    edge = measure.turn_offs(wave["time"], wave["hsg"], wave["vout"])[0]
+    gate_pulse(wave, edge + 5 * NS, edge + 12 * NS)
+    assert len(measure.turn_offs(wave["time"], wave["hsg"], wave["vout"])) == 2
+    assert shares_of(wave) == pytest.approx((20.0, 20.0), abs=0.01)
+    assert duty_of(wave, 0.0, 1.0 * US) == pytest.approx(100.0, abs=1e-9)
+
+
+def test_gate_pulse_without_a_new_peak_fails():
+    wave = phase_train([(3e-3, 0.30, 0.30, 1.80)])
+    edge = measure.turn_offs(wave["time"], wave["hsg"], wave["vout"])[0]
+    gate_pulse(wave, edge + 40 * NS, edge + 60 * NS)
+    with pytest.raises(MeasureError, match="no rise of the inductor current"):
+        shares_of(wave)
+
+
 def test_light_bench_prints_its_figures(tmp_path):
-    wave = turn_off_train([(4e-3, 0.10, 1.75), (2e-3, -0.25, 1.85)])
+    wave = phase_train([(4e-3, 0.60, 0.20, 1.75), (2e-3, 0.05, -0.50, 1.85)])
     path = write_wave(tmp_path / "light.dat", wave)
     vout_corners = [(0, 1.75), (0.2 * US, 1.75), (1.1 * US, 1.75), (1.2 * US, 1.85), (2.2 * US, 1.85)]
     times, levels = zip(*vout_corners)
@@ -285,19 +373,53 @@ def test_light_bench_prints_its_figures(tmp_path):
     assert printed(run("kazbo.measure", "light", path)) == [
         ("vout_mean_v", pytest.approx(mean, abs=1e-5)),
         ("ripple_mv",   pytest.approx(100.0, abs=1e-3)),
-        ("hs_off_pct",  pytest.approx(-25.0, abs=1e-4)),
-        ("hs_off_pct",  pytest.approx(10.0, abs=1e-4)),
+        ("hs_off_pct",  pytest.approx(-50.0, abs=0.01)),
+        ("hs_off_pct",  pytest.approx(20.0, abs=0.01)),
+        ("duty_pct",    pytest.approx(200 / 2.2, abs=1e-4)),
         ("lx_max_v",    pytest.approx(2.15, abs=1e-5)),
         ("lx_min_v",    pytest.approx(-0.4, abs=1e-5)),
     ]
 
 
 def test_single_turn_off_prints_twice(tmp_path):
-    wave = turn_off_train([(4e-3, 0.20, 1.80)])
+    wave = phase_train([(4e-3, 0.60, 0.20, 1.80)])
     path = write_wave(tmp_path / "single.dat", wave)
     figures = printed(run("kazbo.measure", "light", path))
     assert [value for name, value in figures if name == "hs_off_pct"] == \
-        [pytest.approx(20.0, abs=1e-4)] * 2
+        [pytest.approx(20.0, abs=0.01)] * 2
+
+
+# ------------------------------------------------------------------------------
+# Light-load duty
+# ------------------------------------------------------------------------------
+ON  = (2e-3, 0.30, 0.30, 1.80)
+OFF = None
+
+
+def duty_of(wave, start, stop):
+    return measure.duty_pct(wave["time"], wave["hsg"], wave["vout"], wave["il"], wave["ipin"], start, stop)
+
+
+def test_duty_of_bursts():
+    wave = phase_train([ON, ON, OFF, OFF, OFF, ON, OFF, OFF, OFF, OFF])
+    assert duty_of(wave, 0.0, 10 * US) == pytest.approx(30.0, abs=1e-9)
+    assert duty_of(wave, 1.0 * US, 6.0 * US) == pytest.approx(40.0, abs=1e-9)
+
+
+def test_duty_of_every_cycle():
+    wave = phase_train([ON] * 8)
+    assert duty_of(wave, 0.0, 8 * US) == pytest.approx(100.0, abs=1e-9)
+    assert duty_of(wave, 2.0 * US, 6.0 * US) == pytest.approx(100.0, abs=1e-9)
+
+
+def test_duty_of_a_window_without_phases():
+    # No high-side phase between 2 and 5 us reads 0 %, which is what the
+    # converter did. The light bench still fails on such a window, because
+    # hs_off_pct finds no turn-off in it.
+    wave = phase_train([ON, ON, OFF, OFF, OFF, ON])
+    assert duty_of(wave, 2.0 * US, 5.0 * US) == 0.0
+    with pytest.raises(MeasureError, match="no high-side turn-off"):
+        shares_of(wave, 2.0 * US, 5.0 * US)
 
 
 # ------------------------------------------------------------------------------
@@ -339,6 +461,10 @@ def burst_train(bursts, gaps, period=1 * US):
     vout = np.sqrt(2 * np.interp(time, *zip(*energy_points)) / COUT)
     gate = np.interp(time, *zip(*gate_points), left=1, right=1)
     il = np.interp(time, *zip(*il_points), right=0)
+    ipin = np.full_like(time, -CONTROL_A)
+    for end in ends:
+        falling = (time >= end - FALL) & (time <= end)
+        ipin[falling] += il[falling]
     wave = {
         "time":  time,
         "vout":  vout,
@@ -347,6 +473,7 @@ def burst_train(bursts, gaps, period=1 * US):
         "hsg":   vout * gate,
         "vteg":  np.full_like(time, VTEG),
         "iload": LOAD_W / vout,
+        "ipin":  ipin,
     }
     return wave, np.array(ends)
 
@@ -446,6 +573,9 @@ def test_idle_bench_prints_microamperes(tmp_path):
     ("garbled.dat",        ["line 4", "not numeric"]),
     ("short_line.dat",     ["line 4", "4 fields"]),
     ("missing_column.dat", ["missing column il"]),
+    ("missing_ipin.dat",   ["missing column ipin"]),
+    ("ipin_garbled.dat",   ["line 4", "not numeric"]),
+    ("ipin_not_a_number.dat", ["line 3", "non-finite ipin"]),
     ("not_a_number.dat",   ["line 3", "non-finite lx"]),
     ("time_stalls.dat",    ["time does not increase", "line 4"]),
     ("no_header.dat",      ["not a header"]),
@@ -455,13 +585,17 @@ def test_bad_file_fails(name, words):
     assert_fails(run("kazbo.measure", "light", CASES / name), *words)
 
 
+def test_heavy_bench_needs_the_pin_current():
+    assert_fails(run("kazbo.measure", "heavy", CASES / "missing_ipin.dat"), "missing column", "ipin")
+
+
 @pytest.mark.parametrize("arguments, words", [
     (["--to", 5e-6],                    ["outside the data"]),
     (["--from=-1e-6"],                  ["outside the data"]),
     (["--from", 2e-6, "--to", 1e-6],    ["empty"]),
 ])
 def test_window_outside_data_fails(tmp_path, arguments, words):
-    path = write_wave(tmp_path / "light.dat", turn_off_train([(4e-3, 0.10, 1.75)]))
+    path = write_wave(tmp_path / "light.dat", phase_train([FORWARD]))
     assert_fails(run("kazbo.measure", "light", path, *arguments), *words)
 
 
@@ -474,7 +608,7 @@ def test_missing_figure_fails(tmp_path):
 
 
 def test_plot_writes_small_png(tmp_path):
-    path = write_wave(tmp_path / "light.dat", turn_off_train([(4e-3, 0.10, 1.75)]))
+    path = write_wave(tmp_path / "light.dat", phase_train([FORWARD]))
     out = tmp_path / "light.png"
     result = run("kazbo.plot", path, out, "--from", 0.5e-6)
     assert result.returncode == 0, result.stderr
