@@ -45,13 +45,18 @@ VDD     ?= 1.8
 HAND     = zcd regcmp selector clkin startup_weak interrupt
 MEASURE_startup_weak = startup
 MEASURE_interrupt    = interrupt --from 16e-6
+KIT_LIB  = sky130A/libs.tech/combined/sky130.lib.spice
 
+# The deck's .lib line is rewritten from PDK_ROOT, and a deck whose line does
+# not match stops the run instead of simulating the typical section.
 .PHONY: $(HAND)
 $(HAND):
+	test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	rm -rf build/hand/$@ && mkdir -p build/hand/$@ && cp -r ip benches build/hand/$@/
 	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/hand/$@/benches/.spiceinit
-	sed -i 's#^\(\.lib .*sky130.lib.spice\) tt$$#\1 $(SECTION)\n.temp $(TEMP)#; s#^\.param vdd=1.8$$#.param vdd=$(VDD)#' \
+	sed -i 's#^\.lib .*/$(KIT_LIB) tt$$#.lib $(PDK_ROOT)/$(KIT_LIB) $(SECTION)\n.temp $(TEMP)#; s#^\.param vdd=1.8$$#.param vdd=$(VDD)#' \
 		build/hand/$@/benches/$@.sp
+	grep -qx '\.temp $(TEMP)' build/hand/$@/benches/$@.sp || { echo "$@.sp: no kit line to set" >&2; exit 1; }
 	cd build/hand/$@/benches && ngspice -b $@.sp > ../$@.log
 	grep -E '^[a-z_]+ += ' build/hand/$@/$@.log || true
 	$(if $(MEASURE_$@),$(PYTHON) -m kazbo.measure $(MEASURE_$@) build/hand/$@/benches/wave.txt)

@@ -2,7 +2,7 @@ KAZBO bias start-up
 * ==============================================================================
 * bias_start.sp             bias start-up from control rail ramps
 * ==============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/kazbo_bias.spice
 
 .param vdd=1.8

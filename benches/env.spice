@@ -53,4 +53,8 @@ rref  ref_src vref 10k
 vkick kick_src 0   pwl(0 {kick} {kick_off} {kick} {kick_off + 1u} 0)
 rkick kick_src vkick 10k
 
-xdut  lx vout vkick vref clk 0 kazbo_top
+* ------------------------------------------------------------------------------
+* Converter, its VOUT pin current through vpin (positive out of the IP)
+* ------------------------------------------------------------------------------
+xdut  lx vout_pin vkick vref clk 0 kazbo_top
+vpin  vout_pin vout 0

@@ -2,7 +2,7 @@ KAZBO idle: VOUT held at 1.85 V, no kick rail, clock running
 * ==============================================================================
 * idle.sp                   control current with switching held off
 * ==============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param teg=0.05
 .include ../ip/kazbo_top.spice
@@ -44,6 +44,7 @@ xdut  lx vout vkick vref clk 0 kazbo_top
 
 .control
 set num_threads=1
+save i(vhold)
 tran 2n 12u
 let ivout = -i(vhold)
 set wr_singlescale

@@ -5,7 +5,7 @@ KAZBO TEG interruption: 75 mV TEG pauses with the kick rail present
 * The TEG stops at 5 us and a 100 uA load pulls VOUT down to about 0.8 V in
 * 10 us, in place of the 250 us that 4 uA would take. At 16 us the TEG returns
 * with a 10 uA load and the converter must restart from the kick rail.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param teg=0.075 iload=10u kick={vdd} kick_off=1
 .include env.spice
@@ -15,19 +15,6 @@ KAZBO TEG interruption: 75 mV TEG pauses with the kick rail present
 
 iextra vout 0 pwl(0 0 5u 0 5.1u 90u 15u 90u 15.1u 0)
 
-.control
-set num_threads=1
-tran 1n 100u
-let vout = v(vout)
-let lx = v(lx)
-let il = i(lind)
-let hsg = v(xdut.hs_gate)
-let vteg = v(teg)
-let iload = i(vload)
-let vddc = v(xdut.vddc)
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata wave.txt vout lx il hsg vteg iload vddc
-.endc
+.tran 1n 100u
+.include record.spice
 .end

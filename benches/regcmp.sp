@@ -2,7 +2,7 @@ KAZBO regulation comparator
 * ==============================================================================
 * regcmp.sp                 regulation comparator decision and hysteresis
 * ==============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/kazbo_bias.spice
 .include ../ip/kazbo_regcmp.spice
 

@@ -4,7 +4,7 @@ KAZBO selector bench
 * ==============================================================================
 
 .include ../ip/kazbo_selector.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd       = 1.8
 .param bias_on   = 2u

@@ -2,25 +2,11 @@ KAZBO start-up: 100 mV TEG, 1 uA load, 1.1 V kick rail, VOUT from 0
 * ==============================================================================
 * startup.sp               start-up from the kick rail
 * ==============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param teg=0.1 iload=1u kick={1.1 + 0} kick_off=1
 .include env.spice
 
-
-.control
-set num_threads=1
-tran 1n 100u uic
-let vout = v(vout)
-let lx = v(lx)
-let il = i(lind)
-let hsg = v(xdut.hs_gate)
-let vteg = v(teg)
-let iload = i(vload)
-let vddc = v(xdut.vddc)
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata wave.txt vout lx il hsg vteg iload vddc
-.endc
+.tran 1n 100u uic
+.include record.spice
 .end

@@ -2,26 +2,13 @@ KAZBO sustain: 35 mV TEG, no load, no kick rail
 * ==============================================================================
 * sustain.sp               self-sustaining at 35 mV
 * ==============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param teg=0.035 iload=0 kick=0 kick_off=1
 .include env.spice
 .include start.spice
 .include latch_vout.spice
 
-.control
-set num_threads=1
-tran 1n 35u
-let vout = v(vout)
-let lx = v(lx)
-let il = i(lind)
-let hsg = v(xdut.hs_gate)
-let vteg = v(teg)
-let iload = i(vload)
-let vddc = v(xdut.vddc)
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata wave.txt vout lx il hsg vteg iload vddc
-.endc
+.tran 1n 35u
+.include record.spice
 .end
