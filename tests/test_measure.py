@@ -285,7 +285,7 @@ def test_turn_off_where_the_pin_stops(cycle, expected, by_gate):
     wave = phase_train([cycle])
     assert shares_of(wave) == pytest.approx((expected, expected), abs=0.01)
 
-    # The gate edge alone reads the other value.
+    # The gate edge alone reads the tails wrong and the clean edges right.
     edge = measure.turn_offs(wave["time"], wave["hsg"], wave["vout"])[0]
     peak = cycle[0]
     assert 100 * np.interp(edge, wave["time"], wave["il"]) / peak == pytest.approx(by_gate, abs=0.01)
