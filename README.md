@@ -115,7 +115,9 @@ point and delay), `make regcmp` (decision time and hysteresis),
 `make startup_weak` (start-up at 50 mV from a 1.1 V kick rail) and
 `make interrupt` (the TEG pauses with a kick rail present). They run at tt
 and 27 C unless SECTION, TEMP and VDD name another corner, for example
-`make startup_weak SECTION=ff TEMP=70`.
+`make startup_weak SECTION=ff TEMP=70`. The decks name the kit through
+PDK_ROOT, which must be set. The targets write the kit's library line from
+it, and stop if a deck holds no such line.
 
 ## 5. Files
 
@@ -149,14 +151,63 @@ core's power-on detector sees VOUT above 1.38 V (tt). The hand-over latch
 then moves VDDC to VOUT, and returns it to the kick rail if VOUT falls below
 1.30 V or VDDC falls below its own power-on level.
 
-## 7. Simulation cost
+## 7. Measurement
+
+The converter benches pass the IP's VOUT pin current through a 0 V source
+(vpin) and write it with the other waveforms. `kazbo/measure.py` reads the
+steady-state benches from 5 us on.
+
+The turn-off share is the inductor current at the instant the last path
+from LX to VOUT stops conducting, over that cycle's peak. A path counts as
+conducting while the pin carries more than 10 % of the peak, and the search
+ends 100 ns after the high-side gate's edge or at the next turn-on. A
+reverse current through a second path and a forward current through the
+body diode both last beyond the gate's edge, so the share can differ widely
+from the current at that edge. Because the body diode carries any current
+left at an early edge down to zero, a phase that ends within 10 % of zero
+reads the edge of that band (about +10 % at tt). With LX below VOUT after a
+phase, the pin carried at most 4 % of the peak at tt, from the switch node's
+ring. At the gate's edge a pulse of 17 to 25 % of the peak flows from VOUT
+into the IP for about 0.2 ns, which falls inside the phase.
+
+The light bench also prints duty_pct, the share of clock periods in the
+window that hold a high-side phase. A gate that turns on again while the pin
+still conducts continues the same phase.
+
+## 8. Simulation cost
 
 After every turn-off LX rings near 70 MHz, so the converter benches run with
-gear integration and a 1 ns step limit, start in regulation and measure over
-30 us. One heavy run at tt took 8.3 s of CPU per simulated microsecond, and
-one mismatch seed of the heavy bench on ss models at 0 C and 1.1 V took
-7.9 s per microsecond, both on one thread of this machine with the 8 s model
-load left out (`ngspice -b benches/heavy.sp`, run by hand while other runs
-shared the machine). The CI run of section 2 took 37.7 minutes on 8 cores,
-267 CPU-minutes, which is over the 30 minutes that CI aims at. The 20-seed
-rows account for 40 of its 57 converter transients.
+gear integration and a 1 ns step limit, and the steady-state benches start
+in regulation. The 1 ns limit sets the step almost everywhere: a 35 us run
+at tt holds about 37,800 time points. Reading the models takes 3 s of a run,
+and saving eight vectors instead of every node made no difference in time.
+
+The light and heavy benches end at 30 us. The settings below were tried one
+at a time on both benches at tt, by `ngspice -b` on the deck that `signoff
+sim` writes, with its compatibility settings. The machine was shared, and
+identical runs differed by up to a third in CPU time, so the count of time
+points is given as well. Three runs that differ only in numerical noise (the
+deck as is, the TEG resistance 50 ppm higher, the output capacitor 10 ppm
+larger) spread over 80.1 to 83.4 mV of heavy ripple, 63.7 to 64.3 % of
+efficiency and 12.2 to 12.8 % of hs_off_pct at heavy load.
+
+| Setting | Time points, light and heavy | CPU s, light and heavy | Largest change at tt | Used |
+|---|---|---|---|---|
+| 35 us, 1 ns step limit | 37,769 and 37,782 | 157 to 240 and 162 to 229 | reference | |
+| run ends at 30 us | 32,471 and 32,332 | 198 and 197 by `signoff sim` | efficiency -0.2 points | yes |
+| run ends at 25 us | | | heavy ripple -13 % in one of three runs | no |
+| step limit 1.5 ns | 26,331 and 26,518 | 177 and 185 | heavy hs_off_pct +2.3 points | no |
+| step limit 2 ns | 22,267 and 22,189 | 108 and 110 | heavy hs_off_pct +3.1 points | no |
+| step limit 5 ns | 15,134 and 17,541 | 75 and 93 | heavy hs_off_pct +3.5 points | no |
+| reltol 2e-3 | 36,684 and 36,787 | 133 and 147 | efficiency -13.9 points | no |
+| chgtol 1e-13 | 36,021 and 36,129 | 132 and 149 | efficiency -2.2 points | no |
+| KLU solver | 37,772 and 37,830 | 204 and 197 | efficiency -0.9 points | no, no gain |
+
+A coarser step resolves the turn-off less finely and moves the high-side
+gate's edge itself (at heavy load its share spread over 10 to 14 % at 1 ns
+and over 10 to 17 % at 2 ns), so the step limit stays at 1 ns. The
+first CI run took 37.7 minutes on 8 cores and 267 CPU-minutes for 57
+converter transients, 40 of them mismatch seeds. The light and heavy
+benches alone run 49 times in CI once the drawn core adds its three light
+runs, about 160 CPU-minutes at 200 s a run, which is more than the
+150 CPU-minutes that CI may take.
