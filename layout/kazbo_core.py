@@ -76,9 +76,9 @@ PHASE = [
     ("xps2", "p", "setd",    "bsok",    "vout",  2.0,       0.15,      1),
     ("xns1", "n", "setd",    "tripb",   "ns1",   1.5,       0.15,      1),
     ("xns2", "n", "ns1",     "bsok",    "vss",   1.5,       0.15,      1),
-    ("xpd1", "p", "pd1",     "cycb",    "vout",  1.0,       0.15,      1),
+    ("xpd1", "p", "pd1",     "armb",    "vout",  1.0,       0.15,      1),
     ("xpd2", "p", "done",    "doneb",   "pd1",   1.0,       0.15,      1),
-    ("xnd1", "n", "done",    "cycb",    "vss",   0.5,       0.15,      1),
+    ("xnd1", "n", "done",    "armb",    "vss",   0.5,       0.15,      1),
     ("xnd2", "n", "done",    "doneb",   "vss",   0.5,       0.15,      1),
     ("xpd3", "p", "pd3",     "setd",    "vout",  2.0,       0.15,      1),
     ("xpd4", "p", "doneb",   "done",    "pd3",   2.0,       0.15,      1),
@@ -113,12 +113,6 @@ PHASE = [
     ("xpa4", "p", "armb",    "arm",     "pa3",   1.0,       0.15,      1),
     ("xna3", "n", "armb",    "lxhi",    "vss",   0.5,       0.15,      1),
     ("xna4", "n", "armb",    "arm",     "vss",   0.5,       0.15,      1),
-    ("xpe1", "p", "enb",     "cyc",     "vout",  1.0,       0.15,      1),
-    ("xpe2", "p", "enb",     "doneb",   "vout",  1.0,       0.15,      1),
-    ("xne1", "n", "enb",     "cyc",     "ne1",   1.0,       0.15,      1),
-    ("xne2", "n", "ne1",     "doneb",   "vss",   1.0,       0.15,      1),
-    ("xpe3", "p", "en",      "enb",     "vout",  2.0,       0.15,      1),
-    ("xne3", "n", "en",      "enb",     "vss",   1.0,       0.15,      1),
     ("xpq1", "p", "bsn",     "hs_cmd",  "vout",  0.42,      0.15,      1),
     ("xnq1", "n", "bsn",     "hs_cmd",  "nq1",   0.42,      0.15,      1),
     ("xnq2", "n", "nq1",     "vbn",     "vss",   4.0,       1.0,       1),
@@ -144,17 +138,20 @@ DRIVER = [
 ]
 
 # ------------------------------------------------------------------------------
-# Zero-current detector (kazbo_zcd), sizes still open
+# Zero-current detector (kazbo_zcd), final topology
 # ------------------------------------------------------------------------------
-SENSE_W,  SENSE_L  = 2.5,  0.15     # xsb, slice of the high-side switch
+SLICE_W,  SLICE_L  = 5.0,  0.15     # xsb0 xrb, slices of the high-side switch
 PARK_W,   PARK_L   = 1.0,  0.15     # xsa
 HGB_P_W,  HGB_P_L  = 2.0,  0.15     # xhp
 HGB_N_W,  HGB_N_L  = 0.42, 1.0      # xhn
-PAIR_W,   PAIR_L   = 5.0,  1.0      # xm1a xm1b xm2a xm2b and the dummies
-FILTER_W, FILTER_L = 0.35, 18.0     # xrf, res_xhigh_po
-SINK_W,   SINK_L   = 100.0, 1.0     # xs1 xs2
-SINK_FINGERS       = 8
-ENABLE_W, ENABLE_L = 2.0,  0.15     # xe1 xe2
+PAIR_W,   PAIR_L   = 10.0, 0.5      # xm1a xm1b xm2a to xm2d and the dummies
+PAIR_FINGERS       = 2              # 5 um each; one 10 um finger makes the core 21 um wider
+HOLD_W,   HOLD_L   = 0.42, 0.15     # xgp
+FEED_W,   FEED_L   = 1.0,  0.15     # xen
+RES_W,    RES_L    = 0.35, 18.0     # xrf, res_xhigh_po
+DIODE_W,  DIODE_L  = 2.0,  0.5      # xd
+CLEAR_W,  CLEAR_L  = 0.42, 0.15     # xvbo
+SINK_W,   SINK_L   = 5.0,  0.5      # xs1 xs2
 OFF_W,    OFF_L    = 0.42, 0.15     # xoff
 GAIN1_P_W, GAIN1_N_W = 2.0, 0.42    # xp1 xn1
 GAIN2_P_W, GAIN2_N_W = 2.0, 1.0     # xp2 xn2
@@ -163,8 +160,10 @@ ARMB_P_W, ARMB_N_W = 2.0,  1.0      # xpb xnb
 LOGIC_L            = 0.15
 
 # The gain and arming stages stand next to the spines, so that pos and lxhi
-# stay short. The pair is placed A B B A between two dummies, which tie every
-# terminal to VOUT so that LVS drops them.
+# stay short. The pair is one row in common centroid, R S R R S R, between
+# two dummies, which tie every terminal to VOUT so that LVS drops them. The
+# sense slice stands on its left and the reference slice on its right, so
+# that src and refs run about the same length.
 ZCD = [
     # name  type drain      gate       source   w          l          fingers
     ("xp1",  "p", "o1",      "d1",      "vout",  GAIN1_P_W, LOGIC_L,   1),
@@ -175,29 +174,34 @@ ZCD = [
     ("xn2",  "n", "pos",     "o1",      "vss",   GAIN2_N_W, LOGIC_L,   1),
     ("xna",  "n", "a1",      "lx",      "vss",   ARM_N_W,   LOGIC_L,   1),
     ("xnb",  "n", "lxhi",    "a1",      "vss",   ARMB_N_W,  LOGIC_L,   1),
-    ("xhn",  "n", "hgb",     "hs_gate", "vss",   HGB_N_W,   HGB_N_L,   1),
-    ("dum1", "p", "vout",    "vout",    "vout",  PAIR_W,    PAIR_L,    1),
-    ("xm1a", "p", "d1",      "g",       "src",   PAIR_W,    PAIR_L,    1),
-    ("xm2a", "p", "g",       "g",       "vout",  PAIR_W,    PAIR_L,    1),
-    ("xm2b", "p", "g",       "g",       "vout",  PAIR_W,    PAIR_L,    1),
-    ("xm1b", "p", "d1",      "g",       "src",   PAIR_W,    PAIR_L,    1),
-    ("dum2", "p", "vout",    "vout",    "vout",  PAIR_W,    PAIR_L,    1),
-    ("xsb",  "p", "src",     "hs_gate", "lx",    SENSE_W,   SENSE_L,   1),
-    ("xsa",  "p", "src",     "hgb",     "vout",  PARK_W,    PARK_L,    1),
     ("xhp",  "p", "hgb",     "hs_gate", "vout",  HGB_P_W,   HGB_P_L,   1),
-    ("xoff", "p", "d1",      "en",      "vout",  OFF_W,     OFF_L,     1),
-    ("xs1",  "n", "n1",      "vbf",     "vss",   SINK_W,    SINK_L,    SINK_FINGERS),
-    ("xe1",  "n", "d1",      "en",      "n1",    ENABLE_W,  ENABLE_L,  1),
-    ("xe2",  "n", "g",       "en",      "n2",    ENABLE_W,  ENABLE_L,  1),
-    ("xs2",  "n", "n2",      "vbf",     "vss",   SINK_W,    SINK_L,    SINK_FINGERS),
+    ("xoff", "p", "d1",      "hgb",     "vout",  OFF_W,     OFF_L,     1),
+    ("xsa",  "p", "src",     "hgb",     "vout",  PARK_W,    PARK_L,    1),
+    ("xsb0", "p", "src",     "hs_gate", "lx",    SLICE_W,   SLICE_L,   1),
+    ("dum1", "p", "vout",    "vout",    "vout",  PAIR_W,    PAIR_L,    PAIR_FINGERS),
+    ("xm2a", "p", "g",       "g",       "refs",  PAIR_W,    PAIR_L,    PAIR_FINGERS),
+    ("xm1a", "p", "d1",      "g",       "src",   PAIR_W,    PAIR_L,    PAIR_FINGERS),
+    ("xm2b", "p", "g",       "g",       "refs",  PAIR_W,    PAIR_L,    PAIR_FINGERS),
+    ("xm2c", "p", "g",       "g",       "refs",  PAIR_W,    PAIR_L,    PAIR_FINGERS),
+    ("xm1b", "p", "d1",      "g",       "src",   PAIR_W,    PAIR_L,    PAIR_FINGERS),
+    ("xm2d", "p", "g",       "g",       "refs",  PAIR_W,    PAIR_L,    PAIR_FINGERS),
+    ("dum2", "p", "vout",    "vout",    "vout",  PAIR_W,    PAIR_L,    PAIR_FINGERS),
+    ("xrb",  "p", "refs",    "hs_gate", "vout",  SLICE_W,   SLICE_L,   1),
+    ("xen",  "p", "rt",      "hs_gate", "vout",  FEED_W,    FEED_L,    1),
+    ("xhn",  "n", "hgb",     "hs_gate", "vss",   HGB_N_W,   HGB_N_L,   1),
+    ("xgp",  "n", "g",       "hs_gate", "vss",   HOLD_W,    HOLD_L,    1),
+    ("xvbo", "n", "vb",      "hs_gate", "vss",   CLEAR_W,   CLEAR_L,   1),
+    ("xs1",  "n", "d1",      "vb",      "vss",   SINK_W,    SINK_L,    1),
+    ("xd",   "n", "vb",      "vb",      "vss",   DIODE_W,   DIODE_L,   1),
+    ("xs2",  "n", "g",       "vb",      "vss",   SINK_W,    SINK_L,    1),
 ]
-FILTER = ("xrf", "vbn", "vbf", FILTER_W, FILTER_L)     # res_xhigh_po, body on VSS
+FEED = ("xrf", "vb", "rt", RES_W, RES_L)     # res_xhigh_po, body on VSS
 
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
 PORTS   = ["lx", "vout", "clk", "x_burst", "vbn", "hs_gate", "vok", "vss"]
-LEAVING = ["en", "pos", "lxhi", "hs_cmd", "hs_gate", "vbn", "lx", "clk", "x_burst", "vok"]
+LEAVING = ["pos", "lxhi", "hs_cmd", "hs_gate", "vbn", "lx", "clk", "x_burst", "vok"]
 SUPPLY  = {"p": "vout", "n": "vss"}
 SPINE   = {"vss": 0.5, "vout": 3.0}   # left edges of the 1.8 um met2 supply spines
 SPINE_X = 5.6                        # first met3 spine of a net that leaves a block
@@ -422,7 +426,7 @@ def block(devices, y0, x0, resistor_part=None, capacitor=None):
 # ------------------------------------------------------------------------------
 blocks = []
 y = 0.0
-for devices, extra in ((DRIVER, {}), (PHASE, {"capacitor": BACKSTOP_CAP}), (ZCD, {"resistor_part": FILTER})):
+for devices, extra in ((DRIVER, {}), (PHASE, {"capacitor": BACKSTOP_CAP}), (ZCD, {"resistor_part": FEED})):
     blocks.append(block(devices, y, X0, **extra))
     y = blocks[-1]["top"] + 1.5
 height = blocks[-1]["top"]
