@@ -6,14 +6,11 @@
 * ------------------------------------------------------------------------------
 * Sense and reference slices
 * ------------------------------------------------------------------------------
-* Slices are fingers of the high-side switch (w=5, l=0.15) on its gate, so
-* they conduct exactly while it does and never join LX to VOUT after
-* turn-off. Ten in series on the sense side and one on the reference side
-* give a drop difference of 144 switch resistances at the sink current, so
-* the trip is a current that does not move with the switch's resistance.
-* The count sets how early the trip comes, to cover the detector's own
-* delay and the gate's.
-xsb0 lx    hs_gate src   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Each slice is one finger of the high-side switch on its gate, so it
+* conducts exactly while the switch does and never joins LX to VOUT after
+* turn-off. One slice on each side carries the same sink current, so their
+* drops cancel.
+xsb0 lx    hs_gate src   vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense slice, 640 ohm
 xrb  refs  hs_gate vout  vout sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ reference slice
 xsa  src   hgb     vout  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ parks src at VOUT while the switch is off
 
@@ -28,15 +25,19 @@ xhn  hgb   hs_gate vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0
 * ------------------------------------------------------------------------------
 * Common-gate pair, one n-well on VOUT
 * ------------------------------------------------------------------------------
-* Equal devices at equal currents, each side as two units for the common
-* centroid. While the switch is off the gate is held low, so the pair
+* Two sense units against four reference units at equal sink currents. The
+* sense side runs at twice the density, so it balances with its source
+* about 42 mV above the reference's at tt: a trip near 1 mA through the
+* switch, early by the detector's and the gate's delay. The offset is a
+* density ratio of equal units in weak inversion, so it does not follow the
+* sink current. While the switch is off the gate is held low, so the pair
 * starts each phase conducting hard and settles from below.
-xm1a d1    g       src   vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ sense, 10 um2 a side, weak inversion
+xm1a d1    g       src   vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ sense unit, two fingers of 5 um, gm/ID 11.7 at tt
 xm1b d1    g       src   vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ sense unit
-xm2a g     g       refs  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ reference unit
-xm2b g     g       refs  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xm2c g     g       refs  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xm2d g     g       refs  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm2a g     g       refs  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ reference unit, gm/ID 14.1 at tt
+xm2b g     g       refs  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ reference unit
+xm2c g     g       refs  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ reference unit
+xm2d g     g       refs  vout sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ reference unit
 xgp  g     hs_gate vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ holds g low while the switch is off
 
 * ------------------------------------------------------------------------------
@@ -49,7 +50,7 @@ xen  rt    hs_gate vout  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0
 xrf  rt    vb      vss        sky130_fd_pr__res_xhigh_po w=0.35 l=18                                         $ 100 kohm, 11 uA at tt
 xd   vb    vb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ reference diode
 xvbo vb    hs_gate vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ clears vb at turn-off
-xs1  d1    vb      vss   vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense sink, 2.5 diodes
+xs1  d1    vb      vss   vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense sink, 2.5 diodes, 29 uA at tt
 xs2  g     vb      vss   vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58 $ reference sink
 xoff d1    hgb     vout  vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ parks d1 high while the switch is off
 
