@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
 
-.PHONY: deps test tables function signoff layout layout_png
+.PHONY: deps test tables function signoff layout layout_png crossings
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -32,7 +32,7 @@ tables:
 function: deps
 	$(SIM) function --corner $(CORNER) --samples 0
 	$(PYTHON) -m kazbo.plot $(RUNS)/kazbo.sim.function/spec/function/$(CORNER)/wave.txt \
-		doc/function_$(CORNER).png --from 20e-6 --to 30e-6
+		doc/function_$(CORNER).png --from 10e-6 --to 20e-6
 
 # ------------------------------------------------------------------------------
 # Drawn core: the GDS under build/ and its picture in doc/
@@ -51,6 +51,16 @@ layout_png: layout
 signoff: layout
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; \
+	done
+
+# ------------------------------------------------------------------------------
+# Block benches at the corner crossings, outside CI
+# ------------------------------------------------------------------------------
+CROSSINGS = benches/crossings/kazbo_crossings.toml
+
+crossings:
+	for bench in zcd bias_start regcmp selector clkin; do \
+		signoff sim $(CROSSINGS) $$bench --samples 0 || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------

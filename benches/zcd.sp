@@ -7,15 +7,15 @@ KAZBO detector: trip current and delay on a falling inductor current
 * detector starts from the state a previous phase left. The ramp falls at
 * 0.175 mA/ns, the inductor's slope with VOUT at 1.8 V. The first phase and the
 * first 10 ns of the second are left out, because the trip is blanked there.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../ip/kazbo_zcd.spice
 .include ../ip/kazbo_hs_switch.spice
 
 vout  vout    0 {1.8 + 0}
-vhsg  gate_in 0 dc 0 pwl(0 1.8 5n 1.8 5.5n 0 45n 0 45.5n 1.8 305n 1.8 305.5n 0)
+vhsg  gate_in 0 dc 0 pwl(0 1.8 5n 1.8 5.5n 0 45n 0 45.5n 1.8 105n 1.8 105.5n 0)
 rhsg  gate_in hs_gate 100
-iind  0       lx dc 1m pwl(0 3m 20n 3m 42.86n -1m 50n -1m 51n 3m 320n 3m 342.86n -1m)
+iind  0       lx dc 1m pwl(0 3m 20n 3m 42.86n -1m 50n -1m 51n 3m 120n 3m 142.86n -1m)
 xhs   lx vout hs_gate hs_on 0 kazbo_hs_switch
 chs   hs_on   0 10f
 xzcd  lx vout hs_gate pos lxhi 0 kazbo_zcd
@@ -26,8 +26,8 @@ set num_threads=1
 dc iind 3m -1m -5u
 meas dc itrip when v(pos)=0.9 fall=1
 meas dc vtrip find v(lx) when v(pos)=0.9 fall=1
-tran 10p 345n
-meas tran tfire when v(pos)=0.9 fall=1 td=315n
+tran 10p 145n
+meas tran tfire when v(pos)=0.9 fall=1 td=115n
 meas tran ifire find i(vout) at=tfire
 let trip_ua = dc1.itrip * 1e6
 let trip_mv = (dc1.vtrip - 1.8) * 1000

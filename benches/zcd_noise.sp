@@ -5,7 +5,7 @@ KAZBO detector noise: .noise at the trip point, VOUT at 1.8 V
 * ngspice has no periodic noise analysis, so this is the noise of the enabled
 * detector held at its trip point, integrated from 1 MHz to 1 GHz. LX is
 * driven as a voltage, so the figure is referred to LX - VOUT.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../ip/kazbo_zcd.spice
 

@@ -8,7 +8,8 @@ Design review
 The plan was reviewed before design work, and a second review of the plan
 added two cases about the hand-over between the kick rail and VOUT. The table
 below lists each fault with its failing case, severity, fix and the test or
-run that covers it. Cases S1 and S2 come from the second review.
+run that covers it. Cases S1 and S2 come from the second review, and R10 to
+R15 from the review of the first transistor-level converter.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +123,63 @@ run that covers it. Cases S1 and S2 come from the second review.
        with ``make interrupt VDD=1.1`` and ``VDD=1.95``: VDDC at least
        1.054 V and 1.362 V, VOUT back at 1.74 V 64.8 us and 57.8 us after
        the TEG returns.
+   * - R10
+     - The first detector's DC trip moved from -9.0 mV (ss, 0 C) to
+       +63.1 mV (ff, 70 C), about 10 ns of the inductor's slope, because
+       its offset was a density ratio between devices of unequal length
+       plus a switch drop that did not track the high side.
+     - high
+     - The offset is a 2:1 density ratio between equal pfet units in weak
+       inversion, and the sense and reference sides each carry one equal
+       finger of the high-side switch, so the drops cancel and the trip is
+       a current through the switch. The detector bench reads trips of
+       891, 1042 and 1252 uA and delays of 4.0, 3.8 and 3.7 ns at ss_cold,
+       tt and ff_hot.
+     - detector bench at every corner with the rows zcd_trip, zcd_trip_mv
+       and zcd_delay of the project's own; hs_off rows.
+   * - R11
+     - After the main gate rose, the detector's two sense switches were on
+       together for about 8 ns and carried the inductor current to about
+       -1.1 mA from VOUT into LX (4.2 pC a cycle).
+     - high
+     - The sense and reference switches are fingers of the high-side switch
+       on its own gate, so they conduct exactly while it does. The park
+       switch has a high-threshold inverter, so it opens before they close
+       and closes after they open. The light bench prints duty_pct.
+     - hs_off rows read at the VOUT pin; duty_pct of the light bench (60,
+       48 and 100 % at tt, ss_cold and ff_hot).
+   * - R12
+     - hs_off_pct read the inductor current at the main gate's edge, so a
+       path that kept conducting after it was missed.
+     - high
+     - The share is read where the current at the IP's VOUT pin, through a
+       0 V source in the testbench, last exceeds 10 % of the cycle's peak.
+     - hs_off rows; pytest cases with a reverse tail, a forward tail after
+       an early gate edge and clean edges.
+   * - R13
+     - hs_off_light spread over -32.8 to +18.5 % over 20 seeds, ten times
+       what the input pair gives, with the sinks, the reference stack and
+       the blanking path outside the budget.
+     - medium
+     - A 20-seed run of the detector bench showed the trip following the
+       bias current (612 to 1589 uA) when the offset was a sink current
+       through switch slices. The offset is now a density ratio, which the
+       sink current does not set, and the same run reads 886 to 1273 uA.
+     - zcd_trip_mismatch (20 seeds of the detector bench);
+       hs_off_light_mismatch and hs_off_heavy_mismatch.
+   * - R14
+     - CI took 37 minutes and 267 CPU-minutes on 8 cores, past CI's limit on
+       a 2-core machine.
+     - high
+     - The steady-state benches end at 20 us and are read from 4 us, the
+       detector bench is shorter, and the step limit stays at 1 ns because
+       2 ns moved the turn-off share by 3 to 6 points.
+     - CI's wall and CPU time in the README.
+   * - R15
+     - The decks named the kit by an absolute path, eight decks repeated one
+       control block, and recovery_us repeated startup_us.
+     - low
+     - The decks name the kit through PDK_ROOT, share one run and record
+       include, and one function serves both times.
+     - the decks and the Makefile's kit check; pytest cases of the
+       measurement.
