@@ -25,10 +25,10 @@ xhn  hgb   hs_gate vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0
 * ------------------------------------------------------------------------------
 * Common-gate pair, one n-well on VOUT
 * ------------------------------------------------------------------------------
-* Two sense units against four reference units at equal sink currents. The
-* sense side runs at twice the density, so it balances with its source
-* about 42 mV above the reference's at tt: a trip near 1 mA through the
-* switch, early by the detector's and the gate's delay. The offset is a
+* Two sense units against four reference units, with the reference sink at
+* 4/5 of the sense sink. The sense side runs at 2.5 times the density, so
+* it balances with its source above the reference's by a trip of about
+* 1.3 mA through the switch, early by the detector's and the gate's delay. The offset is a
 * density ratio of equal units in weak inversion, so it does not follow the
 * sink current. While the switch is off the gate is held low, so the pair
 * starts each phase conducting hard and settles from below.
@@ -51,7 +51,7 @@ xrf  rt    vb      vss        sky130_fd_pr__res_xhigh_po w=0.35 l=18            
 xd   vb    vb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ reference diode
 xvbo vb    hs_gate vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ clears vb at turn-off
 xs1  d1    vb      vss   vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense sink, 2.5 diodes, 29 uA at tt
-xs2  g     vb      vss   vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58 $ reference sink
+xs2  g     vb      vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58  $ reference sink, 4/5 of xs1
 xoff d1    hgb     vout  vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ parks d1 high while the switch is off
 
 * ------------------------------------------------------------------------------

@@ -151,7 +151,8 @@ FEED_W,   FEED_L   = 1.0,  0.15     # xen
 RES_W,    RES_L    = 0.35, 18.0     # xrf, res_xhigh_po
 DIODE_W,  DIODE_L  = 2.0,  0.5      # xd
 CLEAR_W,  CLEAR_L  = 0.42, 0.15     # xvbo
-SINK_W,   SINK_L   = 5.0,  0.5      # xs1 xs2
+SINK_W,   SINK_L   = 5.0,  0.5      # xs1
+REF_SINK_W         = 4.0            # xs2
 OFF_W,    OFF_L    = 0.42, 0.15     # xoff
 GAIN1_P_W, GAIN1_N_W = 2.0, 0.42    # xp1 xn1
 GAIN2_P_W, GAIN2_N_W = 2.0, 1.0     # xp2 xn2
@@ -193,7 +194,7 @@ ZCD = [
     ("xvbo", "n", "vb",      "hs_gate", "vss",   CLEAR_W,   CLEAR_L,   1),
     ("xs1",  "n", "d1",      "vb",      "vss",   SINK_W,    SINK_L,    1),
     ("xd",   "n", "vb",      "vb",      "vss",   DIODE_W,   DIODE_L,   1),
-    ("xs2",  "n", "g",       "vb",      "vss",   SINK_W,    SINK_L,    1),
+    ("xs2",  "n", "g",       "vb",      "vss",   REF_SINK_W, SINK_L,    1),
 ]
 FEED = ("xrf", "vb", "rt", RES_W, RES_L)     # res_xhigh_po, body on VSS
 

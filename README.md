@@ -161,19 +161,32 @@ builds before `signoff run`, and `make layout_png` redraws its picture in
 Each clock cycle starts at the rising edge, where the burst gate in clkin
 samples the regulation comparator. When VOUT is below its threshold and the
 high-side replica reads off, the low side is on for the clock's high phase.
-At the falling edge the low side turns off, the detector is enabled and the
-inductor lifts LX. An inverter on LX arms the set-reset gate in phase, which
-turns the high side on. About 1 ns later the detector's sense source moves
-from VOUT onto LX, and about 5 ns after that a trip is accepted. The
-detector fires when LX - VOUT falls to its built-in offset of about 24 mV,
-early by its own delay and that of the gate and driver, so the channel stops
-near zero current. The gate is reset-dominant: it is held reset outside the
-high-side window, below the core's power-on level, and by a backstop about
-100 ns after turn-on (400 nA into 50 fF by design; the backstop has not yet
-been timed in a bench of its own).
+At the falling edge the low side turns off and the inductor lifts LX. An
+inverter on LX arms the set-reset gate in phase, which turns the high side
+on.
+
+The detector is powered only while the high side is on. Its sense slice
+and reference slice are single 5 um fingers of the high-side switch on the
+switch's own gate, so they conduct exactly while the switch does. A
+resistor from VOUT, switched by the same gate, feeds a diode that sets both
+sink currents (29 uA at tt). The common-gate pair has two sense units
+against four reference units at equal currents, so it balances when LX
+stands about 42 mV above VOUT at tt, a trip near 1 mA through the switch.
+That offset is a density ratio of equal units in weak inversion. It does
+not move with the sink current, and as a current it does not move with the
+switch's resistance. The trip comes early by the detector's delay (about
+4 ns on the inductor's 0.175 mA/ns slope) and the gate's, so the channel
+stops near zero current. A trip is accepted about 6 ns after the high side
+is commanded on.
+
+The gate is reset-dominant. It is held reset outside the high-side window,
+below the power-on level of VOUT, and by a backstop about 100 ns after
+turn-on (400 nA into 50 fF by design; the backstop has not been timed in a
+bench of its own). The done latch is reset only after the armed latch, so
+the end of the window cannot reopen the high side.
 
 The selector feeds VDDC from the kick rail through a hold switch until the
-core's power-on detector sees VOUT above 1.38 V (tt). The hand-over latch
+VOUT power-on detector (kazbo_vok) sees VOUT above 1.38 V (tt). The hand-over latch
 then moves VDDC to VOUT, and returns it to the kick rail if VOUT falls below
 1.30 V or VDDC falls below its own power-on level.
 
@@ -181,7 +194,7 @@ then moves VDDC to VOUT, and returns it to the kick rail if VOUT falls below
 
 The converter benches pass the IP's VOUT pin current through a 0 V source
 (vpin) and write it with the other waveforms. `kazbo/measure.py` reads the
-steady-state benches from 5 us on.
+steady-state benches from 4 us on.
 
 The turn-off share is the inductor current at the instant the last path
 from LX to VOUT stops conducting, over that cycle's peak. A path counts as
@@ -191,10 +204,7 @@ reverse current through a second path and a forward current through the
 body diode both last beyond the gate's edge, so the share can differ widely
 from the current at that edge. Because the body diode carries any current
 left at an early edge down to zero, a phase that ends within 10 % of zero
-reads the edge of that band (about +10 % at tt). With LX below VOUT after a
-phase, the pin carried at most 4 % of the peak at tt, from the switch node's
-ring. At the gate's edge a pulse of 17 to 25 % of the peak flows from VOUT
-into the IP for about 0.2 ns, which falls inside the phase.
+reads the edge of that band.
 
 The light bench also prints duty_pct, the share of clock periods in the
 window that hold a high-side phase. A gate that turns on again while the pin
