@@ -152,3 +152,28 @@ only while the switch is on and add no large node to the compare node.
 A single 0.6 um slice against the switch's 5 um fingers gave a trip of
 1.49 mA at ss and 0 C against 1.03 mA at ff and 70 C, because the narrow
 device's threshold moves differently. The slices are whole 5 um fingers.
+
+16. Done latch flipped at the clock edge in simulation
+------------------------------------------------------
+
+On the schematic core without wire loads, the light bench at tt showed
+short high-side pulses at the clock's rising edge (shares of -18 to -54 %),
+and in one 35 us run at 28 us a pulse that did not end and pulled VOUT
+below ground. In each, the done latch fell while its reset input was still
+low. The same deck with a 0.1 ns step limit, or with reltol at 1e-4 or
+1e-5, kept the latch, so the flip was the integrator's and not the
+circuit's, but reltol at 1e-4 more than doubled the run time. The done latch
+is now reset by the armed latch's complement rather than by the window, so
+the window's end can no longer race it. With the extracted core, whose
+latch nodes carry their wiring capacitance, the light and heavy benches at
+tt showed no pulse at a clock edge.
+
+17. Control current at ff_hot set the light-load duty
+-----------------------------------------------------
+
+At ff_hot the idle bench read 7.3 uA of control current, against 1.7 uA at
+tt. The largest parts were the off pfets of the low side's tapered driver,
+2.6 uA in its last stage and 0.13 uA in its second, which idle at full
+VDDC. Both are now 0.25 um long, since the low side's turn-on is not
+critical. The idle bench then read 4.5 uA at ff_hot and 1.2 uA at tt.
+The light bench at ff_hot still switches on every cycle (duty_pct 100).

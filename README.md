@@ -109,8 +109,10 @@ the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list `signoff/pending`, which CI
 prints.
 
-Other targets run a bench that no row reads, by hand: `make zcd` (trip
-point and delay), `make regcmp` (decision time and hysteresis),
+`make crossings` runs each block's shortest bench at the corner crossings
+beyond the locked corners, outside CI, and `doc/crossings.rst` records the
+result. Other targets run a bench that no row reads, by hand: `make zcd`
+(trip point and delay), `make regcmp` (decision time and hysteresis),
 `make selector`, `make clkin`, and the two cases of the second design review,
 `make startup_weak` (start-up at 50 mV from a 1.1 V kick rail) and
 `make interrupt` (the TEG pauses with a kick rail present). They run at tt
@@ -149,12 +151,12 @@ builds before `signoff run`, and `make layout_png` redraws its picture in
 | Folder     | Contents                                                                       |
 |------------|--------------------------------------------------------------------------------|
 | `ip/`      | one hand-written SPICE subcircuit for each block, and kazbo_top                |
-| `benches/` | ngspice decks, the shared testbench parts and start states, the sizer's sweeps |
+| `benches/` | ngspice decks, the shared testbench parts and start states, the sizer's sweeps, the crossing configuration |
 | `kazbo/`   | measurement of the converter waveforms, the plot, the sizer and its tables     |
-| `tests/`   | pytest cases on synthetic waveforms and tables, inputs in `tests/cases/`       |
+| `tests/`   | pytest cases on synthetic waveforms and tables, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list                 |
 | `layout/`  | gdstk script of the drawn core, and the script of its picture                  |
-| `doc/`     | design review table, design failures, plots                                    |
+| `doc/`     | design review table, design failures, corner crossings, plots                  |
 
 ## 6. Operation
 
@@ -261,33 +263,26 @@ the driver at the bottom and the detector on top. Their rails meet on two
 met2 supply spines at the left edge, and every net that leaves a block has
 a met3 spine beside them. The signal ports run down to the bottom edge.
 
-The detector's input pair is placed A B B A (xm1a, xm2a, xm2b, xm1b) in one
-row between two dummies, whose terminals are all tied to VOUT so that LVS
-drops them. Every unit has the same stubs to the same tracks. The backstop
-MIM capacitor (5 x 5 um) sits at the end of the set-reset gate's NMOS row,
-and the 18 um filter resistor in the detector's NMOS row. The trip path
-(blanking, trip, done latch, high side on) and the detector's gain stages
-stand next to the spines. The blanking stages must stay beside the trip
-NAND, because their long stages drive blank. A placement that left 28 fF on
-blank (7.5 fF here) read -36 % for the turn-off share at tt.
+The detector's input pair is placed in one row as dummy R S R R S R dummy
+(xm2a, xm1a, xm2b, xm2c, xm1b, xm2d), each unit two fingers of 5 um, so the
+centroids of the two sense units and the four reference units coincide. The
+dummies have every terminal on VOUT, so LVS drops them. Every unit has the
+same stubs to the same tracks, and the sense and reference slices sit at
+the two ends of the row. The backstop MIM capacitor (5 x 5 um) sits at the
+end of the set-reset gate's NMOS row, and the detector's 18 um sink
+resistor in the detector's NMOS row. The trip path (blanking, trip, done
+latch, high side on) and the detector's gain stages stand next to the
+spines. The blanking stages must stay beside the trip NAND, because their
+long stages drive blank. On an earlier placement that left 28 fF on blank
+the turn-off share read -36 % at tt.
 
-The results below come from `signoff run signoff/kazbo_core.toml --only
-drc,lvs,pex` and `signoff sim signoff/kazbo_core.toml light --corner tt
---samples 0` on the layout of this commit. The light bench on the extracted
-core is `benches/light_core.sp`, which differs from `benches/light.sp` only
-in the names of its start state, because the extracted core is flat.
+Every converter bench of `signoff/kazbo.toml` runs the core extracted from
+this layout (capacitance only), and `signoff/kazbo_core.toml` judges the
+drawn core alone with its own row at the three corners. The extracted core
+is flat, so the forced start state of the light bench names its nets as
+`xph_arm` rather than `xph.arm`. The figures of the layout come from the CI
+run of section 2.
 
-| Check | Result |
-|---|---|
-| Magic DRC, full rules | no error |
-| KLayout DRC, kit deck with front end, back end and grid | no error |
-| netgen LVS against ip/kazbo_core.spice | 101 devices and 8 ports match |
-| size | 144.4 x 61.8 um, 8922 um2 |
-| wiring capacitance (Magic, capacitance only) | 641.6 fF |
-| light bench at tt: turn-off share | +5.6 to +10.4 % (-30 to +40 %) |
-| light bench at tt: VOUT mean, ripple | 1.782 V, 32.8 mV |
-
-The ss_cold and ff_hot corners of the light bench have not been run on the
-extracted core.
+RESULTS_LAYOUT
 
 ![layout of kazbo_core](doc/kazbo_core_layout.png)
