@@ -32,7 +32,7 @@ tables:
 function: deps
 	$(SIM) function --corner $(CORNER) --samples 0
 	$(PYTHON) -m kazbo.plot $(RUNS)/kazbo.sim.function/spec/function/$(CORNER)/wave.txt \
-		doc/function_$(CORNER).png --from 10e-6 --to 20e-6
+		doc/function_$(CORNER).png --from 4e-6 --to 14e-6
 
 # ------------------------------------------------------------------------------
 # Drawn core: the GDS under build/ and its picture in doc/

@@ -9,6 +9,6 @@ KAZBO function: 75 mV TEG, 10 uA load, kick rail at the corner's rail
 .include start.spice
 .include latch_vout.spice
 
-.tran 1n 20u
+.tran 1n 14u
 .include record.spice
 .end

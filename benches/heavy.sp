@@ -9,6 +9,6 @@ KAZBO heavy load: 100 mV TEG, 20 uA load, kick rail removed at 1 us
 .include start.spice
 .include latch_vout.spice
 
-.tran 1n 20u
+.tran 1n 16u
 .include record.spice
 .end

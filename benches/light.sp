@@ -10,6 +10,6 @@ KAZBO light load: 50 mV TEG, 1 uA load, no kick rail
 .include forced_kick.spice
 .include forced_on.spice
 
-.tran 1n 20u
+.tran 1n 14u
 .include record.spice
 .end

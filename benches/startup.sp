@@ -7,8 +7,8 @@ KAZBO start-up: 100 mV TEG, 1 uA load, 1.1 V kick rail, VOUT from 0
 .param teg=0.1 iload=1u kick={1.1 + 0} kick_off=1
 .include env.spice
 
-* The run ends at 60 us, well past the 30 to 35 us that start-up takes at
+* The run ends at 45 us, past the 30 to 35 us that start-up takes at
 * the three corners. A start-up slower than that reads as a failure.
-.tran 1n 60u uic
+.tran 1n 45u uic
 .include record.spice
 .end

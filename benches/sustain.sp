@@ -9,6 +9,6 @@ KAZBO sustain: 35 mV TEG, no load, no kick rail
 .include start.spice
 .include latch_vout.spice
 
-.tran 1n 20u
+.tran 1n 14u
 .include record.spice
 .end

@@ -175,5 +175,6 @@ At ff_hot the idle bench read 7.3 uA of control current, against 1.7 uA at
 tt. The largest parts were the off pfets of the low side's tapered driver,
 2.6 uA in its last stage and 0.13 uA in its second, which idle at full
 VDDC. Both are now 0.25 um long, since the low side's turn-on is not
-critical. The idle bench then read 4.5 uA at ff_hot and 1.2 uA at tt.
+critical. The idle bench, run by hand, then read 4.5 uA at ff_hot and
+1.2 uA at tt (the CI run of the README read 1.69 uA at tt).
 The light bench at ff_hot still switches on every cycle (duty_pct 100).

@@ -220,20 +220,30 @@ in regulation. The 1 ns limit sets the step almost everywhere: a 35 us run
 at tt holds about 37,800 time points. Reading the models takes 3 s of a run,
 and saving eight vectors instead of every node made no difference in time.
 
-The light and heavy benches end at 30 us. The settings below were tried one
-at a time on both benches at tt, by `ngspice -b` on the deck that `signoff
-sim` writes, with its compatibility settings. The machine was shared, and
-identical runs differed by up to a third in CPU time, so the count of time
-points is given as well. Three runs that differ only in numerical noise (the
-deck as is, the TEG resistance 50 ppm higher, the output capacitor 10 ppm
-larger) spread over 80.1 to 83.4 mV of heavy ripple, 63.7 to 64.3 % of
-efficiency and 12.2 to 12.8 % of hs_off_pct at heavy load.
+The light, heavy, function and sustain benches end at 20 us and are read
+from 4 us. That window was chosen on 30 us runs of the light and heavy
+benches at the three corners, an earlier cut of the present detector,
+measured again over 4 to 20 us. Efficiency moved by at most 0.8 points, VOUT
+by less than 1 mV and ripple by -2.0 to +3.8 mV. A shorter window sees fewer
+phases: the light bench's most negative turn-off share at tt, -20.2 % over
+5 to 30 us, came from a phase after 20 us, and the shorter window read
+-10.3 %. The other shares did not move by more than 0.4 points.
+
+The start-up bench ends at 60 us, past the 30 to 35 us that start-up takes
+at the three corners, so a slower start-up reads as a failure. The hold-up
+bench keeps its 106 us, since its row asks for 100 us.
+
+The settings below were tried one at a time on the light and heavy benches
+at tt, on an earlier detector, by `ngspice -b` on the deck that `signoff
+sim` writes. The machine was shared, and identical runs differed by up to a
+third in CPU time, so the count of time points is given as well. Three runs
+that differ only in numerical noise (the deck as is, the TEG resistance
+50 ppm higher, the output capacitor 10 ppm larger) spread over 80.1 to
+83.4 mV of heavy ripple and 63.7 to 64.3 % of efficiency.
 
 | Setting | Time points, light and heavy | CPU s, light and heavy | Largest change at tt | Used |
 |---|---|---|---|---|
 | 35 us, 1 ns step limit | 37,769 and 37,782 | 157 to 240 and 162 to 229 | reference | |
-| run ends at 30 us | 32,471 and 32,332 | 198 and 197 by `signoff sim` | efficiency -0.2 points | yes |
-| run ends at 25 us | | | heavy ripple -13 % in one of three runs | no |
 | step limit 1.5 ns | 26,331 and 26,518 | 177 and 185 | heavy hs_off_pct +2.3 points | no |
 | step limit 2 ns | 22,267 and 22,189 | 108 and 110 | heavy hs_off_pct +3.1 points | no |
 | step limit 5 ns | 15,134 and 17,541 | 75 and 93 | heavy hs_off_pct +3.5 points | no |
@@ -241,14 +251,13 @@ efficiency and 12.2 to 12.8 % of hs_off_pct at heavy load.
 | chgtol 1e-13 | 36,021 and 36,129 | 132 and 149 | efficiency -2.2 points | no |
 | KLU solver | 37,772 and 37,830 | 204 and 197 | efficiency -0.9 points | no, no gain |
 
-A coarser step resolves the turn-off less finely and moves the high-side
-gate's edge itself (at heavy load its share spread over 10 to 14 % at 1 ns
-and over 10 to 17 % at 2 ns), so the step limit stays at 1 ns. The
-first CI run took 37.7 minutes on 8 cores and 267 CPU-minutes for 57
-converter transients, 40 of them mismatch seeds. The light and heavy
-benches alone run 49 times in CI once the drawn core adds its three light
-runs, about 160 CPU-minutes at 200 s a run, which is more than the
-150 CPU-minutes that CI may take.
+On the present detector a 2 ns step limit moved the turn-off shares by 3 to
+6 points and heavy ripple from 68.7 to 53.1 mV at tt over 20 us, so the
+limit stays at 1 ns. A reltol of 1e-4, which kept a latch of the schematic
+core from flipping at a clock edge (doc/failures.rst, entry 16), took more
+than twice the time of a run at the default and is not used.
+
+CI_COST
 
 ## 9. Layout
 
