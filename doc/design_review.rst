@@ -56,8 +56,10 @@ R15 from the review of the first transistor-level converter.
      - The high side is turned on by an arming inverter on the LX edge, and
        the detector's sense source joins LX only once the high side
        conducts. The body diode still conducts for about 0.5 ns before the
-       high side takes over, and LX peaks near 2.6 V at tt. This part stays
-       open.
+       high side takes over. In the CI run of the README, LX peaked at 2.50
+       to 2.72 V over the light, heavy and start-up benches at the three
+       corners, 0.55 to 0.77 V over the devices' 1.95 V rating, once a
+       cycle. This part stays open.
      - lx_max_v and lx_min_v of the light, heavy and startup benches.
    * - R5
      - Turn-off at 50 mV with the kit's matching constant for pfet_01v8.
@@ -73,7 +75,8 @@ R15 from the review of the first transistor-level converter.
      - Under 10 mV of hysteresis at VOUT and a speed-up MIM across the upper
        divider resistor. The decision at 3 mV of tap overdrive takes 122 ns
        at tt and 142 ns at ss and 0 C, past the 100 ns aimed for, because
-       the devices were enlarged for matching. The ripple rows bound the
+       the devices were enlarged for matching. At the corner crossings it
+       took 99.6 to 195.6 ns (doc/crossings.rst). The ripple rows bound the
        effect. This part stays open.
      - ripple rows; regcmp design bench (decision_ns, hysteresis_mv).
    * - R7
@@ -132,9 +135,10 @@ R15 from the review of the first transistor-level converter.
      - The offset is a 2:1 density ratio between equal pfet units in weak
        inversion, and the sense and reference sides each carry one equal
        finger of the high-side switch, so the drops cancel and the trip is
-       a current through the switch. The detector bench reads trips of
-       891, 1042 and 1252 uA and delays of 4.0, 3.8 and 3.7 ns at ss_cold,
-       tt and ff_hot.
+       a current through the switch. The reference sink is 4/5 of the sense
+       sink, which puts the turn-off near zero at 50 mV. In the CI run of
+       the README the detector bench read trips of 1254, 1457 and 1731 uA
+       and delays of 4.11, 3.83 and 3.72 ns at ss_cold, tt and ff_hot.
      - detector bench at every corner with the rows zcd_trip, zcd_trip_mv
        and zcd_delay of the project's own; hs_off rows.
    * - R11
@@ -146,8 +150,11 @@ R15 from the review of the first transistor-level converter.
        on its own gate, so they conduct exactly while it does. The park
        switch has a high-threshold inverter, so it opens before they close
        and closes after they open. The light bench prints duty_pct.
-     - hs_off rows read at the VOUT pin; duty_pct of the light bench (60,
-       48 and 100 % at tt, ss_cold and ff_hot).
+     - hs_off rows read at the VOUT pin; duty_pct of the light bench (73,
+       55 and 100 % at tt, ss_cold and ff_hot in the CI run of the README).
+       At ff_hot the control takes 4.5 uA from VOUT (idle bench, by hand),
+       so at 50 mV and 1 uA the converter switches on every cycle and VOUT
+       is set by the power balance (1.772 V). That part stays open.
    * - R12
      - hs_off_pct read the inductor current at the main gate's edge, so a
        path that kept conducting after it was missed.
@@ -164,16 +171,19 @@ R15 from the review of the first transistor-level converter.
      - A 20-seed run of the detector bench showed the trip following the
        bias current (612 to 1589 uA) when the offset was a sink current
        through switch slices. The offset is now a density ratio, which the
-       sink current does not set, and the same run reads 886 to 1273 uA.
+       sink current does not set. In the CI run of the README the 20 seeds
+       read 1293 to 1687 uA.
      - zcd_trip_mismatch (20 seeds of the detector bench);
        hs_off_light_mismatch and hs_off_heavy_mismatch.
    * - R14
      - CI took 37 minutes and 267 CPU-minutes on 8 cores, past CI's limit on
        a 2-core machine.
      - high
-     - The steady-state benches end at 20 us and are read from 4 us, the
-       detector bench is shorter, and the step limit stays at 1 ns because
-       2 ns moved the turn-off share by 3 to 6 points.
+     - The steady-state benches end at 14 or 16 us and are read from 3 us,
+       start-up ends at 45 us, the detector bench is shorter, and the step
+       limit stays at 1 ns because 2 ns moved the turn-off share by 3 to 6
+       points. CI still takes 183 CPU-minutes and 31.4 minutes on 8 cores,
+       over the 150 CPU-minutes and 30 minutes aimed at. That part stays open.
      - CI's wall and CPU time in the README.
    * - R15
      - The decks named the kit by an absolute path, eight decks repeated one

@@ -28,7 +28,7 @@ until VOUT is up, and VOUT powers it from then on.
                                                         VOUT --+-- 1 nF
 ```
 
-The VOUT domain (hs_switch, hs_driver, zcd, phase, regcmp) is unpowered at
+The VOUT domain (hs_switch, hs_driver, zcd, phase, vok, regcmp) is unpowered at
 the start of start-up, which leaves the high side off and lets its body diode
 conduct. The VDDC domain (ls_stage, clkin, bias, selector) runs from the
 control rail that the selector takes from the kick rail until VOUT passes
@@ -36,47 +36,63 @@ about 1.38 V, and from VOUT after that.
 
 ## 2. Results
 
-The table below gives every row of the specification from the CI run of
-commit 013eb70 (`.ci/run` on a clean clone, which runs `signoff run
-signoff/kazbo.toml`), made on 2026-12-20 on the schematic: transistor-level
-netlists with junction areas and estimated wire loads. The corners are tt
-(1.8 V kick rail, 27 C), ss_cold (ss, 1.1 V, 0 C, resistors and capacitors
-high) and ff_hot (ff, 1.95 V, 70 C, low). A range gives the least and
-greatest value that the bench printed. The mismatch rows are 20 fixed seeds
-at tt. Nothing is extracted from a layout yet, and the rows for the model,
-the phase logic and its flow have no bench yet.
+The table below gives every row of the specification and the detector rows
+of the project's own, from the CI run of commit 97b1888 (`.ci/run` on a
+clean clone with an empty HOME, made on 2026-12-21), which runs `signoff
+run` on `signoff/kazbo.toml` and `signoff/kazbo_core.toml`. Every converter
+row simulates the core (detector, set-reset gate and high-side driver)
+extracted from its layout, capacitance only. The other blocks, and the
+detector in its own bench, are schematics with junction areas and
+estimated wire loads. signoff's row lines call every figure of
+`kazbo.toml` "on the schematic", because that configuration is of kind
+models; the netlist that it simulated holds the extracted core. The
+corners are tt (1.8 V kick rail, 27 C), ss_cold (ss, 1.1 V, 0 C, resistors
+and capacitors high) and ff_hot (ff, 1.95 V, 70 C, low). A range gives the
+least and greatest value that the bench printed. The mismatch rows are 20
+fixed seeds at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| VOUT mean, 50 mV, 1 uA | 1.74 to 1.86 V | 1.795 | 1.753 | 1.749 | met |
-| VOUT mean, 100 mV, 20 uA | 1.74 to 1.86 V | 1.781 | 1.781 | 1.777 | met |
-| ripple, 50 mV, 1 uA | at most 100 mV | 18.3 | 44.2 | 31.9 | met |
-| ripple, 100 mV, 20 uA | at most 100 mV | 84.1 | 85.6 | 83.7 | met |
-| turn-off current, 50 mV | -30 to +40 % | -4.8 to +0.3 | -74.5 to -64.5 | +58.8 to +63.1 | missed |
-| turn-off current, 100 mV | -30 to +40 % | -4.6 to -1.2 | -34.0 to -31.9 | +33.4 to +37.4 | missed |
-| turn-off current, 50 mV, 20 seeds | -30 to +40 % | -32.8 to +18.5 | - | - | missed |
-| turn-off current, 100 mV, 20 seeds | -30 to +40 % | -20.3 to +8.1 | - | - | met |
-| start-up from a 1.1 V kick rail | at most 100 us | 31.8 | 34.8 | 29.8 | met |
-| VOUT minimum after the kick rail goes | at least 1.70 V | 1.786 | 1.715 | 1.720 | met |
-| control current, switching off | at most 4 uA | 1.89 | - | - | met |
-| efficiency, 100 mV, 20 uA | at least 40 % | 58.5 | 57.9 | 51.1 | met |
-| stretch: efficiency, 100 mV, 20 uA | at least 55 % | 58.5 | 57.9 | 51.1 | missed (stretch) |
-| VOUT mean, 75 mV, 10 uA, tt alone | 1.74 to 1.86 V | 1.787 | - | - | met |
-| VOUT mean, 75 mV, 10 uA | 1.74 to 1.86 V | 1.787 | 1.786 | 1.787 | met |
-| bias settling after a rail ramp | at most 20 us | 0.00 to 2.12 | 0.00 to 3.88 | 0.00 to 1.57 | met |
-| stretch: VOUT minimum at 35 mV, no load | at least 1.70 V | 1.669 | - | - | missed (stretch) |
-| detector input noise, .noise estimate, uV rms | none (stretch) | 361 | 355 | 378 | estimate |
+| VOUT mean, 50 mV, 1 uA | 1.74 to 1.86 V | 1.790 | 1.791 | 1.772 | met |
+| VOUT mean, 100 mV, 20 uA | 1.74 to 1.86 V | 1.771 | 1.774 | 1.770 | met |
+| ripple, 50 mV, 1 uA, mV | at most 100 | 24.8 | 22.3 | 17.9 | met |
+| ripple, 100 mV, 20 uA, mV | at most 100 | 67.1 | 46.0 | 68.6 | met |
+| turn-off current, 50 mV, % | -30 to +40 | -0.2 to +1.1 | -21.3 to -12.3 | -22.4 to +12.6 | met |
+| turn-off current, 100 mV, % | -30 to +40 | +6.4 to +7.1 | -1.6 to -1.1 | +11.4 to +15.9 | met |
+| turn-off current, 50 mV, 20 seeds, % | -30 to +40 | -25.0 to +7.8 | - | - | met |
+| turn-off current, 100 mV, 20 seeds, % | -30 to +40 | +2.0 to +16.8 | - | - | met |
+| start-up from a 1.1 V kick rail, us | at most 100 | 31.8 | 34.8 | 29.8 | met |
+| VOUT minimum after the kick rail goes | at least 1.70 V | 1.783 | 1.784 | 1.784 | met |
+| control current, switching off, uA | at most 4 | 1.69 | - | - | met |
+| efficiency, 100 mV, 20 uA, % | at least 40 | 59.7 | 61.4 | 51.4 | met |
+| stretch: efficiency, 100 mV, 20 uA, % | at least 55 | 59.7 | 61.4 | 51.4 | missed at ff_hot (stretch) |
+| VOUT mean, 75 mV, 10 uA, tt alone | 1.74 to 1.86 V | 1.782 | - | - | met |
+| VOUT mean, 75 mV, 10 uA | 1.74 to 1.86 V | 1.782 | 1.784 | 1.778 | met |
+| bias settling after a rail ramp, us | at most 20 | 0.00 to 2.12 | 0.00 to 3.88 | 0.00 to 1.57 | met |
+| stretch: VOUT minimum at 35 mV, no load | at least 1.70 V | 1.764 | - | - | met (stretch) |
+| detector input noise, .noise estimate, uV rms | none (stretch) | 690 | 668 | 726 | estimate |
+| model against transistors, efficiency | at most 5 points | - | - | - | not built, pending |
+| phase logic bench and reset test, flow | 0 failures, no negative slack | - | - | - | not built, pending |
+| own: detector trip, uA | 1000 to 2100 | 1457 | 1254 | 1731 | met |
+| own: LX - VOUT at the trip, mV | 40 to 85 | 58.6 | 54.6 | 64.1 | met |
+| own: detector delay, ns | 2 to 7 | 3.83 | 4.11 | 3.72 | met |
+| own: detector trip, 20 seeds, uA | 1000 to 2100 | 1293 to 1687 | - | - | met |
+| drawn core: turn-off current, 50 mV, extracted, % | -30 to +40 | -0.2 to +1.1 | -21.3 to -12.3 | -22.4 to +12.6 | met |
 
-The detector is seen working at tt: the high side stops within 5 % of its
-peak current at 50 and 100 mV. Its delay follows the bias current over the
-process corners, so the turn-off current leaves the window at ss_cold, and
-at 50 mV at ff_hot, and one of the 20 seeds at 50 mV reads -32.8 %. These
-rows are on the pending list.
+The same run printed, beside the rows, a light-load duty (duty_pct, the
+share of clock cycles with a high-side phase) of 73, 55 and 100 % at tt,
+ss_cold and ff_hot. At ff_hot the control takes more current (4.5 uA from
+VOUT in the idle bench, run by hand, against 1.7 uA at tt), so at 50 mV and
+1 uA the converter switches on every cycle and the power balance sets VOUT.
+LX peaked at 2.50 to 2.72 V over the light, heavy and start-up benches,
+above the 1.95 V rating of the 1.8 V devices (design review R4). The
+control rail stayed at or above 1.000 V during start-up and 1.691 V in the
+function bench.
 
-The function bench at tt in the same run, from 20 to 30 us, is drawn below:
-bursts of one or two cycles hold VOUT near 1.79 V, the inductor current
-returns to zero where the high side turns off, and LX rings after each
-turn-off.
+The function bench at tt in the same run, from 4 to 14 us, is drawn below:
+bursts of one cycle hold VOUT between 1.76 and 1.80 V, the inductor current
+returns to near zero where the high side turns off, and LX and the inductor
+ring after each turn-off.
 
 ![function bench at tt](doc/function_tt.png)
 
@@ -220,18 +236,22 @@ in regulation. The 1 ns limit sets the step almost everywhere: a 35 us run
 at tt holds about 37,800 time points. Reading the models takes 3 s of a run,
 and saving eight vectors instead of every node made no difference in time.
 
-The light, heavy, function and sustain benches end at 20 us and are read
-from 4 us. That window was chosen on 30 us runs of the light and heavy
-benches at the three corners, an earlier cut of the present detector,
-measured again over 4 to 20 us. Efficiency moved by at most 0.8 points, VOUT
-by less than 1 mV and ripple by -2.0 to +3.8 mV. A shorter window sees fewer
-phases: the light bench's most negative turn-off share at tt, -20.2 % over
-5 to 30 us, came from a phase after 20 us, and the shorter window read
--10.3 %. The other shares did not move by more than 0.4 points.
+The light, function and sustain benches end at 14 us and the heavy bench at
+16 us, all read from 3 us. The windows were chosen on the light and heavy
+runs of a CI run that ended at 20 us and was read from 4 us (commit
+00fa869), measured again over the shorter windows. For the three corners
+and the 20 seeds the turn-off shares moved by at most 0.6 points, except
+the light bench's most positive share at ff_hot (16.2 % to 12.6 %), and
+efficiency and VOUT by at most 1 point and 10 mV. Ripple read between 3.3 mV
+lower and 3.8 mV higher at light load and up to 1.5 mV lower at heavy
+load. A heavy window ending at 14 us lost the largest ripple at tt (68.6 mV
+to 51.1 mV) and left one seed with a single burst end, too few for the
+efficiency figure, so the heavy bench keeps 16 us.
 
-The start-up bench ends at 60 us, past the 30 to 35 us that start-up takes
+The start-up bench ends at 45 us, past the 30 to 35 us that start-up takes
 at the three corners, so a slower start-up reads as a failure. The hold-up
-bench keeps its 106 us, since its row asks for 100 us.
+bench removes the kick rail at 2 us and runs to 103 us, since its row asks
+for 100 us after the removal.
 
 The settings below were tried one at a time on the light and heavy benches
 at tt, on an earlier detector, by `ngspice -b` on the deck that `signoff
@@ -257,7 +277,16 @@ limit stays at 1 ns. A reltol of 1e-4, which kept a latch of the schematic
 core from flipping at a clock edge (doc/failures.rst, entry 16), took more
 than twice the time of a run at the default and is not used.
 
-CI_COST
+The CI run of section 2 took 31.4 minutes of wall time on the 8 cores of
+this machine and 183 CPU-minutes (10,938 s of user and 54 s of system time,
+from `/usr/bin/time -v` around `.ci/run`). Summed over their runs, while
+they shared the cores, the heavy bench took 54.5 minutes, the light bench
+49.5, hold-up 42.5 (14 minutes a run), start-up 17.7, function 6.6 and
+everything else 5.5. That is over the 150 CPU-minutes and the 30 minutes
+aimed at. On a 2-core machine the same CPU time would take about 92
+minutes, inside CI's 120, but this was not measured. In that run the three
+hold-up runs started last and ran alone at the end, so the configuration
+now lists them first.
 
 ## 9. Layout
 
@@ -292,6 +321,16 @@ is flat, so the forced start state of the light bench names its nets as
 `xph_arm` rather than `xph.arm`. The figures of the layout come from the CI
 run of section 2.
 
-RESULTS_LAYOUT
+The table gives the checks of `signoff/kazbo_core.toml` in the same CI run.
+
+| Check | Result |
+|---|---|
+| Magic DRC, full rules | no error |
+| KLayout DRC, kit deck | no error |
+| netgen LVS against ip/kazbo_core.spice | match |
+| size | 133.2 x 50.7 um, 6753 um2 |
+| wiring capacitance (Magic, capacitance only) | 570.1 fF |
+| planted fault (a via2 left out of every NMOS stub) | caught by LVS |
+| light bench on the extracted core, turn-off share | -0.2 to +1.1 % (tt), -21.3 to -12.3 % (ss_cold), -22.4 to +12.6 % (ff_hot) |
 
 ![layout of kazbo_core](doc/kazbo_core_layout.png)
