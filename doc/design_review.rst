@@ -137,8 +137,9 @@ R15 from the review of the first transistor-level converter.
        finger of the high-side switch, so the drops cancel and the trip is
        a current through the switch. The reference sink is 4/5 of the sense
        sink, which puts the turn-off near zero at 50 mV. In the CI run of
-       the README the detector bench read trips of 1254, 1457 and 1731 uA
-       and delays of 4.11, 3.83 and 3.72 ns at ss_cold, tt and ff_hot.
+       the README the detector bench (detector schematic) read trips of
+       1254, 1457 and 1731 uA and delays of 4.11, 3.83 and 3.72 ns at
+       ss_cold, tt and ff_hot.
      - detector bench at every corner with the rows zcd_trip, zcd_trip_mv
        and zcd_delay of the project's own; hs_off rows.
    * - R11

@@ -1,5 +1,5 @@
 * ==============================================================================
-* kazbo_phase.spice         high-side set-reset gate and VOUT power-on
+* kazbo_phase.spice         high-side set-reset gate and its timing
 * ==============================================================================
 .subckt kazbo_phase clk x_burst pos lxhi vbn hs_cmd vok vout vss
 

@@ -19,9 +19,9 @@ COUT_F             = 1e-9
 TIME_SLACK_S       = 1e-12
 
 # A path from LX to VOUT conducts while the VOUT pin carries more than this
-# share of the cycle's peak. With LX below VOUT after a phase the pin carried
-# at most 4 % of the peak at tt (the switch node's ring). A phase that ends
-# within 10 % of zero reads the edge of that band.
+# share of the cycle's peak, which sits above the switch node's ring and the
+# control current. A phase that ends within 10 % of zero reads the edge of
+# that band.
 CONDUCTION_SHARE   = 0.10
 LOOK_AHEAD_S       = 100e-9
 
