@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
 
-.PHONY: deps test tables function signoff layout layout_png crossings
+.PHONY: deps test tables function signoff layout layout_png crossings logic flow
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -44,6 +44,15 @@ layout:
 
 layout_png: layout
 	MPLCONFIGDIR=$${MPLCONFIGDIR:-$$(mktemp -d)} $(PYTHON) layout/plot_gds.py $(GDS) doc/kazbo_core_layout.png
+
+# ------------------------------------------------------------------------------
+# Phase logic: Icarus benches and the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+logic:
+	tests/logic/kazbo_phase_logic.sh
+
+flow:
+	flow/kazbo_phase_flow.sh
 
 # ------------------------------------------------------------------------------
 # Sign-off, every configuration whole

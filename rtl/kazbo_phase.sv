@@ -1,6 +1,8 @@
 // =============================================================================
 // kazbo_phase.sv            burst gate and high-side set-reset gate
 // =============================================================================
+`timescale 1ns / 1ps
+
 module kazbo_phase (
     input  logic clk,
     input  logic rst_n,

@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# kazbo_phase_logic.sh      phase logic benches in Icarus
+# ==============================================================================
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+
+for tool in iverilog vvp; do
+    command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
+done
+
+run=$(realpath -m "${SIGNOFF_DIR:-build/logic}")
+mkdir -p "$run"
+
+# ------------------------------------------------------------------------------
+# Reset test
+# ------------------------------------------------------------------------------
+iverilog -g2012 -Wall -o "$run/reset.vvp" tests/logic/kazbo_phase_reset_tb.sv rtl/kazbo_phase.sv
+vvp -n "$run/reset.vvp" | tee "$run/reset.log"
+grep -Eq '^unknown_outputs = [0-9]+$' "$run/reset.log" \
+    || { echo "reset test printed no result" >&2; exit 1; }
