@@ -19,3 +19,12 @@ iverilog -g2012 -Wall -o "$run/reset.vvp" tests/logic/kazbo_phase_reset_tb.sv rt
 vvp -n "$run/reset.vvp" | tee "$run/reset.log"
 grep -Eq '^unknown_outputs = [0-9]+$' "$run/reset.log" \
     || { echo "reset test printed no result" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Self-checking bench, own switch-node stimulus
+# ------------------------------------------------------------------------------
+iverilog -g2012 -Wall -o "$run/phase.vvp" tests/logic/kazbo_phase_tb.sv \
+    tests/logic/kazbo_phase_checker.sv rtl/kazbo_phase.sv
+vvp -n "$run/phase.vvp" | tee "$run/phase.log"
+grep -Eq '^failures = [0-9]+$' "$run/phase.log" \
+    || { echo "phase bench printed no result" >&2; exit 1; }
