@@ -52,6 +52,10 @@ module kazbo_phase (
     // with D tied high, so the reset dominates and static timing sees the
     // event as a clock. Reset-set latches would be rebuilt from plain latches
     // and gates.
+    //
+    // An event that is already high when its reset releases is not taken.
+    // lxhi is low when the window opens because the low side has held LX down,
+    // and settled and expired follow hs_on, so none is high at that moment.
     always_ff @(posedge lxhi or negedge cyc)
         if (!cyc) armed <= 1'b0;
         else      armed <= 1'b1;
