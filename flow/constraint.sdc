@@ -23,6 +23,10 @@ create_clock -name clk -period $period [get_ports clk]
 # after clk falls, so lxhi is taken 1 ns after the falling edge. settled, the
 # trip and the backstop all follow hs_on by the blanking delay (about 5 ns) or
 # more, and are taken 3 ns after lxhi.
+#
+# The removal checks of these two resets are the design's only min-delay
+# checks. Each is against an event a period away, so the hold slack comes out
+# close to a period.
 create_clock -name lxhi    -period $period -waveform {501 600} [get_ports lxhi]
 create_clock -name settled -period $period -waveform {504 600} [get_ports settled]
 create_clock -name pos     -period $period -waveform {501 504} [get_ports pos]
