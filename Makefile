@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
 
-.PHONY: deps test tables function signoff layout layout_png crossings
+.PHONY: deps test tables function signoff layout layout_png crossings oneshot oneshot_target
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -89,3 +89,39 @@ $(HAND):
 	cd build/hand/$@/benches && ngspice -b $@.sp > ../$@.log
 	grep -E '^[a-z_]+ += ' build/hand/$@/$@.log || true
 	$(if $(MEASURE_$@),$(PYTHON) -m kazbo.measure $(MEASURE_$@) build/hand/$@/benches/wave.txt)
+
+# ------------------------------------------------------------------------------
+# Reference one-shot at the locked corners, outside CI
+# ------------------------------------------------------------------------------
+# The one-shot runs from VOUT at 1.8 V at every corner. It holds no kit
+# resistor or capacitor, so the transistor section and the temperature give
+# the whole corner. A run with any failed step, or without exactly one
+# delay_ns, stops the target.
+ONESHOT_CORNERS = tt:tt:27 ss_cold:ss:0 ff_hot:ff:70
+ONESHOT         = build/oneshot
+
+oneshot:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@rm -rf $(ONESHOT) && mkdir -p $(ONESHOT)
+	@for entry in $(ONESHOT_CORNERS); do \
+		set -- $$(echo $$entry | tr : ' '); \
+		dir=$(ONESHOT)/$$1; deck=$$dir/benches/reference/oneshot.sp; \
+		mkdir -p $$dir && cp -r ip benches $$dir/ || exit 1; \
+		printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $$dir/benches/reference/.spiceinit; \
+		sed -i "s#^\.lib .*/$(KIT_LIB) tt\$$#.lib $(PDK_ROOT)/$(KIT_LIB) $$2\n.temp $$3#" $$deck; \
+		grep -qx "\.temp $$3" $$deck || { echo "oneshot.sp: no kit line to set" >&2; exit 1; }; \
+		(cd $$dir/benches/reference && ngspice -b oneshot.sp) > $$dir/oneshot.log 2>&1 \
+			|| { echo "oneshot.sp failed at $$1, see $$dir/oneshot.log" >&2; exit 1; }; \
+		! grep -qE '^Error|failed!' $$dir/oneshot.log \
+			|| { echo "oneshot.sp has a failed step at $$1, see $$dir/oneshot.log" >&2; exit 1; }; \
+		awk -v corner=$$1 '/^delay_ns = / { count++; value = $$3 } \
+			END { if (count != 1 || value !~ /^[0-9.]+e[-+][0-9]+$$/) exit 1; \
+			      printf "%-8s %.2f\n", corner, value }' $$dir/oneshot.log > $$dir/delay.txt \
+			|| { echo "oneshot.sp printed no single delay_ns at $$1, see $$dir/oneshot.log" >&2; exit 1; }; \
+	done
+	@for entry in $(ONESHOT_CORNERS); do cat $(ONESHOT)/$${entry%%:*}/delay.txt; done
+
+# Target of the tuning, the function bench at tt read from 3 us
+oneshot_target: layout
+	$(SIM) function --corner tt --samples 0
+	$(PYTHON) -m kazbo.measure oneshot $(RUNS)/kazbo.sim.function/spec/function/tt/wave.txt --from 3e-6

@@ -34,6 +34,7 @@ BENCH_FIGURES = {
     "idle":     ["control_ua"],
     "sustain":  ["vout_min_v"],
     "interrupt": ["vout_min_v", "vddc_min_v", "recovery_us"],
+    "oneshot":  ["zero_ns", "zero_mean_ns"],
 }
 
 
@@ -315,6 +316,27 @@ def duty_pct(time, hsg, vout, il, ipin, start, stop, period=PERIOD_S):
 
 
 # ------------------------------------------------------------------------------
+# Turn-on to zero current, the target of the reference one-shot
+# ------------------------------------------------------------------------------
+def zero_spans_ns(time, hsg, vout, il, start, stop):
+    ons = turn_ons(time, hsg, vout)
+    ons = ons[(ons >= start) & (ons <= stop)]
+    zeros = rising_zero_crossings(time, -il)
+    spans = []
+    for on in ons:
+        if np.interp(on, time, il) <= 0:
+            raise MeasureError(f"no forward inductor current at the turn-on at {1e6 * on:.6g} us")
+        following = zeros[zeros > on]
+        if not following.size or following[0] > on + LOOK_AHEAD_S:
+            raise MeasureError(f"no zero of the inductor current within {1e9 * LOOK_AHEAD_S:.6g} ns "
+                               f"of the turn-on at {1e6 * on:.6g} us")
+        spans.append(1e9 * (following[0] - on))
+    if not spans:
+        raise MeasureError("no high-side turn-on in the window")
+    return np.array(spans)
+
+
+# ------------------------------------------------------------------------------
 # Efficiency
 # ------------------------------------------------------------------------------
 def burst_ends(instants, record_end, period=PERIOD_S):
@@ -358,6 +380,8 @@ FIGURE_COLUMNS = {
     "duty_pct":       ["hsg", "vout", "il", "ipin"],
     "efficiency_pct": ["vteg", "il", "vout", "iload", "hsg"],
     "control_ua":     ["ivout"],
+    "zero_ns":        ["hsg", "vout", "il"],
+    "zero_mean_ns":   ["hsg", "vout", "il"],
 }
 
 
@@ -388,6 +412,11 @@ def figure(name, wave, part, start, stop, period, cout):
                                start, stop, period, cout)]
     if name == "control_ua":
         return [control_ua(part["time"], part["ivout"])]
+    if name == "zero_ns":
+        spans = zero_spans_ns(full, wave["hsg"], wave["vout"], wave["il"], start, stop)
+        return [float(np.min(spans)), float(np.max(spans))]
+    if name == "zero_mean_ns":
+        return [float(np.mean(zero_spans_ns(full, wave["hsg"], wave["vout"], wave["il"], start, stop)))]
     raise MeasureError(f"unknown figure {name}")
 
 

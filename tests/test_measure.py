@@ -423,6 +423,64 @@ def test_duty_of_a_window_without_phases():
 
 
 # ------------------------------------------------------------------------------
+# Turn-on to zero current
+# ------------------------------------------------------------------------------
+# The gate crosses VOUT - 0.5 V a share 0.5 / 1.8 into its 2 ns fall. A reverse
+# tail crosses zero one FALL after the release, a forward tail 5 ns after its cut.
+TURN_ON  = 2 * NS * measure.GATE_OFFSET_V / 1.80
+REVERSE_ZERO_NS = 1e9 * (FALL - TURN_ON)
+FORWARD_ZERO_NS = 1e9 * (FALL * (1 - FORWARD[2]) + 5 * NS - TURN_ON)
+
+
+def spans_of(wave, start=None, stop=None):
+    start, stop = measure.resolve_window(wave["time"], start, stop)
+    return measure.zero_spans_ns(wave["time"], wave["hsg"], wave["vout"], wave["il"], start, stop)
+
+
+@pytest.mark.parametrize("cycles, expected", [
+    ([REVERSE, FORWARD], [REVERSE_ZERO_NS, FORWARD_ZERO_NS]),
+    ([FORWARD, REVERSE], [FORWARD_ZERO_NS, REVERSE_ZERO_NS]),
+])
+def test_zero_after_turn_on(cycles, expected):
+    assert spans_of(phase_train(cycles)) == pytest.approx(expected, abs=0.01)
+
+
+def test_oneshot_bench_prints_extremes_and_mean(tmp_path):
+    path = write_wave(tmp_path / "function.dat", phase_train([FORWARD, REVERSE, OFF, REVERSE]))
+    assert printed(run("kazbo.measure", "oneshot", path)) == [
+        ("zero_ns",      pytest.approx(44.444, abs=0.01)),
+        ("zero_ns",      pytest.approx(49.444, abs=0.01)),
+        ("zero_mean_ns", pytest.approx((44.444 + 2 * 49.444) / 3, abs=0.01)),
+    ]
+
+
+def test_zero_window_keeps_its_own_turn_ons():
+    wave = phase_train([FORWARD, REVERSE, REVERSE])
+    assert spans_of(wave, 0.9 * US, 3.2 * US) == pytest.approx([REVERSE_ZERO_NS] * 2, abs=0.01)
+
+
+@pytest.mark.parametrize("current, words", [
+    (1e-3,  "no zero of the inductor current"),
+    (-1e-3, "no forward inductor current"),
+])
+def test_zero_needs_a_falling_forward_current(current, words):
+    wave = phase_train([FORWARD])
+    wave["il"] = np.full_like(wave["time"], current)
+    with pytest.raises(MeasureError, match=words):
+        spans_of(wave)
+
+
+def test_zero_without_turn_on_fails():
+    wave = phase_train([FORWARD, OFF, OFF])
+    with pytest.raises(MeasureError, match="no high-side turn-on"):
+        spans_of(wave, 1.5 * US, 3.0 * US)
+
+
+def test_oneshot_bench_needs_the_inductor_current():
+    assert_fails(run("kazbo.measure", "oneshot", CASES / "missing_column.dat"), "missing column il")
+
+
+# ------------------------------------------------------------------------------
 # Efficiency over a burst train
 # ------------------------------------------------------------------------------
 EFFICIENCY = 0.62

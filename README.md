@@ -137,6 +137,13 @@ and 27 C unless SECTION, TEMP and VDD name another corner, for example
 PDK_ROOT, which must be set. The targets write the kit's library line from
 it, and stop if a deck holds no such line.
 
+`make oneshot` runs the open-loop one-shot of `benches/reference/`, which
+is a comparison reference and not part of the IP, at tt, ss_cold and
+ff_hot, and prints its delay at each. The one-shot runs from VOUT at 1.8 V
+and drives the high-side driver. Its delay was set at tt so that the gate
+stays on from its turn-on until the inductor current reaches zero at
+75 mV, a time that `make oneshot_target` reads from the function bench.
+
 The devices are sized from tables that `make tables` sweeps in ngspice at
 the three corners into `build/tables/` (about 15 s of CPU, run by CI). The
 gm/ID tables hold nfet_01v8, nfet_01v8_lvt and pfet_01v8 at 5 um of width,
