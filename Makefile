@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
 
-.PHONY: deps test tables function signoff layout layout_png crossings oneshot oneshot_target
+.PHONY: deps test tables function signoff layout layout_png crossings oneshot oneshot_target plots
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -33,6 +33,24 @@ function: deps
 	$(SIM) function --corner $(CORNER) --samples 0
 	$(PYTHON) -m kazbo.plot $(RUNS)/kazbo.sim.function/spec/function/$(CORNER)/wave.txt \
 		doc/function_$(CORNER).png --from 4e-6 --to 14e-6
+
+# ------------------------------------------------------------------------------
+# Datasheet plots at tt, one bench at a time
+# ------------------------------------------------------------------------------
+PLOT      = MPLCONFIGDIR=$${MPLCONFIGDIR:-$$(mktemp -d)} $(PYTHON) -m kazbo.plot
+PLOT_DOCS = doc/startup_tt.png doc/light_tt.png doc/heavy_tt.png
+PLOT_MAX  = 150000
+
+plots: deps layout
+	$(SIM) startup --corner tt --samples 0
+	$(PLOT) $(RUNS)/kazbo.sim.startup/spec/startup/tt/wave.txt doc/startup_tt.png --panels vout,lx,il,vddc
+	$(SIM) light --corner tt --samples 0
+	$(PLOT) $(RUNS)/kazbo.sim.light/spec/light/tt/wave.txt doc/light_tt.png --from 3e-6 --to 14e-6
+	$(SIM) heavy --corner tt --samples 0
+	$(PLOT) $(RUNS)/kazbo.sim.heavy/spec/heavy/tt/wave.txt doc/heavy_tt.png --from 3e-6 --to 16e-6
+	for png in $(PLOT_DOCS); do \
+		test $$(wc -c < $$png) -le $(PLOT_MAX) || { echo "$$png is over $(PLOT_MAX) bytes" >&2; exit 1; }; \
+	done
 
 # ------------------------------------------------------------------------------
 # Drawn core: the GDS under build/ and its picture in doc/

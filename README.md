@@ -137,6 +137,10 @@ and 27 C unless SECTION, TEMP and VDD name another corner, for example
 PDK_ROOT, which must be set. The targets write the kit's library line from
 it, and stop if a deck holds no such line.
 
+`make plots` runs the start-up, light and heavy benches at tt, one at a
+time, and draws them into `doc/startup_tt.png`, `doc/light_tt.png` and
+`doc/heavy_tt.png`, which `doc/plots.rst` describes.
+
 `make oneshot` runs the open-loop one-shot of `benches/reference/`, which
 is a comparison reference and not part of the IP, at tt, ss_cold and
 ff_hot, and prints its delay at each. The one-shot runs from VOUT at 1.8 V
