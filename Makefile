@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
 
-.PHONY: deps test tables function signoff layout layout_png crossings logic flow oneshot oneshot_target plots
+.PHONY: deps test tables function signoff layout layout_png crossings logic flow oneshot oneshot_target plots sweep
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -152,3 +152,19 @@ oneshot:
 oneshot_target: layout
 	$(SIM) function --corner tt --samples 0
 	$(PYTHON) -m kazbo.measure oneshot $(RUNS)/kazbo.sim.function/spec/function/tt/wave.txt --from 3e-6
+
+# ------------------------------------------------------------------------------
+# Model efficiency sweep and one-shot comparison, outside CI
+# ------------------------------------------------------------------------------
+# Each corner measures the model's parameters with the model bench's block
+# decks, runs the model over input and load, and runs the reference one-shot.
+SWEEP      = model/sweep.toml
+SWEEP_RUNS = build/sweep
+
+sweep: deps layout
+	rm -rf $(SWEEP_RUNS)
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim $(SWEEP) sweep --corner $$corner --samples 0 --out $(SWEEP_RUNS)/$$corner || exit 1; \
+	done
+	MPLCONFIGDIR=$${MPLCONFIGDIR:-$$(mktemp -d)} $(PYTHON) -m kazbo.sweep report $(SWEEP_RUNS) \
+		doc/model_sweep.rst doc/model_efficiency.png

@@ -3,6 +3,7 @@
 # ==============================================================================
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -127,6 +128,11 @@ def figures(log, names):
     return found
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(deck, site, folder, names, params=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -136,6 +142,7 @@ def run(deck, site, folder, names, params=None):
     spiceinit = folder / ".spiceinit"
     spiceinit.write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
+    started = children_cpu()
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                                 text=True, timeout=NGSPICE_TIMEOUT_S)
@@ -145,6 +152,7 @@ def run(deck, site, folder, names, params=None):
         raise DeckError(f"{deck}: ngspice ran past {NGSPICE_TIMEOUT_S} s")
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
+    (folder / "cpu.txt").write_text(f"{children_cpu() - started:.3f}\n")
     if result.returncode != 0:
         raise DeckError(f"{deck}: ngspice exited with {result.returncode}, see {folder / 'run.log'}")
     for line in log.splitlines():

@@ -71,6 +71,25 @@ def run(image, values, wave):
 
 
 # ------------------------------------------------------------------------------
+# Current at the gate's turn-off edge
+# ------------------------------------------------------------------------------
+def edge_currents(time, hsg, vout, il, start, stop, period=measure.PERIOD_S):
+    edges = measure.turn_offs(time, hsg, vout)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if not edges.size:
+        raise measure.MeasureError("no high-side turn-off in the window")
+    shares, currents = [], []
+    for edge in edges:
+        _, peak = measure.cycle_peak(time, il, max(time[0], edge - period), edge)
+        if peak <= 0:
+            raise measure.MeasureError(f"no forward inductor current before the turn-off at {1e6 * edge:.6g} us")
+        current = float(np.interp(edge, time, il))
+        shares.append(100 * current / peak)
+        currents.append(current)
+    return np.array(shares), np.array(currents)
+
+
+# ------------------------------------------------------------------------------
 # Figures of a run
 # ------------------------------------------------------------------------------
 def converter_figures(wave_path, start=READ_FROM_S):
@@ -81,6 +100,8 @@ def converter_figures(wave_path, start=READ_FROM_S):
     stop = float(wave["time"][-1])
     figures["duty_pct"] = [measure.duty_pct(wave["time"], wave["hsg"], wave["vout"], wave["il"], wave["ipin"],
                                             start, stop)]
+    shares, _ = edge_currents(wave["time"], wave["hsg"], wave["vout"], wave["il"], start, stop)
+    figures["edge_pct"] = [float(np.min(shares)), float(np.max(shares))]
     return figures
 
 
@@ -123,11 +144,13 @@ def agreement():
         ("eff_error_pts", error_pts(eff_model, eff_transistor)),
         *[("model_hs_off_pct", value) for value in model["hs_off_pct"]],
         ("model_duty_pct", model["duty_pct"][0]),
+        *[("model_edge_pct", value) for value in model["edge_pct"]],
         ("model_vout_mean_v", model["vout_mean_v"][0]),
         ("model_ripple_mv", model["ripple_mv"][0]),
         ("model_lx_max_v", model["lx_max_v"][0]),
         *[("transistor_hs_off_pct", value) for value in transistor["hs_off_pct"]],
         ("transistor_duty_pct", transistor["duty_pct"][0]),
+        *[("transistor_edge_pct", value) for value in transistor["edge_pct"]],
         ("transistor_vout_mean_v", transistor["vout_mean_v"][0]),
         ("model_cpu_s", model_cpu),
         ("bench_cpu_s", bench_cpu),
@@ -136,6 +159,14 @@ def agreement():
         for name, value in sorted(values.items()):
             handle.write(f"{name} = {plusarg(value)}\n")
     for name, value in lines:
+        print(f"{name} = {value:.6g}")
+
+
+def parameters():
+    site = deck.corner()
+    figures = params.measure(site, site["dir"] / "params")
+    params.model_parameters(figures)
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
@@ -152,11 +183,13 @@ def transistor_run_time():
 # ------------------------------------------------------------------------------
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m kazbo.model")
-    parser.add_argument("job", choices=["agreement"])
+    parser.add_argument("job", choices=["agreement", "parameters"])
     options = parser.parse_args(arguments)
     try:
         if options.job == "agreement":
             agreement()
+        else:
+            parameters()
     except (deck.DeckError, params.ParameterError, measure.MeasureError, ModelError) as error:
         print(f"kazbo.model: {options.job}: {error}", file=sys.stderr)
         return 1

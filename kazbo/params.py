@@ -20,9 +20,10 @@ BENCHES = {
     "phase":    ("model/params/phase.sp",
                  ["arm_ns", "on_ns", "blank_ns", "off_ns", "command_ns", "driver_off_ns", "zcd_trip_ua",
                   "zcd_delay_ns", "expire_ns"]),
-    "core":     ("model/params/core.sp", ["core_on_ua", "core_lx_ua", "core_phase_pc"]),
+    "core":     ("model/params/core.sp", ["core_on_ua", "core_lx_ua", "core_phase_pc", "burst_end_pc"]),
     "regulation": ("model/params/regulation.sp",
-                   ["stop_high_v", "stop_low_v", "hysteresis_mv", "stop_rise_ns", "stop_fall_ns"]),
+                   ["stop_high_v", "stop_low_v", "hysteresis_mv", "stop_rise_ns", "stop_fall_ns", "assert_pc",
+                    "release_fast_pc", "release_fast_mv_us", "release_slow_pc", "release_slow_mv_us"]),
     "control":  ("model/params/control.sp", ["control_ua"]),
 }
 
@@ -170,6 +171,8 @@ def rising(figures, points, what):
 
 def model_parameters(figures):
     require_positive(figures, [name for _, names in BENCHES.values() for name in names])
+    if figures["release_fast_mv_us"] <= figures["release_slow_mv_us"]:
+        raise ParameterError("the fast release ramp is not faster than the slow one")
     if figures["stop_high_v"] <= figures["stop_low_v"]:
         raise ParameterError(f"upper threshold {figures['stop_high_v']} V is not above the lower "
                              f"{figures['stop_low_v']} V")
@@ -190,10 +193,16 @@ def model_parameters(figures):
         "core_on_current":   figures["core_on_ua"] * 1e-6,
         "core_lx_current":   figures["core_lx_ua"] * 1e-6,
         "core_phase_charge": figures["core_phase_pc"] * 1e-12,
+        "burst_end_charge":  figures["burst_end_pc"] * 1e-12,
         "stop_high":         figures["stop_high_v"],
         "stop_low":          figures["stop_low_v"],
         "stop_rise_delay":   figures["stop_rise_ns"] * 1e-9,
         "stop_fall_delay":   figures["stop_fall_ns"] * 1e-9,
+        "assert_charge":     figures["assert_pc"] * 1e-12,
+        "release_fast":      figures["release_fast_pc"] * 1e-12,
+        "release_fast_rate": figures["release_fast_mv_us"] * 1e3,
+        "release_slow":      figures["release_slow_pc"] * 1e-12,
+        "release_slow_rate": figures["release_slow_mv_us"] * 1e3,
         "control_current":   figures["control_ua"] * 1e-6,
         "oneshot_delay":     0.0,
     }

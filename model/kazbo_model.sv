@@ -32,11 +32,12 @@ module kazbo_model;
     // High-side phase
     real arm_delay, on_delay, off_delay, blank_delay, expire_delay;
     real trip_current, detector_delay;
-    real core_on_current, core_lx_current, core_phase_charge;
+    real core_on_current, core_lx_current, core_phase_charge, burst_end_charge;
     real oneshot_delay;
 
     // Regulation and control
     real stop_high, stop_low, stop_rise_delay, stop_fall_delay;
+    real assert_charge, release_fast, release_fast_rate, release_slow, release_slow_rate;
     real control_current;
 
     string wave_name;
@@ -198,6 +199,25 @@ module kazbo_model;
     endtask
 
     // -------------------------------------------------------------------------
+    // Control charges
+    // -------------------------------------------------------------------------
+    // A release is a slow passage of the comparator's output stage, so its
+    // charge is taken as straight in the time that VOUT needs per volt, at
+    // the droop of the load and the control between bursts.
+    function automatic real release_charge;
+        real rate, charge;
+        rate = (load + control_current) / c_out;
+        charge = release_fast + (release_slow - release_fast)
+                 * (1.0 / rate - 1.0 / release_fast_rate) / (1.0 / release_slow_rate - 1.0 / release_fast_rate);
+        return charge > 0.0 ? charge : 0.0;
+    endfunction
+
+    // The end of a burst releases the burst line to a weak pull-up, whose
+    // slow edge draws charge in the gate's receiver.
+    always @(negedge phase.burst)
+        if (rst_n) draw(burst_end_charge);
+
+    // -------------------------------------------------------------------------
     // Control inputs
     // -------------------------------------------------------------------------
     task automatic control(input real h);
@@ -234,6 +254,7 @@ module kazbo_model;
         if (level != compare_seen) begin
             compare_seen = level;
             compare_time = now;
+            draw(level ? assert_charge : release_charge());
         end
         if (stop != compare_seen &&
             now - compare_time >= (compare_seen ? stop_rise_delay : stop_fall_delay) - 1e-15)
@@ -359,11 +380,17 @@ module kazbo_model;
         core_on_current = need("core_on_current");
         core_lx_current = need("core_lx_current");
         core_phase_charge = need("core_phase_charge");
+        burst_end_charge = need("burst_end_charge");
         oneshot_delay = need("oneshot_delay");
 
         stop_high = need("stop_high");          stop_low = need("stop_low");
         stop_rise_delay = need("stop_rise_delay");
         stop_fall_delay = need("stop_fall_delay");
+        assert_charge = need("assert_charge");
+        release_fast = need("release_fast");
+        release_fast_rate = need("release_fast_rate");
+        release_slow = need("release_slow");
+        release_slow_rate = need("release_slow_rate");
         control_current = need("control_current");
 
         if (!$value$plusargs("wave=%s", wave_name)) $fatal(1, "kazbo_model: missing +wave");

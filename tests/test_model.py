@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kazbo import deck, measure, model, params
+from kazbo import deck, measure, model, params, sweep
 from kazbo.deck import DeckError
 from kazbo.model import ModelError
 from kazbo.params import ParameterError
@@ -91,8 +91,9 @@ def block_figures():
         "ls_off_ns": 0.32, "ls_gate_pj": 7.2, "arm_ns": 0.18, "on_ns": 1.5, "blank_ns": 9.6, "off_ns": 1.3,
         "command_ns": 0.6, "driver_off_ns": 0.4, "zcd_trip_ua": 1200.0, "zcd_delay_ns": 4.4,
         "expire_ns": 110.0, "core_on_ua": 25.0, "core_lx_ua": 24.0, "core_phase_pc": 1.6,
-        "stop_high_v": 1.80, "stop_low_v": 1.79, "hysteresis_mv": 10.0, "stop_rise_ns": 116.0,
-        "stop_fall_ns": 830.0, "control_ua": 1.7,
+        "burst_end_pc": 1.3, "stop_high_v": 1.80, "stop_low_v": 1.79, "hysteresis_mv": 10.0,
+        "stop_rise_ns": 116.0, "stop_fall_ns": 830.0, "assert_pc": 0.4, "release_fast_pc": 1.4,
+        "release_fast_mv_us": 20.0, "release_slow_pc": 3.1, "release_slow_mv_us": 5.0, "control_ua": 1.7,
     }
 
 
@@ -105,6 +106,10 @@ def test_model_parameters_units():
     assert values["expire_delay"] == pytest.approx(110e-9)
     assert values["core_phase_charge"] == pytest.approx(1.6e-12)
     assert values["control_current"] == pytest.approx(1.7e-6)
+    assert values["burst_end_charge"] == pytest.approx(1.3e-12)
+    assert values["release_slow"] == pytest.approx(3.1e-12)
+    assert values["release_fast_rate"] == pytest.approx(20e3)
+    assert values["release_slow_rate"] == pytest.approx(5e3)
     assert values["c_lx1"] == pytest.approx(0.51e-12) and values["c_lx4"] == pytest.approx(0.42e-12)
     assert [values[f"off_i{k}"] for k in range(1, 6)] == pytest.approx([1e-5, 1e-4, 1e-3, 3e-3, 6e-3])
     assert [values[f"off_v{k}"] for k in range(1, 6)] == pytest.approx([0.45, 0.56, 0.72, 0.85, 0.90])
@@ -119,6 +124,14 @@ def test_model_parameters_reject_bad_figures(name, value):
     figures = block_figures()
     figures[name] = value
     with pytest.raises(ParameterError, match=name):
+        params.model_parameters(figures)
+
+
+@pytest.mark.parametrize("fast, slow", [(5.0, 20.0), (5.0, 5.0)])
+def test_release_ramps_must_differ(fast, slow):
+    figures = block_figures()
+    figures["release_fast_mv_us"], figures["release_slow_mv_us"] = fast, slow
+    with pytest.raises(ParameterError, match="release ramp"):
         params.model_parameters(figures)
 
 
@@ -269,3 +282,94 @@ def test_missing_parameter_fails(image, tmp_path):
     del values["trip_current"]
     with pytest.raises(ModelError, match="trip_current"):
         model.run(image, values, tmp_path / "wave.txt")
+
+
+# ------------------------------------------------------------------------------
+# Current at the gate's turn-off edge
+# ------------------------------------------------------------------------------
+def cycle_wave(edges_ns, peak=4.0e-3, fall=0.175e-3 / NS):
+    # Cycles of 1 us: the current rises for 500 ns to the peak, falls at the
+    # given slope and stays at zero. The gate is low from 501 ns to each
+    # cycle's edge.
+    time = np.union1d(np.linspace(0, len(edges_ns) * US, 20001),
+                      [k * US + edge * NS for k, edge in enumerate(edges_ns)])
+    il = np.zeros_like(time)
+    hsg = np.full_like(time, 1.8)
+    for k, edge in enumerate(edges_ns):
+        phase = time - k * US
+        rising = (phase >= 0) & (phase < 500 * NS)
+        il[rising] = peak * phase[rising] / (500 * NS)
+        falling = (phase >= 500 * NS) & (phase < 1 * US)
+        il[falling] = np.maximum(peak - fall * (phase[falling] - 500 * NS), -1e-3)
+        hsg[(phase >= 501 * NS) & (phase < edge * NS)] = 0.0
+    return time, hsg, np.full_like(time, 1.8), il
+
+
+def test_edge_currents_known_answer():
+    # The gate edge falls between two samples, which costs up to one sample
+    # of 150 ps on the slope.
+    time, hsg, vout, il = cycle_wave([520.0, 526.0, 510.0])
+    shares, currents = model.edge_currents(time, hsg, vout, il, 0, 3 * US)
+    expected = np.array([4.0e-3 - 0.175e-3 * 20, 4.0e-3 - 0.175e-3 * 26, 4.0e-3 - 0.175e-3 * 10])
+    assert currents == pytest.approx(expected, abs=30e-6)
+    assert shares == pytest.approx(100 * expected / 4.0e-3, abs=0.75)
+    assert shares[1] < 0 < shares[0]
+
+
+def test_edge_currents_without_an_edge_fail():
+    time, hsg, vout, il = cycle_wave([520.0])
+    with pytest.raises(measure.MeasureError, match="no high-side turn-off"):
+        model.edge_currents(time, np.full_like(time, 1.8), vout, il, 0, 1 * US)
+
+
+@pytest.mark.parametrize("shares, currents, text", [
+    ([5.2, 5.4], [0.21, 0.22], ("+5", "+0.21 to +0.22")),
+    ([-12.0, 3.0], [-0.3, 0.07], ("-12 to +3", "-0.30 to +0.07")),
+    ([3.0, -12.0], [0.07, -0.3], ("+3 to -12", "+0.07 to -0.30")),
+])
+def test_turn_off_text(shares, currents, text):
+    assert sweep.turn_off_text({"edge_share_pct": shares, "edge_current_ma": currents}) == text
+
+
+def test_report_needs_every_corner(tmp_path):
+    folder = tmp_path / "tt" / "spec" / "sweep" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "sweep.json").write_text('{"corner": "tt", "points": []}')
+    with pytest.raises(sweep.SweepError, match="not a full sweep"):
+        sweep.load_records(tmp_path)
+    (folder / "sweep.json").write_text("{garbled")
+    with pytest.raises(sweep.SweepError, match="cannot read"):
+        sweep.load_records(tmp_path)
+
+
+def fake_record(corner, offset):
+    points = []
+    for teg in sweep.INPUTS_V:
+        for load in sweep.LOADS_A:
+            efficiency = None if teg < 0.04 else 20.0 + 400 * teg + 1e6 * load + offset
+            points.append({"teg_v": teg, "load_a": load, "efficiency_pct": efficiency,
+                           "vout_mean_v": 1.78, "vout_min_v": 1.70 if teg < 0.04 else 1.76, "note": "",
+                           "edge_share_pct": [4.0, 6.0], "edge_current_ma": [0.1, 0.2]})
+    oneshot = [{"teg_v": teg, "edge_share_pct": [-20.0 + 120 * teg, -20.0 + 120 * teg],
+                "edge_current_ma": [-0.3 + 2 * teg, -0.3 + 2 * teg]} for teg in sweep.INPUTS_V]
+    figures = {name: 1.0 for _, name, _ in sweep.PARAMETER_ROWS}
+    return {"corner": corner, "figures": figures, "oneshot_delay_ns": 14.0 + offset, "points": points,
+            "oneshot": oneshot, "model_cpu_s": 1.0}
+
+
+def test_report_tables(tmp_path, capsys):
+    import json
+    for offset, corner in enumerate(sweep.CORNERS):
+        folder = tmp_path / corner / "spec" / "sweep" / corner
+        folder.mkdir(parents=True)
+        (folder / "sweep.json").write_text(json.dumps(fake_record(corner, offset)))
+    rst, png = tmp_path / "sweep.rst", tmp_path / "sweep.png"
+    assert sweep.main(["report", str(tmp_path), str(rst), str(png)]) == 0
+    text = rst.read_text()
+    # 20 + 400 * 0.1 + 20 at tt, one point more at ff_hot
+    assert "80.0" in text and "82.0" in text
+    assert "14.00 ns at tt" in text and "16.00 ns at ff_hot" in text
+    assert png.stat().st_size > 1000
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[1].split() == ["tt", "35", "+4", "to", "+6", "+0.10", "to", "+0.20", "-16", "-0.23"]
+    assert len(printed) == 1 + 3 * len(sweep.INPUTS_V)

@@ -4,7 +4,8 @@ KAZBO model parameter: control current from VOUT with switching held off
 * ==============================================================================
 * The idle bench's circuit, started with VDDC and VOUT at the held level, so
 * the first clock period holds no charging current and the second one can be
-* read.
+* read. Charge is read from integ(), because meas integ misread uneven
+* steps in the switch deck, and averages are taken the same way.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include ../../ip/kazbo_top.spice
@@ -38,12 +39,11 @@ xdut  lx vout vkick vref clk 0 kazbo_top
 .control
 set num_threads=1
 save i(vhold)
-tran 5n 3.2u
-meas tran held avg i(vhold) from=1.2u to=2.2u
-meas tran later avg i(vhold) from=2.2u to=3.2u
-let later_ua = -later * 1e6
-print later_ua
-let control_ua = -held * 1e6
+tran 2n 2.2u 0 10n
+let charge = integ(i(vhold))
+meas tran charge_start find charge at=1.2u
+meas tran charge_end find charge at=2.2u
+let control_ua = -(charge_end - charge_start) / 1u * 1e6
 print control_ua
 .endc
 .end

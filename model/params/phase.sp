@@ -33,7 +33,7 @@ rkick kick_src vkick 10k
 * ------------------------------------------------------------------------------
 * Inductor current
 * ------------------------------------------------------------------------------
-ilx   0 lx pwl(0 0 20n 0 56n 4.4m 62.5n 4.4m 87.64n 0 100n 0 100.3n -1m 122.5n -1m 122.8n 4.4m 123n 4.4m 173.29n 0 180n 0 180.3n -1m 202.5n -1m 202.8n 3m 320n 3m)
+ilx   0 lx pwl(0 0 20n 0 56n 4.4m 62.5n 4.4m 87.64n 0 100n 0 100.3n -1m 122.5n -1m 122.8n 4.4m 123n 4.4m 173.29n 0 180n 0 180.3n -1m 202.5n -1m 202.8n 3m 440n 3m)
 
 xdut  lx vout vkick vref clk 0 kazbo_top
 .ic v(xdut.vddc)={held} v(xdut.vbn)=0.544
@@ -44,7 +44,7 @@ xdut  lx vout vkick vref clk 0 kazbo_top
 set num_threads=1
 save v(lx) v(xdut.hs_gate) v(xdut.xcore.lxhi) v(xdut.xcore.hs_cmd)
 save v(xdut.xcore.pos) v(xdut.xcore.xph_blank) v(xdut.xcore.xph_bsok)
-tran 20p 320n 0 1n
+tran 20p 440n 0 2n
 let half = 0.875
 
 * ------------------------------------------------------------------------------

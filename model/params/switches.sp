@@ -126,14 +126,23 @@ print c_lx_1_pf c_lx_2_pf c_lx_3_pf c_lx_4_pf
 * ------------------------------------------------------------------------------
 * Low-side gate, one 1 us cycle
 * ------------------------------------------------------------------------------
+* Charge is read from integ(), because meas integ misread the uneven
+* steps around the gate's edges here.
 tran 1n 1.05u 0 2n
 meas tran gate_rise when v(xls.gate)=0.9 rise=1
 meas tran drive_rise when v(ls_in)=0.9 rise=1
 meas tran gate_fall when v(xls.gate)=0.9 fall=1
 meas tran drive_fall when v(ls_in)=0.9 fall=1
-meas tran cycle_charge integ i(vddc) from=45n to=1045n
-meas tran high_leak avg i(vddc) from=400n to=540n
-meas tran low_leak avg i(vddc) from=900n to=1040n
+let charge = integ(i(vddc))
+meas tran charge_45 find charge at=45n
+meas tran charge_400 find charge at=400n
+meas tran charge_540 find charge at=540n
+meas tran charge_900 find charge at=900n
+meas tran charge_1040 find charge at=1040n
+meas tran charge_1045 find charge at=1045n
+let cycle_charge = charge_1045 - charge_45
+let high_leak = (charge_540 - charge_400) / 140n
+let low_leak = (charge_1040 - charge_900) / 140n
 let ls_on_ns  = (gate_rise - drive_rise) * 1e9
 let ls_off_ns = (gate_fall - drive_fall) * 1e9
 let ls_gate_pj = -1.8 * (cycle_charge - 0.5u * (high_leak + low_leak)) * 1e12
