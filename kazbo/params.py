@@ -181,7 +181,7 @@ def model_parameters(figures):
         "r_ls":              figures["r_ls_ohm"],
         "ls_on_delay":       figures["ls_on_ns"] * 1e-9,
         "ls_off_delay":      figures["ls_off_ns"] * 1e-9,
-        "ls_gate_energy":    figures["ls_gate_pj"] * 1e-12,
+        "ls_gate_charge":    figures["ls_gate_pj"] * 1e-12 / GATE_BENCH_V,
         "r_hs":              figures["r_hs_ohm"],
         "arm_delay":         figures["arm_ns"] * 1e-9,
         "on_delay":          figures["on_ns"] * 1e-9,

@@ -23,7 +23,7 @@ module kazbo_model;
     real vout_start, run_time;
 
     // Switches and switch node
-    real r_ls, ls_on_delay, ls_off_delay, ls_gate_energy;
+    real r_ls, ls_on_delay, ls_off_delay, ls_gate_charge;
     real r_hs;
     real off_v [1:5], off_i [1:5];
     real below_v [1:3], below_i [1:3];
@@ -71,11 +71,11 @@ module kazbo_model;
     real ls_command_time, hs_command_time, switch_time;
     logic ls_command, hs_command;
     real hs_on_time;
-    logic arm_level, arm_seen;
+    logic arm_level;
     real arm_time;
     logic sense_low;
     real sense_time;
-    logic compare_high, compare_seen;
+    logic compare_seen;
     real compare_time;
     real i_channel, i_off, i_below, i_pin, slew;
     integer wave;
@@ -88,6 +88,7 @@ module kazbo_model;
     localparam real RING_TIME   = 300e-9;
     localparam real FAST_SLEW   = 0.5e9;
     localparam real ACTIVE_OFF  = 1e-6;
+    localparam real SLACK       = 1e-15;
 
     // -------------------------------------------------------------------------
     // Conduction curves
@@ -220,12 +221,12 @@ module kazbo_model;
     // -------------------------------------------------------------------------
     // Control inputs
     // -------------------------------------------------------------------------
-    task automatic control(input real h);
+    task automatic control;
         real phase_time;
         logic level;
 
         phase_time = now - clock_period * $floor(now / clock_period);
-        clk = (phase_time >= clock_rise - 1e-15) && (phase_time < clock_rise + clock_high - 1e-15);
+        clk = (phase_time >= clock_rise - SLACK) && (phase_time < clock_rise + clock_high - SLACK);
 
         // Arming on LX at half of VOUT, after the measured delay
         level = v_lx > 0.5 * v_out;
@@ -233,7 +234,7 @@ module kazbo_model;
             arm_level = level;
             arm_time = now;
         end
-        if (lxhi != arm_level && now - arm_time >= arm_delay - 1e-15) lxhi = arm_level;
+        if (lxhi != arm_level && now - arm_time >= arm_delay - SLACK) lxhi = arm_level;
 
         // Detector: the trip is a current through the channel, seen after
         // its delay. With the channel off the detector is parked forward.
@@ -243,11 +244,11 @@ module kazbo_model;
             sense_time = now;
         end
         if (!sense_low) pos = 1'b1;
-        else if (now - sense_time >= detector_delay - 1e-15) pos = 1'b0;
+        else if (now - sense_time >= detector_delay - SLACK) pos = 1'b0;
 
         // Blanking and backstop, delays of hs_on that fall with it
-        settled = hs_on && now - hs_on_time >= blank_delay - 1e-15;
-        expired = hs_on && now - hs_on_time >= (oneshot_delay > 0.0 ? oneshot_delay : expire_delay) - 1e-15;
+        settled = hs_on && now - hs_on_time >= blank_delay - SLACK;
+        expired = hs_on && now - hs_on_time >= (oneshot_delay > 0.0 ? oneshot_delay : expire_delay) - SLACK;
 
         // Regulation comparator with hysteresis and its decision times
         level = compare_seen ? v_out > stop_low : v_out > stop_high;
@@ -257,7 +258,7 @@ module kazbo_model;
             draw(level ? assert_charge : release_charge());
         end
         if (stop != compare_seen &&
-            now - compare_time >= (compare_seen ? stop_rise_delay : stop_fall_delay) - 1e-15)
+            now - compare_time >= (compare_seen ? stop_rise_delay : stop_fall_delay) - SLACK)
             stop = compare_seen;
 
         hs_off = !hs_conducting;
@@ -278,13 +279,13 @@ module kazbo_model;
         end
 
         if (ls_conducting != ls_command &&
-            now - ls_command_time >= (ls_command ? ls_on_delay : ls_off_delay) - 1e-15) begin
+            now - ls_command_time >= (ls_command ? ls_on_delay : ls_off_delay) - SLACK) begin
             ls_conducting = ls_command;
             switch_time = now;
-            if (ls_conducting) draw(ls_gate_energy / 1.8);
+            if (ls_conducting) draw(ls_gate_charge);
         end
         if (hs_conducting != hs_command &&
-            now - hs_command_time >= (hs_command ? on_delay : off_delay) - 1e-15) begin
+            now - hs_command_time >= (hs_command ? on_delay : off_delay) - SLACK) begin
             hs_conducting = hs_command;
             switch_time = now;
             if (!hs_conducting) draw(core_phase_charge);
@@ -300,7 +301,7 @@ module kazbo_model;
     // bursts. A step ends at the next clock edge or pending delay, so every
     // delay takes effect on time.
     function automatic real bounded(input real h, input logic pending, input real due);
-        if (pending && due > now + 1e-15 && due - now < h) return due - now;
+        if (pending && due > now + SLACK && due - now < h) return due - now;
         return h;
     endfunction
 
@@ -318,8 +319,8 @@ module kazbo_model;
             h = STEP_IDLE;
 
         phase_time = now - clock_period * $floor(now / clock_period);
-        boundary = phase_time < clock_rise - 1e-15 ? clock_rise
-                 : phase_time < clock_rise + clock_high - 1e-15 ? clock_rise + clock_high
+        boundary = phase_time < clock_rise - SLACK ? clock_rise
+                 : phase_time < clock_rise + clock_high - SLACK ? clock_rise + clock_high
                  : clock_period + clock_rise;
         h = bounded(h, 1'b1, now - phase_time + boundary);
 
@@ -358,7 +359,7 @@ module kazbo_model;
 
         r_ls = need("r_ls");        ls_on_delay = need("ls_on_delay");
         ls_off_delay = need("ls_off_delay");
-        ls_gate_energy = need("ls_gate_energy");
+        ls_gate_charge = need("ls_gate_charge");
         r_hs = need("r_hs");
         for (k = 1; k <= 5; k = k + 1) begin
             off_v[k] = need($sformatf("off_v%0d", k));
@@ -435,7 +436,7 @@ module kazbo_model;
             output_node(step);
 
             switches();
-            control(step);
+            control();
             record;
         end
 

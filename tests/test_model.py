@@ -100,7 +100,7 @@ def block_figures():
 def test_model_parameters_units():
     values = params.model_parameters(block_figures())
     assert values["r_ls"] == pytest.approx(1.2)
-    assert values["ls_gate_energy"] == pytest.approx(7.2e-12)
+    assert values["ls_gate_charge"] == pytest.approx(4.0e-12)
     assert values["trip_current"] == pytest.approx(1.2e-3)
     assert values["detector_delay"] == pytest.approx(4.4e-9)
     assert values["expire_delay"] == pytest.approx(110e-9)
