@@ -90,6 +90,24 @@ def edge_currents(time, hsg, vout, il, start, stop, period=measure.PERIOD_S):
 
 
 # ------------------------------------------------------------------------------
+# Efficiency between two turn-offs
+# ------------------------------------------------------------------------------
+# The benches' window rule opens and closes at burst ends. A run that
+# switches on every cycle has none, so the sweep opens and closes its window
+# at its first and last turn-off instead, with the same energy terms.
+def efficiency_between(time, vteg, il, vout, iload, first, last, cout=measure.COUT_F):
+    if not first < last:
+        raise measure.MeasureError(f"window {first:.6g} to {last:.6g} s is empty")
+    energy_teg = measure.integral(*measure.clip(time, vteg * il, first, last))
+    vout_first, vout_last = np.interp([first, last], time, vout)
+    energy_load = (measure.integral(*measure.clip(time, vout * iload, first, last))
+                   + 0.5 * cout * (vout_last ** 2 - vout_first ** 2))
+    if energy_teg <= 0:
+        raise measure.MeasureError("no energy drawn from the TEG between the turn-offs")
+    return 100 * energy_load / energy_teg
+
+
+# ------------------------------------------------------------------------------
 # Figures of a run
 # ------------------------------------------------------------------------------
 def converter_figures(wave_path, start=READ_FROM_S):

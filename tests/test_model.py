@@ -316,6 +316,26 @@ def test_edge_currents_known_answer():
     assert shares[1] < 0 < shares[0]
 
 
+def test_efficiency_between_turn_offs():
+    # 0.1 V and 5 mA from the TEG over 2 us give 1 nJ. The load takes
+    # 1.8 V at 100 uA, 360 pJ, and the capacitor gains 1.8 V * 10 mV * 1 nF
+    # plus half of 1 nF * (10 mV)^2.
+    time = np.linspace(0, 4 * US, 4001)
+    vout = 1.8 + 0.01 * time / (4 * US)
+    values = dict(vteg=np.full_like(time, 0.1), il=np.full_like(time, 5e-3), vout=vout,
+                  iload=np.full_like(time, 100e-6))
+    first, last = 1 * US, 3 * US
+    load = 100e-6 * (1.8 + 0.01 * 2 / 4) * 2 * US
+    capacitor = 0.5 * 1e-9 * ((1.8 + 0.0075) ** 2 - (1.8 + 0.0025) ** 2)
+    assert model.efficiency_between(time, first=first, last=last, **values) == \
+        pytest.approx(100 * (load + capacitor) / 1e-9, rel=1e-6)
+    with pytest.raises(measure.MeasureError, match="empty"):
+        model.efficiency_between(time, first=last, last=first, **values)
+    values["il"] = -values["il"]
+    with pytest.raises(measure.MeasureError, match="no energy"):
+        model.efficiency_between(time, first=first, last=last, **values)
+
+
 def test_edge_currents_without_an_edge_fail():
     time, hsg, vout, il = cycle_wave([520.0])
     with pytest.raises(measure.MeasureError, match="no high-side turn-off"):
@@ -348,10 +368,12 @@ def fake_record(corner, offset):
         for load in sweep.LOADS_A:
             efficiency = None if teg < 0.04 else 20.0 + 400 * teg + 1e6 * load + offset
             points.append({"teg_v": teg, "load_a": load, "efficiency_pct": efficiency,
-                           "vout_mean_v": 1.78, "vout_min_v": 1.70 if teg < 0.04 else 1.76, "note": "",
+                           "every_cycle": load > 15e-6, "vout_mean_v": 1.70 if teg < 0.04 else 1.78,
+                           "vout_min_v": 1.65 if teg < 0.04 else 1.76, "note": "",
                            "edge_share_pct": [4.0, 6.0], "edge_current_ma": [0.1, 0.2]})
     oneshot = [{"teg_v": teg, "edge_share_pct": [-20.0 + 120 * teg, -20.0 + 120 * teg],
-                "edge_current_ma": [-0.3 + 2 * teg, -0.3 + 2 * teg]} for teg in sweep.INPUTS_V]
+                "edge_current_ma": [-0.3 + 2 * teg, -0.3 + 2 * teg], "vout_mean_v": 1.72}
+               for teg in sweep.INPUTS_V]
     figures = {name: 1.0 for _, name, _ in sweep.PARAMETER_ROWS}
     return {"corner": corner, "figures": figures, "oneshot_delay_ns": 14.0 + offset, "points": points,
             "oneshot": oneshot, "model_cpu_s": 1.0}
@@ -367,9 +389,10 @@ def test_report_tables(tmp_path, capsys):
     assert sweep.main(["report", str(tmp_path), str(rst), str(png)]) == 0
     text = rst.read_text()
     # 20 + 400 * 0.1 + 20 at tt, one point more at ff_hot
-    assert "80.0" in text and "82.0" in text
+    assert "80.0 (b)" in text and "82.0 (b)" in text and "70.0 " in text
     assert "14.00 ns at tt" in text and "16.00 ns at ff_hot" in text
     assert png.stat().st_size > 1000
     printed = capsys.readouterr().out.splitlines()
-    assert printed[1].split() == ["tt", "35", "+4", "to", "+6", "+0.10", "to", "+0.20", "-16", "-0.23"]
+    assert printed[1].split() == ["tt", "35", "+4", "to", "+6", "+0.10", "to", "+0.20", "-16", "-0.23",
+                                  "1.700", "(a)", "1.720", "(a)"]
     assert len(printed) == 1 + 3 * len(sweep.INPUTS_V)

@@ -148,6 +148,18 @@ and drives the high-side driver. Its delay was set at tt so that the gate
 stays on from its turn-on until the inductor current reaches zero at
 75 mV, a time that `make oneshot_target` reads from the function bench.
 
+The real-number model of `model/` is described in `doc/model.rst`. The
+model bench of the sign-off measures its parameters with the block decks of
+`model/params/`, runs it and the heavy bench's deck at 100 mV and 20 uA,
+and prints the difference of their efficiencies, for example
+`signoff sim signoff/kazbo.toml model --corner tt --samples 0`. Runs of that
+command on commit b6b7a11 gave 0.51, 0.72 and 0.17 points at tt, ss_cold and
+ff_hot, with about 85 CPU seconds each, of which the model took 2 to 3 s.
+`make sweep` runs the model over input and load at the three corners,
+outside CI, and writes `doc/model_sweep.rst` and `doc/model_efficiency.png`.
+It also prints the current at the high side's turn-off beside that of the
+reference one-shot.
+
 The devices are sized from tables that `make tables` sweeps in ngspice at
 the three corners into `build/tables/` (about 15 s of CPU, run by CI). The
 gm/ID tables hold nfet_01v8, nfet_01v8_lvt and pfet_01v8 at 5 um of width,
@@ -183,6 +195,7 @@ builds before `signoff run`, and `make layout_png` redraws its picture in
 | `tests/`   | pytest cases on synthetic waveforms and tables, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list                 |
 | `layout/`  | gdstk script of the drawn core, and the script of its picture                  |
+| `model/`   | real-number model, its parameter decks and the sweep configuration             |
 | `doc/`     | design review table, design failures, corner crossings, plots                  |
 
 ## 6. Operation
