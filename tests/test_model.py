@@ -217,6 +217,24 @@ def test_figures_missing_or_garbled_fail():
         deck.figures((CASES / "log_garbled.txt").read_text(), ["r_ls_ohm", "arm_ns"])
 
 
+def test_run_prints_the_corner_figure(tmp_path):
+    # 1.1 V over 3 k and 1 k
+    site = site_for(tmp_path)
+    found = deck.run(CASES / "divider.sp", site, tmp_path / "run", ["mid_v"])
+    assert found["mid_v"] == pytest.approx(0.275, abs=1e-6)
+    assert (tmp_path / "run" / "run.log").is_file()
+
+
+def test_run_without_the_figure_fails(tmp_path):
+    with pytest.raises(DeckError, match="no figure other_v"):
+        deck.run(CASES / "divider.sp", site_for(tmp_path), tmp_path / "run", ["other_v"])
+
+
+def test_run_of_a_broken_deck_fails(tmp_path):
+    with pytest.raises(DeckError):
+        deck.run(CASES / "broken.sp", site_for(tmp_path), tmp_path / "run", ["mid_v"])
+
+
 def test_corner_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(DeckError, match="SIGNOFF_HEADER"):
