@@ -20,9 +20,9 @@ INPUTS_V = [0.035, 0.050, 0.075, 0.100]
 LOADS_A  = [1e-6, 5e-6, 10e-6, 20e-6]
 CORNERS  = ["tt", "ss_cold", "ff_hot"]
 
-# The one-shot was set on the function bench's conditions, so both turn-off
-# figures are read at its load.
-TURN_OFF_LOAD_A = 10e-6
+# Both turn-off figures are read at the lightest load, where VOUT stays
+# nearest regulation, so that the current falls as it does in regulation.
+TURN_OFF_LOAD_A = 1e-6
 
 # Runs grow until the window holds two burst ends. A run that switches on
 # every cycle has no burst end and is not extended.
@@ -144,9 +144,9 @@ def run_corner():
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"oneshot_delay_ns = {oneshot_ns:.6g}")
-    print(f"points_with_efficiency = {sum(p['efficiency_pct'] is not None for p in points)}")
+    print(f"points_with_efficiency = {sum(p['efficiency_pct'] is not None and held(p) for p in points)}")
     for result in points:
-        if result["efficiency_pct"] is not None:
+        if result["efficiency_pct"] is not None and held(result):
             print(f"eff_{round(result['teg_v'] * 1e3)}mv_{round(result['load_a'] * 1e6)}ua_pct = "
                   f"{result['efficiency_pct']:.6g}")
     print(f"model_cpu_s = {cpu:.6g}")
@@ -172,15 +172,17 @@ def load_records(runs):
     return records
 
 
+def held(result):
+    return result["vout_mean_v"] >= REGULATED_V
+
+
 def efficiency_text(result):
+    if not held(result):
+        return "- (a)"
     if result["efficiency_pct"] is None:
         return "-"
     text = f"{result['efficiency_pct']:.1f}"
-    if result["every_cycle"]:
-        text += " (b)"
-    if result["vout_mean_v"] < REGULATED_V:
-        text += " (a)"
-    return text
+    return text + " (b)" if result["every_cycle"] else text
 
 
 def turn_off_text(result):
@@ -212,7 +214,7 @@ def turn_off_rows(records):
 
 def vout_text(result):
     text = f"{result['vout_mean_v']:.3f}"
-    return text + " (a)" if result["vout_mean_v"] < REGULATED_V else text
+    return text if held(result) else text + " (a)"
 
 
 def table(lines, header, rows):
@@ -259,7 +261,8 @@ def report(records, rst, png):
         ends. A point marked (b) switched on every cycle and has no burst end,
         so its window opens and closes at its first and last turn-off after
         3 us. A point marked (a) did not hold VOUT, whose mean stayed below
-        {REGULATED_V} V.""")
+        {REGULATED_V} V, and its efficiency is not given because the output
+        capacitor's loss dominates it.""")
     header = ["Corner", "Input (mV)"] + [f"{round(load * 1e6)} uA" for load in LOADS_A]
     rows = []
     for record in records:
@@ -315,7 +318,7 @@ def plot(records, png):
     loads = [load * 1e6 for load in LOADS_A]
     for axis, record in zip(axes, records):
         for teg in INPUTS_V:
-            values = [result["efficiency_pct"] if result["efficiency_pct"] is not None else np.nan
+            values = [result["efficiency_pct"] if result["efficiency_pct"] is not None and held(result) else np.nan
                       for result in record["points"] if math.isclose(result["teg_v"], teg)]
             axis.plot(loads, values, marker="o", markersize=3, linewidth=1, label=f"{round(teg * 1e3)} mV")
         axis.set_title(record["corner"], fontsize=9)

@@ -384,7 +384,7 @@ def fake_record(corner, offset):
     points = []
     for teg in sweep.INPUTS_V:
         for load in sweep.LOADS_A:
-            efficiency = None if teg < 0.04 else 20.0 + 400 * teg + 1e6 * load + offset
+            efficiency = -64.0 if teg < 0.04 else 20.0 + 400 * teg + 1e6 * load + offset
             points.append({"teg_v": teg, "load_a": load, "efficiency_pct": efficiency,
                            "every_cycle": load > 15e-6, "vout_mean_v": 1.70 if teg < 0.04 else 1.78,
                            "vout_min_v": 1.65 if teg < 0.04 else 1.76, "note": "",
@@ -408,6 +408,7 @@ def test_report_tables(tmp_path, capsys):
     text = rst.read_text()
     # 20 + 400 * 0.1 + 20 at tt, one point more at ff_hot
     assert "80.0 (b)" in text and "82.0 (b)" in text and "70.0 " in text
+    assert "- (a)" in text and "-64.0" not in text
     assert "14.00 ns at tt" in text and "16.00 ns at ff_hot" in text
     assert png.stat().st_size > 1000
     printed = capsys.readouterr().out.splitlines()
