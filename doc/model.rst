@@ -126,7 +126,8 @@ current, and their straight line gives the trip current at zero slope and
 the delay. The block detector bench ``benches/zcd.sp`` runs the schematic
 detector with a 5 fF load, and reads an earlier trip.
 
-The whole set takes about 25 CPU seconds per corner on this machine.
+In the model bench runs of section 3 the whole set took 34 to 35 CPU seconds
+per corner, while a sweep ran beside them.
 
 3. Agreement
 ------------
@@ -138,7 +139,7 @@ same window rule. It prints eff_model_pct, eff_transistor_pct and
 eff_error_pts, which the specification's model row bounds, together with the
 turn-off share, the duty and the current at the gate's turn-off edge of
 both runs. The table gives the figures of the three runs made on commit
-b6b7a11, one corner at a time.
+0d552a1, one corner at a time, while ``make sweep`` ran beside them.
 
 .. list-table::
    :header-rows: 1
@@ -171,6 +172,22 @@ b6b7a11, one corner at a time.
      - 53.8, 53.8
      - 53.8, 53.8
      - 69.2, 53.8
+   * - CPU time of the model run, s
+     - 4.3
+     - 3.5
+     - 6.4
+   * - CPU time of the parameter decks, s
+     - 34.9
+     - 33.8
+     - 35.4
+   * - CPU time of the transistor run, s
+     - 101.4
+     - 119.5
+     - 105.4
+   * - CPU time of the whole bench, s
+     - 141
+     - 157
+     - 148
 
 4. Limits
 ---------

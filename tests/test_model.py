@@ -387,14 +387,21 @@ def fake_record(corner, offset):
             efficiency = -64.0 if teg < 0.04 else 20.0 + 400 * teg + 1e6 * load + offset
             points.append({"teg_v": teg, "load_a": load, "efficiency_pct": efficiency,
                            "every_cycle": load > 15e-6, "vout_mean_v": 1.70 if teg < 0.04 else 1.78,
-                           "vout_min_v": 1.65 if teg < 0.04 else 1.76, "note": "",
+                           "vout_min_v": 1.65 if teg < 0.04 else 1.76,
+                           "vout_end_v": 1.66 if teg < 0.04 else 1.77, "note": "",
                            "edge_share_pct": [4.0, 6.0], "edge_current_ma": [0.1, 0.2]})
     oneshot = [{"teg_v": teg, "edge_share_pct": [-20.0 + 120 * teg, -20.0 + 120 * teg],
-                "edge_current_ma": [-0.3 + 2 * teg, -0.3 + 2 * teg], "vout_mean_v": 1.72}
+                "edge_current_ma": [-0.3 + 2 * teg, -0.3 + 2 * teg], "vout_mean_v": 1.72, "vout_end_v": 1.70}
                for teg in sweep.INPUTS_V]
     figures = {name: 1.0 for _, name, _ in sweep.PARAMETER_ROWS}
-    return {"corner": corner, "figures": figures, "oneshot_delay_ns": 14.0 + offset, "points": points,
+    return {"corner": corner, "commit": "commit 0123abc", "figures": figures, "oneshot_delay_ns": 14.0 + offset, "points": points,
             "oneshot": oneshot, "model_cpu_s": 1.0}
+
+
+@pytest.mark.parametrize("mean, end, expected", [(1.76, 1.75, True), (1.76, 1.73, False),
+                                                 (1.73, 1.76, False)])
+def test_held_needs_mean_and_end(mean, end, expected):
+    assert sweep.held({"vout_mean_v": mean, "vout_end_v": end}) is expected
 
 
 def test_report_tables(tmp_path, capsys):
@@ -408,6 +415,7 @@ def test_report_tables(tmp_path, capsys):
     text = rst.read_text()
     # 20 + 400 * 0.1 + 20 at tt, one point more at ff_hot
     assert "80.0 (b)" in text and "82.0 (b)" in text and "70.0 " in text
+    assert "made on commit 0123abc," in text
     assert "- (a)" in text and "-64.0" not in text
     assert "14.00 ns at tt" in text and "16.00 ns at ff_hot" in text
     assert png.stat().st_size > 1000

@@ -153,8 +153,9 @@ model bench of the sign-off measures its parameters with the block decks of
 `model/params/`, runs it and the heavy bench's deck at 100 mV and 20 uA,
 and prints the difference of their efficiencies, for example
 `signoff sim signoff/kazbo.toml model --corner tt --samples 0`. Runs of that
-command on commit b6b7a11 gave 0.51, 0.72 and 0.17 points at tt, ss_cold and
-ff_hot, with about 85 CPU seconds each, of which the model took 2 to 3 s.
+command on commit 0d552a1 gave 0.51, 0.72 and 0.17 points at tt, ss_cold and
+ff_hot, with 141 to 157 CPU seconds each, of which the model took 3.5 to
+6.4 s.
 `make sweep` runs the model over input and load at the three corners,
 outside CI, and writes `doc/model_sweep.rst` and `doc/model_efficiency.png`.
 It also prints the current at the high side's turn-off beside that of the
