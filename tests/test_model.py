@@ -415,7 +415,7 @@ def test_report_tables(tmp_path, capsys):
     text = rst.read_text()
     # 20 + 400 * 0.1 + 20 at tt, one point more at ff_hot
     assert "80.0 (b)" in text and "82.0 (b)" in text and "70.0 " in text
-    assert "made on commit 0123abc," in text
+    assert "made on commit 0123abc," in " ".join(text.split())
     assert "- (a)" in text and "-64.0" not in text
     assert "14.00 ns at tt" in text and "16.00 ns at ff_hot" in text
     assert png.stat().st_size > 1000
