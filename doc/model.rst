@@ -195,7 +195,12 @@ both runs. The table gives the figures of the three runs made on commit
 The model starts in regulation and has no power-on detector, selector or
 kick rail, so a point that cannot hold VOUT keeps switching below the
 level where the VOUT domain would sleep. The comparator's decisions are
-fixed delays and its release charge follows the droop between bursts. The
+fixed delays and its release charge follows the droop between bursts. At
+1 uA the droop is about 2.7 mV/us, so that charge is extrapolated beyond
+the 5 mV/us ramp. At ff_hot the model bursts on 69 % of the clock cycles at
+100 mV and 20 uA against 54 % in the transistor run, with efficiency
+within 0.2 points. The comparator is modelled by static thresholds and
+fixed delays, which do not reproduce the burst pattern at that corner. The
 ring of the switch node after each turn-off is resolved at 1 ns and decays
 faster than in the transistor benches, so LX at the next low-side turn-on
 is closer to the TEG voltage. The 30 pF that decouples the control rail sits
