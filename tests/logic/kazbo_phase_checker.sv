@@ -133,16 +133,20 @@ module kazbo_phase_checker (
     // ---------------------------------------------------------------------------
     // Coverage and summary
     // ---------------------------------------------------------------------------
-    task automatic report();
+    // Returns the number of sequences that the run did not reach.
+    function automatic int report();
+        int missing;
         $display("phases %0d: trip %0d, backstop %0d, clock edge or reset %0d, vok low %0d",
                  phases, ended_by_trip, ended_by_backstop, ended_by_clock, ended_by_vok);
         $display("low-side pulses %0d, falls of pos inside blanking %0d", ls_pulses, blanked_trips);
-        if (ended_by_trip == 0)     fail("no phase ended at a trip");
-        if (ended_by_backstop == 0) fail("no phase ended at the backstop");
-        if (ended_by_clock == 0)    fail("no phase ended at the clock edge");
-        if (ended_by_vok == 0)      fail("no phase ended at vok low");
-        if (ls_pulses == 0)         fail("the low side never switched");
-        if (blanked_trips == 0)     fail("no fall of pos inside blanking");
-    endtask
+        missing = 0;
+        if (ended_by_trip == 0)     begin missing++; $display("FAIL: no phase ended at a trip");              end
+        if (ended_by_backstop == 0) begin missing++; $display("FAIL: no phase ended at the backstop");        end
+        if (ended_by_clock == 0)    begin missing++; $display("FAIL: no phase ended at the clock edge");      end
+        if (ended_by_vok == 0)      begin missing++; $display("FAIL: no phase ended at vok low");             end
+        if (ls_pulses == 0)         begin missing++; $display("FAIL: the low side never switched");           end
+        if (blanked_trips == 0)     begin missing++; $display("FAIL: no fall of pos inside blanking");        end
+        return missing;
+    endfunction
 
 endmodule

@@ -28,3 +28,14 @@ iverilog -g2012 -Wall -o "$run/phase.vvp" tests/logic/kazbo_phase_tb.sv \
 vvp -n "$run/phase.vvp" | tee "$run/phase.log"
 grep -Eq '^failures = [0-9]+$' "$run/phase.log" \
     || { echo "phase bench printed no result" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Self-checking bench, converter model
+# ------------------------------------------------------------------------------
+# The bench reads no waveform, so the model writes its own to /dev/null.
+iverilog -g2012 -o "$run/model.vvp" tests/logic/kazbo_model_tb.sv \
+    tests/logic/kazbo_phase_checker.sv model/kazbo_model.sv rtl/kazbo_phase.sv
+mapfile -t values < <(grep '^+' tests/cases/logic/model_values.args)
+vvp -n "$run/model.vvp" "${values[@]}" +wave=/dev/null | tee "$run/model.log"
+grep -Eq '^failures = [0-9]+$' "$run/model.log" \
+    || { echo "model bench printed no result" >&2; exit 1; }

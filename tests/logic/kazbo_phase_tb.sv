@@ -145,7 +145,7 @@ module kazbo_phase_tb;
         #(PERIOD) rst_n = 1'b1;
         periods(4);
 
-        relations.report();
+        failures += relations.report();
         $display("failures = %0d", failures + relations.failures);
         $finish;
     end
