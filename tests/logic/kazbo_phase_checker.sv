@@ -81,7 +81,7 @@ module kazbo_phase_checker (
     always @(negedge trip)    trip_fell_at    = $realtime;
     always @(negedge expired) expired_fell_at = $realtime;
 
-    // A fall of pos inside blanking must leave the high side on.
+    // Falls of pos inside blanking, which must leave the high side on
     always @(negedge pos) if (hs_on === 1'b1 && settled === 1'b0) blanked_trips++;
 
     // ---------------------------------------------------------------------------
@@ -111,6 +111,8 @@ module kazbo_phase_checker (
     // ---------------------------------------------------------------------------
     // Levels, once the logic has settled
     // ---------------------------------------------------------------------------
+    // Unknown bits are found by a reduction XOR, because Icarus 13 returns 1
+    // from $isunknown on a concatenation of known bits.
     always @(clk, rst_n, stop, hs_off, vok, lxhi, pos, settled, expired, ls_on, hs_on) begin
         #(SETTLE);
         if ((^{ls_on, hs_on}) === 1'bx && rst_n === 1'b1)
