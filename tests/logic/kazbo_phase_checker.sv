@@ -81,7 +81,7 @@ module kazbo_phase_checker (
     always @(negedge trip)    trip_fell_at    = $realtime;
     always @(negedge expired) expired_fell_at = $realtime;
 
-    // A fall of pos inside blanking must leave the high side on.
+    // Falls of pos inside blanking, which must leave the high side on
     always @(negedge pos) if (hs_on === 1'b1 && settled === 1'b0) blanked_trips++;
 
     // ---------------------------------------------------------------------------
@@ -111,6 +111,8 @@ module kazbo_phase_checker (
     // ---------------------------------------------------------------------------
     // Levels, once the logic has settled
     // ---------------------------------------------------------------------------
+    // Unknown bits are found by a reduction XOR, because Icarus 13 returns 1
+    // from $isunknown on a concatenation of known bits.
     always @(clk, rst_n, stop, hs_off, vok, lxhi, pos, settled, expired, ls_on, hs_on) begin
         #(SETTLE);
         if ((^{ls_on, hs_on}) === 1'bx && rst_n === 1'b1)
@@ -133,16 +135,20 @@ module kazbo_phase_checker (
     // ---------------------------------------------------------------------------
     // Coverage and summary
     // ---------------------------------------------------------------------------
-    task automatic report();
+    // Returns the number of sequences that the run did not reach.
+    function automatic int report();
+        int missing;
         $display("phases %0d: trip %0d, backstop %0d, clock edge or reset %0d, vok low %0d",
                  phases, ended_by_trip, ended_by_backstop, ended_by_clock, ended_by_vok);
         $display("low-side pulses %0d, falls of pos inside blanking %0d", ls_pulses, blanked_trips);
-        if (ended_by_trip == 0)     fail("no phase ended at a trip");
-        if (ended_by_backstop == 0) fail("no phase ended at the backstop");
-        if (ended_by_clock == 0)    fail("no phase ended at the clock edge");
-        if (ended_by_vok == 0)      fail("no phase ended at vok low");
-        if (ls_pulses == 0)         fail("the low side never switched");
-        if (blanked_trips == 0)     fail("no fall of pos inside blanking");
-    endtask
+        missing = 0;
+        if (ended_by_trip == 0)     begin missing++; $display("FAIL: no phase ended at a trip");              end
+        if (ended_by_backstop == 0) begin missing++; $display("FAIL: no phase ended at the backstop");        end
+        if (ended_by_clock == 0)    begin missing++; $display("FAIL: no phase ended at the clock edge");      end
+        if (ended_by_vok == 0)      begin missing++; $display("FAIL: no phase ended at vok low");             end
+        if (ls_pulses == 0)         begin missing++; $display("FAIL: the low side never switched");           end
+        if (blanked_trips == 0)     begin missing++; $display("FAIL: no fall of pos inside blanking");        end
+        return missing;
+    endfunction
 
 endmodule
