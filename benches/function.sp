@@ -9,6 +9,10 @@ KAZBO function: 75 mV TEG, 10 uA load, kick rail at the corner's rail
 .include start.spice
 .include latch_vout.spice
 
-.tran 1n 14u
+* A 2 ns step and a looser truncation tolerance halve the run time or better.
+* This bench reads VOUT alone, whose mean moved by 5 mV at tt. The light and
+* heavy benches keep the defaults, which their turn-off shares need.
+.options trtol=14
+.tran 2n 14u
 .include record.spice
 .end

@@ -9,6 +9,10 @@ KAZBO hold-up: 50 mV TEG, 1 uA load, kick rail removed at 2 us
 .include start.spice
 .include latch_vout.spice
 
-.tran 1n 103u
+* A 2 ns step and a looser truncation tolerance halve the run time or better.
+* This bench reads VOUT alone, whose minimum moved by under 1 mV at tt. The
+* light and heavy benches keep the defaults, which their turn-off shares need.
+.options trtol=14
+.tran 2n 103u
 .include record.spice
 .end

@@ -17,6 +17,7 @@ BURST_GAP_PERIODS  = 1.5
 PERIOD_S           = 1e-6
 COUT_F             = 1e-9
 TIME_SLACK_S       = 1e-12
+RATING_V           = 1.95
 
 # A path from LX to VOUT conducts while the VOUT pin carries more than this
 # share of the cycle's peak, which sits above the switch node's ring and the
@@ -26,8 +27,9 @@ CONDUCTION_SHARE   = 0.10
 LOOK_AHEAD_S       = 100e-9
 
 BENCH_FIGURES = {
-    "light":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "duty_pct", "lx_max_v", "lx_min_v"],
-    "heavy":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "efficiency_pct", "lx_max_v", "lx_min_v"],
+    "light":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "duty_pct", "lx_max_v", "lx_min_v", "lx_over_ns"],
+    "heavy":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "efficiency_pct", "lx_max_v", "lx_min_v",
+                 "lx_over_ns"],
     "function": ["vout_mean_v", "vddc_min_v"],
     "startup":  ["startup_us", "vddc_min_v", "lx_max_v", "lx_min_v"],
     "holdup":   ["vout_min_v", "vddc_min_v"],
@@ -200,6 +202,23 @@ def lx_min_v(lx):
     return float(np.min(lx))
 
 
+def lx_over_ns(time, lx, level=RATING_V):
+    # Longest single stay of LX above the devices' rating
+    excess = lx - level
+    above = excess > 0
+    stays, start = [], time[0]
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = -excess[index] / (excess[index + 1] - excess[index])
+        crossing = time[index] + fraction * (time[index + 1] - time[index])
+        if above[index + 1]:
+            start = crossing
+        else:
+            stays.append(crossing - start)
+    if above[-1]:
+        stays.append(time[-1] - start)
+    return 1e9 * max(stays, default=0.0)
+
+
 def reach_us(time, vout, level=STARTUP_LEVEL_V):
     reached = first_reach(time, vout, level)
     if reached is None:
@@ -351,6 +370,7 @@ FIGURE_COLUMNS = {
     "vout_min_v":     ["vout"],
     "lx_max_v":       ["lx"],
     "lx_min_v":       ["lx"],
+    "lx_over_ns":     ["lx"],
     "vddc_min_v":     ["vddc"],
     "startup_us":     ["vout"],
     "recovery_us":    ["vout"],
@@ -373,6 +393,8 @@ def figure(name, wave, part, start, stop, period, cout):
         return [lx_max_v(part["lx"])]
     if name == "lx_min_v":
         return [lx_min_v(part["lx"])]
+    if name == "lx_over_ns":
+        return [lx_over_ns(part["time"], part["lx"])]
     if name == "vddc_min_v":
         return [vddc_min_v(full, wave["vddc"], start, stop)]
     if name == "startup_us":

@@ -370,6 +370,10 @@ def test_light_bench_prints_its_figures(tmp_path):
     vout_corners = [(0, 1.75), (0.2 * US, 1.75), (1.1 * US, 1.75), (1.2 * US, 1.85), (2.2 * US, 1.85)]
     times, levels = zip(*vout_corners)
     mean = np.sum(0.5 * np.diff(times) * (np.array(levels[1:]) + np.array(levels[:-1]))) / (2.2 * US)
+
+    # The second phase: LX rises to 2.15 V in 1 ns, then falls to 1.85 V over
+    # the 75 ns of its current's fall and 5 ns more.
+    over = 1e9 * (1 * NS * (1 - measure.RATING_V / 2.15) + (0.75 * FALL / 0.5 + 4 * NS) * (2.15 - measure.RATING_V) / 0.3)
     assert printed(run("kazbo.measure", "light", path)) == [
         ("vout_mean_v", pytest.approx(mean, abs=1e-5)),
         ("ripple_mv",   pytest.approx(100.0, abs=1e-3)),
@@ -378,6 +382,7 @@ def test_light_bench_prints_its_figures(tmp_path):
         ("duty_pct",    pytest.approx(200 / 2.2, abs=1e-4)),
         ("lx_max_v",    pytest.approx(2.15, abs=1e-5)),
         ("lx_min_v",    pytest.approx(-0.4, abs=1e-5)),
+        ("lx_over_ns",  pytest.approx(over, abs=1e-3)),
     ]
 
 
@@ -621,3 +626,38 @@ def test_plot_missing_column_fails(tmp_path):
     out = tmp_path / "none.png"
     assert_fails(run("kazbo.plot", CASES / "missing_column.dat", out), "missing column il")
     assert not out.exists()
+
+
+# ------------------------------------------------------------------------------
+# Switch node above the devices' rating
+# ------------------------------------------------------------------------------
+def lx_pulses(widths, level=1.8, peak=2.6, gap=100 * NS):
+    # Triangles from level to peak, each 'width' long at its base
+    corners, now = [(0, level)], gap
+    for width in widths:
+        corners += [(now, level), (now + width / 2, peak), (now + width, level)]
+        now += width + gap
+    time = uneven_grid(0, now, 4000, [corner[0] for corner in corners])
+    return time, ramp(time, corners)
+
+
+def above_rating(width, level=1.8, peak=2.6):
+    return width * (peak - measure.RATING_V) / (peak - level)
+
+
+@pytest.mark.parametrize("widths", [(2 * NS, 6 * NS), (6 * NS, 2 * NS)])
+def test_lx_over_rating_takes_the_longest_stay(widths):
+    time, lx = lx_pulses(widths)
+    assert measure.lx_over_ns(time, lx) == pytest.approx(1e9 * above_rating(6 * NS), abs=1e-3)
+
+
+def test_lx_over_rating_counts_a_stay_open_at_either_end():
+    time = np.linspace(0, 10 * NS, 1001)
+    lx = np.where(time < 3 * NS, 2.2, 1.8)
+    assert measure.lx_over_ns(time, lx) == pytest.approx(3.0, abs=0.02)
+    assert measure.lx_over_ns(time, 4.0 - lx) == pytest.approx(7.0, abs=0.02)
+
+
+def test_lx_under_rating_is_zero():
+    time, lx = lx_pulses([4 * NS], peak=1.9)
+    assert measure.lx_over_ns(time, lx) == 0.0
