@@ -146,7 +146,15 @@ is a comparison reference and not part of the IP, at tt, ss_cold and
 ff_hot, and prints its delay at each. The one-shot runs from VOUT at 1.8 V
 and drives the high-side driver. Its delay was set at tt so that the gate
 stays on from its turn-on until the inductor current reaches zero at
-75 mV, a time that `make oneshot_target` reads from the function bench.
+75 mV, a time that `make oneshot_target` reads from the function bench
+(16.0 ns at commit 2248947). The table gives the delays that `make oneshot`
+printed at commit ccfde1a, from the command's rise to the one-shot's fall.
+
+| Corner  | Delay, ns |
+|---------|-----------|
+| tt      | 16.03     |
+| ss_cold | 17.64     |
+| ff_hot  | 15.47     |
 
 The devices are sized from tables that `make tables` sweeps in ngspice at
 the three corners into `build/tables/` (about 15 s of CPU, run by CI). The
