@@ -186,7 +186,7 @@ builds before `signoff run`, and `make layout_png` redraws its picture in
 | Folder     | Contents                                                                       |
 |------------|--------------------------------------------------------------------------------|
 | `ip/`      | one hand-written SPICE subcircuit for each block, and kazbo_top                |
-| `benches/` | ngspice decks, the shared testbench parts and start states, the sizer's sweeps, the crossing configuration |
+| `benches/` | ngspice decks, the shared testbench parts and start states, the sizer's sweeps, the crossing configuration, the reference one-shot |
 | `kazbo/`   | measurement of the converter waveforms, the plot, the sizer and its tables     |
 | `tests/`   | pytest cases on synthetic waveforms and tables, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list                 |
