@@ -137,6 +137,25 @@ and 27 C unless SECTION, TEMP and VDD name another corner, for example
 PDK_ROOT, which must be set. The targets write the kit's library line from
 it, and stop if a deck holds no such line.
 
+`make plots` runs the start-up, light and heavy benches at tt, one at a
+time, and draws them into `doc/startup_tt.png`, `doc/light_tt.png` and
+`doc/heavy_tt.png`, which `doc/plots.rst` describes.
+
+`make oneshot` runs the open-loop one-shot of `benches/reference/`, which
+is a comparison reference and not part of the IP, at tt, ss_cold and
+ff_hot, and prints its delay at each. The one-shot runs from VOUT at 1.8 V
+and drives the high-side driver. Its delay was set at tt so that the gate
+stays on from its turn-on until the inductor current reaches zero at
+75 mV, a time that `make oneshot_target` reads from the function bench
+(16.0 ns at commit 2248947). The table gives the delays that `make oneshot`
+printed at commit ccfde1a, from the command's rise to the one-shot's fall.
+
+| Corner  | Delay, ns |
+|---------|-----------|
+| tt      | 16.03     |
+| ss_cold | 17.64     |
+| ff_hot  | 15.47     |
+
 The devices are sized from tables that `make tables` sweeps in ngspice at
 the three corners into `build/tables/` (about 15 s of CPU, run by CI). The
 gm/ID tables hold nfet_01v8, nfet_01v8_lvt and pfet_01v8 at 5 um of width,
@@ -167,7 +186,7 @@ builds before `signoff run`, and `make layout_png` redraws its picture in
 | Folder     | Contents                                                                       |
 |------------|--------------------------------------------------------------------------------|
 | `ip/`      | one hand-written SPICE subcircuit for each block, and kazbo_top                |
-| `benches/` | ngspice decks, the shared testbench parts and start states, the sizer's sweeps, the crossing configuration |
+| `benches/` | ngspice decks, the shared testbench parts and start states, the sizer's sweeps, the crossing configuration, the reference one-shot |
 | `kazbo/`   | measurement of the converter waveforms, the plot, the sizer and its tables     |
 | `tests/`   | pytest cases on synthetic waveforms and tables, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list                 |
