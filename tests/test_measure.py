@@ -686,6 +686,40 @@ def test_plot_missing_column_fails(tmp_path):
     assert not out.exists()
 
 
+def png_size(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", header[16:24])
+
+
+@pytest.mark.parametrize("panels, size", [
+    ("vout,lx,il,vddc", (1000, 920)),
+    ("vddc",            (1000, 260)),
+    ("il, vout",        (1000, 480)),
+])
+def test_plot_panels_set_the_height(tmp_path, panels, size):
+    wave = phase_train([FORWARD])
+    wave["vddc"] = np.full_like(wave["time"], 1.8)
+    path = write_wave(tmp_path / "startup.dat", wave)
+    out = tmp_path / "startup.png"
+    result = run("kazbo.plot", path, out, "--panels", panels)
+    assert result.returncode == 0, result.stderr
+    assert png_size(out) == size
+
+
+@pytest.mark.parametrize("panels, words", [
+    ("vout,vteg",    ["unknown panel vteg"]),
+    ("vout,,il",     ["unknown panel"]),
+    ("il,vout,il",   ["panel il", "more than once"]),
+    ("vout,vddc",    ["missing column vddc"]),
+])
+def test_plot_bad_panels_fail(tmp_path, panels, words):
+    path = write_wave(tmp_path / "light.dat", phase_train([FORWARD]))
+    out = tmp_path / "none.png"
+    assert_fails(run("kazbo.plot", path, out, "--panels", panels), *words)
+    assert not out.exists()
+
+
 # ------------------------------------------------------------------------------
 # Switch node above the devices' rating
 # ------------------------------------------------------------------------------
@@ -719,37 +753,3 @@ def test_lx_over_rating_counts_a_stay_open_at_either_end():
 def test_lx_under_rating_is_zero():
     time, lx = lx_pulses([4 * NS], peak=1.9)
     assert measure.lx_over_ns(time, lx) == 0.0
-
-
-def png_size(path):
-    header = path.read_bytes()[:24]
-    assert header[:8] == b"\x89PNG\r\n\x1a\n"
-    return struct.unpack(">II", header[16:24])
-
-
-@pytest.mark.parametrize("panels, size", [
-    ("vout,lx,il,vddc", (1000, 920)),
-    ("vddc",            (1000, 260)),
-    ("il, vout",        (1000, 480)),
-])
-def test_plot_panels_set_the_height(tmp_path, panels, size):
-    wave = phase_train([FORWARD])
-    wave["vddc"] = np.full_like(wave["time"], 1.8)
-    path = write_wave(tmp_path / "startup.dat", wave)
-    out = tmp_path / "startup.png"
-    result = run("kazbo.plot", path, out, "--panels", panels)
-    assert result.returncode == 0, result.stderr
-    assert png_size(out) == size
-
-
-@pytest.mark.parametrize("panels, words", [
-    ("vout,vteg",    ["unknown panel vteg"]),
-    ("vout,,il",     ["unknown panel"]),
-    ("il,vout,il",   ["panel il", "more than once"]),
-    ("vout,vddc",    ["missing column vddc"]),
-])
-def test_plot_bad_panels_fail(tmp_path, panels, words):
-    path = write_wave(tmp_path / "light.dat", phase_train([FORWARD]))
-    out = tmp_path / "none.png"
-    assert_fails(run("kazbo.plot", path, out, "--panels", panels), *words)
-    assert not out.exists()
