@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from waveforms import write_columns
 from kazbo import measure
 from kazbo.measure import MeasureError
 
@@ -32,13 +33,7 @@ def uneven_grid(start, stop, count, breaks=(), seed=1):
 
 
 def write_wave(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write("".join(f" {name:<15}" for name in names) + "\n")
-        for row in table:
-            handle.write("".join(f" {value:.14e}" for value in row) + " \n")
-    return path
+    return write_columns(path, columns)
 
 
 def run(module, *arguments):

@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from waveforms import write_columns
 from kazbo import tables
 from kazbo.tables import TableError
 
@@ -11,13 +12,7 @@ NS = 1e-9
 
 
 def write_wrdata(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write("".join(f" {name:<14}" for name in names) + "\n")
-        for row in data:
-            handle.write("".join(f" {value:.7e}" for value in row) + " \n")
-    return path
+    return write_columns(path, columns, digits=7)
 
 
 # ------------------------------------------------------------------------------
