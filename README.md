@@ -146,7 +146,15 @@ is a comparison reference and not part of the IP, at tt, ss_cold and
 ff_hot, and prints its delay at each. The one-shot runs from VOUT at 1.8 V
 and drives the high-side driver. Its delay was set at tt so that the gate
 stays on from its turn-on until the inductor current reaches zero at
-75 mV, a time that `make oneshot_target` reads from the function bench.
+75 mV, a time that `make oneshot_target` reads from the function bench
+(16.0 ns at commit 2248947). The table gives the delays that `make oneshot`
+printed at commit ccfde1a, from the command's rise to the one-shot's fall.
+
+| Corner  | Delay, ns |
+|---------|-----------|
+| tt      | 16.03     |
+| ss_cold | 17.64     |
+| ff_hot  | 15.47     |
 
 The real-number model of `model/` is described in `doc/model.rst`. The
 model bench of the sign-off measures its parameters with the block decks of
@@ -191,7 +199,7 @@ builds before `signoff run`, and `make layout_png` redraws its picture in
 | Folder     | Contents                                                                       |
 |------------|--------------------------------------------------------------------------------|
 | `ip/`      | one hand-written SPICE subcircuit for each block, and kazbo_top                |
-| `benches/` | ngspice decks, the shared testbench parts and start states, the sizer's sweeps, the crossing configuration |
+| `benches/` | ngspice decks, the shared testbench parts and start states, the sizer's sweeps, the crossing configuration, the reference one-shot |
 | `kazbo/`   | measurement of the converter waveforms, the plot, the sizer and its tables     |
 | `tests/`   | pytest cases on synthetic waveforms and tables, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list                 |
