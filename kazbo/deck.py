@@ -9,7 +9,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-NGSPICE_TIMEOUT_S = 1800
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s+=\s+(\S+)")
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(\S+)\s*$", re.IGNORECASE)
@@ -145,11 +144,9 @@ def run(deck, site, folder, names, params=None):
     started = children_cpu()
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=NGSPICE_TIMEOUT_S)
+                                text=True)
     except FileNotFoundError:
         raise DeckError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise DeckError(f"{deck}: ngspice ran past {NGSPICE_TIMEOUT_S} s")
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     (folder / "cpu.txt").write_text(f"{children_cpu() - started:.3f}\n")

@@ -18,7 +18,6 @@ ROOT = deck.ROOT
 SOURCES = ["model/kazbo_model.sv", "rtl/kazbo_phase.sv"]
 TRANSISTOR_DECK = "benches/heavy.sp"
 READ_FROM_S = 3e-6
-MODEL_TIMEOUT_S = 1800
 
 
 class ModelError(Exception):
@@ -55,12 +54,9 @@ def run(image, values, wave):
     arguments.append(f"+wave={wave}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True,
-                                timeout=MODEL_TIMEOUT_S)
+        result = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True)
     except FileNotFoundError:
         raise ModelError("vvp is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"model ran past {MODEL_TIMEOUT_S} s")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = result.stdout + result.stderr
     if result.returncode != 0 or "FATAL" in output or "$finish called" not in output:
