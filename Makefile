@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
 
-.PHONY: deps test tables function signoff layout layout_png crossings logic flow oneshot oneshot_target plots sweep
+.PHONY: deps test tables function signoff layout layout_png crossings logic flow oneshot oneshot_target plots sweep model_check
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -168,3 +168,12 @@ sweep: deps layout
 	done
 	MPLCONFIGDIR=$${MPLCONFIGDIR:-$$(mktemp -d)} $(PYTHON) -m kazbo.sweep report $(SWEEP_RUNS) \
 		doc/model_sweep.rst doc/model_efficiency.png
+
+# ------------------------------------------------------------------------------
+# Model check: its turn-off at 50 mV and 1 uA within the window, at one corner
+# ------------------------------------------------------------------------------
+CHECK_CORNER ?= ss_cold
+
+model_check: layout
+	rm -rf build/model_check
+	signoff sim $(SWEEP) check --corner $(CHECK_CORNER) --samples 0 --out build/model_check

@@ -24,6 +24,12 @@ CORNERS  = ["tt", "ss_cold", "ff_hot"]
 # nearest regulation, so that the current falls as it does in regulation.
 TURN_OFF_LOAD_A = 1e-6
 
+# The model's check holds the current at its gate's turn-off edge, at 50 mV
+# and 1 uA, to the specification's turn-off window.
+CHECK_TEG_V  = 0.050
+CHECK_LOAD_A = 1e-6
+WINDOW_PCT   = (-30.0, 40.0)
+
 # Runs grow until the window holds two burst ends. A run that switches on
 # every cycle has no burst end and is not extended.
 RUN_TIMES_S = [16e-6, 48e-6, 144e-6]
@@ -151,6 +157,27 @@ def run_corner():
                   f"{result['efficiency_pct']:.6g}")
     print(f"model_cpu_s = {cpu:.6g}")
     print(f"sweep_cpu_s = {children.ru_utime + children.ru_stime:.6g}")
+
+
+# ------------------------------------------------------------------------------
+# Command bench: the model's turn-off at one corner
+# ------------------------------------------------------------------------------
+def check_corner():
+    site = deck.corner()
+    folder = site["dir"]
+    base = params.model_parameters(params.measure(site, folder / "params"))
+    base.update(params.environment(model.TRANSISTOR_DECK))
+    result, _ = point(model.build(folder / "model"), base, folder / "model", CHECK_TEG_V, CHECK_LOAD_A)
+    if result["edge_share_pct"] is None:
+        raise SweepError("the model run has no high-side turn-off in its window")
+
+    least, greatest = result["edge_share_pct"]
+    print(f"edge_share_pct = {least:.6g}")
+    print(f"edge_share_pct = {greatest:.6g}")
+    low, high = WINDOW_PCT
+    if least < low or greatest > high:
+        raise SweepError(f"the model's turn-off at {round(CHECK_TEG_V * 1e3)} mV, {least:.1f} to {greatest:.1f} % "
+                         f"of the peak, is outside {low:g} to {high:g} %")
 
 
 # ------------------------------------------------------------------------------
@@ -352,6 +379,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m kazbo.sweep")
     commands = parser.add_subparsers(dest="job", required=True)
     commands.add_parser("corner")
+    commands.add_parser("check")
     writer = commands.add_parser("report")
     writer.add_argument("runs")
     writer.add_argument("rst")
@@ -360,6 +388,8 @@ def main(arguments=None):
     try:
         if options.job == "corner":
             run_corner()
+        elif options.job == "check":
+            check_corner()
         else:
             records = load_records(options.runs)
             report(records, options.rst, options.png)
