@@ -269,7 +269,7 @@ def commit():
 
 
 def paragraph(lines, text):
-    lines.extend(textwrap.wrap(" ".join(text.split()), 76))
+    lines.extend(textwrap.wrap(" ".join(text.split()), 76, break_on_hyphens=False))
     lines.append("")
 
 
