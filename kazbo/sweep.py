@@ -172,8 +172,9 @@ def check_corner():
         raise SweepError("the model run has no high-side turn-off in its window")
 
     least, greatest = result["edge_share_pct"]
+    # The figures go out ahead of any failure, whose message must be the last line.
     print(f"edge_share_pct = {least:.6g}")
-    print(f"edge_share_pct = {greatest:.6g}")
+    print(f"edge_share_pct = {greatest:.6g}", flush=True)
     low, high = WINDOW_PCT
     if least < low or greatest > high:
         raise SweepError(f"the model's turn-off at {round(CHECK_TEG_V * 1e3)} mV, {least:.1f} to {greatest:.1f} % "
