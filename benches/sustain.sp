@@ -10,8 +10,9 @@ KAZBO sustain: 35 mV TEG, no load, no kick rail
 .include latch_vout.spice
 
 * A 2 ns step and a looser truncation tolerance halve the run time or better.
-* This bench reads VOUT alone, whose minimum moved by 1 mV at tt. The light
-* and heavy benches keep the defaults, which their turn-off shares need.
+* This bench reads VOUT alone, whose minimum moved by under 1 mV (README,
+* section 8). The light and heavy benches keep the defaults, which their turn-
+* off shares need.
 .options trtol=14
 .tran 2n 14u
 .include record.spice

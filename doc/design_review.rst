@@ -44,11 +44,13 @@ R15 from the review of the first transistor-level converter.
      - high
      - The gate is reset-dominant and is held reset outside the high-side
        window, below the VOUT power-on level, and by a backstop about 100 ns
-       after turn-on. The backstop's delay is a design figure, not yet
-       timed in a bench of its own.
+       after turn-on. The model's phase deck times the backstop in the
+       converter at 110, 176 and 74 ns at tt, ss_cold and ff_hot (``make
+       sweep`` on commit f17c2bf, doc/model_sweep.rst).
      - light bench starts with the gate forced on and the hand-over latch
-       forced to the absent kick rail, and its rows are read from 5 us on;
-       holdup row.
+       forced to the absent kick rail, and its rows are read from 3 us on;
+       holdup row; logic_bench row, whose bench around the model forces a
+       missed trip and checks that the backstop ends the phase.
    * - R4
      - Heavy at 100 mV. The body diode carries 4.4 mA at 0.9 V for the
        detector's arming time and LX reaches about 2.7 V.
@@ -57,10 +59,13 @@ R15 from the review of the first transistor-level converter.
        the detector's sense source joins LX only once the high side
        conducts. The body diode still conducts for about 0.5 ns before the
        high side takes over. In the CI run of the README, LX peaked at 2.50
-       to 2.72 V over the light, heavy and start-up benches at the three
-       corners, 0.55 to 0.77 V over the devices' 1.95 V rating, once a
-       cycle. This part stays open.
-     - lx_max_v and lx_min_v of the light, heavy and startup benches.
+       to 2.71 V over the light, heavy and start-up benches at the three
+       corners, 0.55 to 0.76 V over the devices' 1.95 V rating, once a
+       cycle, and stayed above the rating for at most 4.4 ns a cycle (heavy
+       bench at ff_hot, where the channel's drop at 4.4 mA holds LX above
+       1.95 V). The datasheet states both. This part stays open.
+     - lx_max_v, lx_min_v and lx_over_ns of the light and heavy benches,
+       lx_max_v of the startup bench; pytest cases of lx_over_ns.
    * - R5
      - Turn-off at 50 mV with the kit's matching constant for pfet_01v8.
        6 um2 input devices give 1.45 ns of 3 sigma error.
@@ -93,7 +98,9 @@ R15 from the review of the first transistor-level converter.
      - The window opens and closes at the turn-off that ends a burst, and
        the change of energy in the 1 nF capacitor is added to the load
        energy.
-     - pytest case measuring one burst train from several window starts.
+     - pytest case measuring one burst train from several window starts;
+       model_agreement row, whose bench reads the model's waveform and the
+       transistors' by the same rule.
    * - R9
      - CI time. LX rings near 70 MHz after every turn-off and keeps the
        time step small.
@@ -181,11 +188,16 @@ R15 from the review of the first transistor-level converter.
        a 2-core machine.
      - high
      - The steady-state benches end at 14 or 16 us and are read from 3 us,
-       start-up ends at 45 us, the detector bench is shorter, and the step
-       limit stays at 1 ns because 2 ns moved the turn-off share by 3 to 6
-       points. CI still takes 183 CPU-minutes and 31.4 minutes on 8 cores,
-       over the 150 CPU-minutes and 30 minutes aimed at. That part stays open.
-     - CI's wall and CPU time in the README.
+       start-up ends at 45 us and the detector bench is shorter. The light
+       and heavy benches keep a 1 ns step limit and the default truncation
+       tolerance, because a looser one moved the turn-off share by up to 16
+       points. The hold-up, start-up, function and sustain benches, which
+       read VOUT alone, take a 2 ns limit and a trtol of 14, which halved
+       their run time and moved their figures by 2.1 mV or less. With the
+       model, the flow and every planted fault in, CI took 133.9
+       CPU-minutes and 20.7 minutes on 8 cores.
+     - CI's wall and CPU time in the README; the trials of step and
+       tolerance in its section 8.
    * - R15
      - The decks named the kit by an absolute path, eight decks repeated one
        control block, and recovery_us repeated startup_us.

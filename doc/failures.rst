@@ -178,3 +178,21 @@ VDDC. Both are now 0.25 um long, since the low side's turn-on is not
 critical. The idle bench, run by hand, then read 4.5 uA at ff_hot and
 1.2 uA at tt (the CI run of the README read 1.69 uA at tt).
 The light bench at ff_hot still switches on every cycle (duty_pct 100).
+
+18. The model's first cut drew too little charge from VOUT
+-----------------------------------------------------------
+
+The first model took the control current of the idle bench (1.69 uA at
+tt) as all that the control draws. Its agreement runs read a higher
+efficiency and a lower duty than the transistor run at 100 mV and 20 uA.
+In the converter the control draws about 3.4 uA between phases at tt,
+because the regulation comparator releases slowly as VOUT droops (about
+1.4 pC a release at 20 mV/us and 3.1 pC at 5 mV/us) and the burst
+receiver in the set-reset gate conducts through its slow input edge at the
+end of each burst (about 1.3 pC). The detector also draws about 25 uA from
+LX while the high side conducts, and it fires later in the converter than
+in its own bench (1186 uA and 4.4 ns at tt, against 1457 uA and 3.83 ns),
+because the extracted core loads it. Each of these is now measured by the
+model's block decks at the corner and drawn by the model at its event.
+The model bench then agreed within 0.8 points at the three corners
+(doc/model.rst).

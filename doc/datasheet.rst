@@ -1,0 +1,681 @@
+.. ==============================================================================
+.. datasheet.rst             KAZBO boost converter datasheet
+.. ==============================================================================
+
+KAZBO thermoelectric boost converter
+====================================
+
+1. Description
+--------------
+
+KAZBO is a boost converter IP in SKY130 that lifts a 50 to 100 mV
+thermoelectric generator (TEG) to a regulated 1.8 V rail in discontinuous
+conduction. The low side is on for the high phase of a 1 MHz clock. The
+high-side PMOS is turned off by a zero-current detector instead of an
+open-loop one-shot, so the inductor current where the high side stops stays
+near zero at every corner and input. Regulation is by burst. A kick rail of
+1.1 to 1.95 V powers the control until VOUT is up, and VOUT powers it from
+then on.
+
+The figures in this datasheet come from runs that are named beside them.
+Every converter figure is a transistor-level ngspice run in which the core
+(detector, set-reset gate and high-side driver) is the netlist extracted
+from its layout, capacitance only, and the other blocks are schematics with
+junction areas and estimated wire loads. Figures marked "model" come from
+the real-number model, whose parameters are measured on the blocks at the
+same corner.
+
+2. Block diagram
+----------------
+
+.. code-block:: text
+
+            TEG  2 ohm, 100 nF           10 uH, 3.14 ohm
+     VTEG --/\/\--+--------------------------UUUU---------+ LX
+                  |                                        |
+                100nF      +-------------------------------+--------------+
+                           |  ls_stage       hs_switch     |   core       |
+                           |  nfet_01v8_lvt  pfet_01v8 ----+-- zcd        |
+                           |  600 um         40 ohm        |   phase      |
+                           |     ^  ls_in       ^ hs_gate  |   hs_driver  |
+                           |     |              +----------+--------------+
+                           |  clkin <-- x_stop -- regcmp <-- VOUT, VREF   |
+      CLK -----------------+--> (burst gate) -- x_burst --> phase        |
+     VKICK ----------------+--> selector --> VDDC --> bias (vbn, vbp)     |
+                           +---------------------------------------------+
+                                                           VOUT --+-- 1 nF
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Supply
+     - Function
+   * - ls_stage
+     - VDDC
+     - nfet_01v8_lvt low-side switch (120 fingers of 5 um) and its tapered driver
+   * - hs_switch
+     - VOUT
+     - pfet_01v8 high-side switch (16 fingers of 5 um) and the replica that
+       tells the low side whether the high side can conduct
+   * - zcd
+     - VOUT
+     - zero-current detector, a common-gate comparator on a sense slice and
+       a reference slice of the high-side switch, powered only while the
+       high side is on
+   * - phase
+     - VOUT
+     - reset-dominant set-reset gate with arming, blanking and a 100 ns backstop
+   * - hs_driver
+     - VOUT
+     - three-stage driver of the high-side gate
+   * - regcmp
+     - VOUT
+     - regulation comparator, PMOS input pair with cross-coupled hysteresis
+       behind a res_xhigh_po divider
+   * - vok
+     - VOUT
+     - VOUT power-on detector
+   * - clkin
+     - VDDC
+     - clock buffer and burst gate
+   * - bias
+     - VDDC
+     - beta-multiplier bias with start-up
+   * - selector
+     - VDDC
+     - cross-coupled PMOS selector and hand-over latch for the control rail VDDC
+
+3. Pins
+-------
+
+The IP has six pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Description
+   * - LX
+     - power
+     - switch node, to the 10 uH inductor from the TEG
+   * - VOUT
+     - power out
+     - regulated 1.8 V, 1 nF external capacitor
+   * - VKICK
+     - supply
+     - kick rail, 1.1 to 1.95 V through 10 kohm, may be removed
+   * - VREF
+     - analog in
+     - 0.6 V reference through 10 kohm, drives gates only
+   * - CLK
+     - digital in
+     - 1 MHz, 50 % duty, 0 to 1.8 V through 1 kohm, drives gates only
+   * - VSS
+     - ground
+     - single ground, power and analog, substrate tie
+
+4. Operating conditions
+-----------------------
+
+The converter is specified over the conditions below. The testbench
+provides each external part with the source impedance given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - TEG open-circuit voltage, behind 2 ohm with 100 nF at its terminals
+     - 50 to 100 mV
+   * - kick rail, through 10 kohm
+     - 1.1 to 1.95 V, or removed once VOUT is up
+   * - temperature
+     - 0 to 70 C
+   * - inductor
+     - 10 uH, Q of 20 at 1 MHz (3.14 ohm in series)
+   * - output capacitor
+     - 1 nF
+   * - load from VOUT
+     - 1 to 20 uA
+   * - clock
+     - 1 MHz, 50 % duty, 0 to 1.8 V through 1 kohm
+   * - reference
+     - 0.6 V through 10 kohm
+
+The three corners of every row are tt (tt models, 1.8 V kick rail, 27 C),
+ss_cold (ss models, 1.1 V kick rail, 0 C, resistors and capacitors high) and
+ff_hot (ff models, 1.95 V kick rail, 70 C, resistors and capacitors low).
+The corner's kick rail applies where a bench has one. The mismatch rows run
+20 fixed seeds at tt.
+
+5. Electrical characteristics
+-----------------------------
+
+The table gives every row of the specification and the detector rows of
+the project's own, from the CI run of commit a56a748 (``.ci/run`` on a clean
+clone with an empty HOME), which runs ``signoff run`` on
+``signoff/kazbo.toml`` and ``signoff/kazbo_core.toml``. The source column
+says what was simulated. "Extracted core" is a transistor run of the whole
+converter with the core extracted from its layout and the other blocks as
+schematics. "Schematic" is a block bench on schematics. A range gives the
+least and greatest value that the bench printed, and the mismatch rows are
+20 fixed seeds at tt. No figure is trimmed. That run met every row and
+ended SIGNOFF FAIL only because the message of one planted fault's check
+was hidden from signoff, which commit 10207bc mended (README, section 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 13 12 12 12 21
+
+   * - Parameter, conditions
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - VOUT mean, 50 mV, 1 uA (V)
+     - 1.74 to 1.86
+     - 1.790
+     - 1.791
+     - 1.772
+     - extracted core
+   * - VOUT mean, 100 mV, 20 uA (V)
+     - 1.74 to 1.86
+     - 1.771
+     - 1.774
+     - 1.770
+     - extracted core
+   * - ripple, 50 mV, 1 uA (mV)
+     - at most 100
+     - 24.8
+     - 22.3
+     - 17.9
+     - extracted core
+   * - ripple, 100 mV, 20 uA (mV)
+     - at most 100
+     - 67.1
+     - 46.0
+     - 68.6
+     - extracted core
+   * - current where the high side stops, 50 mV (% of peak)
+     - -30 to +40
+     - -0.2 to +1.1
+     - -21.3 to -12.3
+     - -22.4 to +12.6
+     - extracted core
+   * - current where the high side stops, 100 mV (% of peak)
+     - -30 to +40
+     - +6.4 to +7.1
+     - -1.6 to -1.1
+     - +11.4 to +15.9
+     - extracted core
+   * - the same, 50 mV, 20 seeds (% of peak)
+     - -30 to +40
+     - -25.0 to +7.8
+     - \-
+     - \-
+     - extracted core
+   * - the same, 100 mV, 20 seeds (% of peak)
+     - -30 to +40
+     - +2.0 to +16.8
+     - \-
+     - \-
+     - extracted core
+   * - start-up from a 1.1 V kick rail, 100 mV, 1 uA (us)
+     - at most 100
+     - 31.8
+     - 34.8
+     - 29.8
+     - extracted core
+   * - VOUT minimum for 100 us after the kick rail goes, 50 mV, 1 uA (V)
+     - at least 1.70
+     - 1.782
+     - 1.782
+     - 1.783
+     - extracted core
+   * - control current from VOUT, switching held off (uA)
+     - at most 4
+     - 1.69
+     - \-
+     - \-
+     - extracted core
+   * - efficiency, 100 mV, 20 uA (%)
+     - at least 40
+     - 59.7
+     - 61.4
+     - 51.4
+     - extracted core
+   * - efficiency goal, 100 mV, 20 uA (%)
+     - at least 55 (stretch)
+     - 59.7
+     - 61.4
+     - 51.4, missed
+     - extracted core
+   * - VOUT minimum at 35 mV, no load, no kick rail (V)
+     - at least 1.70 (stretch)
+     - 1.764
+     - \-
+     - \-
+     - extracted core
+   * - VOUT mean, 75 mV, 10 uA, corner's kick rail (V)
+     - 1.74 to 1.86
+     - 1.781
+     - 1.784
+     - 1.777
+     - extracted core
+   * - bias settling after a control rail ramp (us)
+     - at most 20
+     - 0.00 to 2.12
+     - 0.00 to 3.88
+     - 0.00 to 1.58
+     - schematic
+   * - detector noise, input-referred, .noise estimate (uV rms)
+     - none
+     - 690
+     - 668
+     - 726
+     - schematic
+   * - model against transistors, efficiency at 100 mV, 20 uA (points)
+     - at most 5
+     - 0.51
+     - 0.72
+     - 0.17
+     - model and extracted core
+   * - phase logic, self-checking bench failures
+     - 0
+     - 0
+     - \-
+     - \-
+     - logic, Icarus
+   * - phase logic, outputs unknown after reset
+     - 0
+     - 0
+     - \-
+     - \-
+     - logic, Icarus
+   * - own: detector trip current (uA)
+     - 1000 to 2100
+     - 1457
+     - 1254
+     - 1731
+     - schematic
+   * - own: LX - VOUT at the trip (mV)
+     - 40 to 85
+     - 58.6
+     - 54.6
+     - 64.1
+     - schematic
+   * - own: detector delay on a 0.175 mA/ns ramp (ns)
+     - 2 to 7
+     - 3.83
+     - 4.11
+     - 3.72
+     - schematic
+   * - own: detector trip current, 20 seeds (uA)
+     - 1000 to 2100
+     - 1293 to 1687
+     - \-
+     - \-
+     - schematic
+   * - drawn core alone: current where the high side stops, 50 mV (% of peak)
+     - -30 to +40
+     - -0.2 to +1.1
+     - -21.3 to -12.3
+     - -22.4 to +12.6
+     - extracted core
+
+Every row is met. The efficiency goal is a stretch that is missed at
+ff_hot. The same runs printed a light-load duty (the share of clock cycles
+with a high-side phase) of 73, 55 and 100 % at tt, ss_cold and ff_hot, and
+VDDC stayed at or above 1.000 V in start-up and 1.683 V in the function
+bench. The flow rows of the phase logic are given in section 10.
+
+6. Typical characteristics
+--------------------------
+
+6.1 Efficiency over input and load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plot gives the efficiency (load power over power at the TEG terminals)
+of the real-number model over input and load at the three corners, from
+``make sweep`` on commit f17c2bf. Its parameters were measured on the
+blocks at each corner, and ``doc/model_sweep.rst`` lists them with the full
+table. The model reads the efficiency by the window rule of the transistor
+benches. At 35 mV VOUT is not held at any load or corner, and at 50 mV it is
+held up to 5 uA at tt and ss_cold and at 1 uA only at ff_hot. Points where
+VOUT is not held carry no efficiency.
+
+.. image:: model_efficiency.png
+
+6.2 Turn-off current against a one-shot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The usual converter times its high side with an open-loop one-shot. The
+reference one-shot of ``benches/reference/`` was set at tt so that the
+high-side gate stays on from its turn-on until the inductor current reaches
+zero at 75 mV. Its transistor deck gives a delay of 16.03 ns at tt,
+17.64 ns at ss_cold and 15.47 ns at ff_hot. The table compares the current
+at the high-side gate's turn-off, as a share of the cycle's peak, of KAZBO's
+detector and of that one-shot in the same model at 1 uA of load (``make
+sweep`` on commit f17c2bf). A negative share drains VOUT and a positive one
+is cut early into the body diode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - tt, KAZBO
+     - tt, one-shot
+     - ss_cold, KAZBO
+     - ss_cold, one-shot
+     - ff_hot, KAZBO
+     - ff_hot, one-shot
+   * - 50 mV
+     - +3 to +4 %
+     - -49 %
+     - -10 to -9 %
+     - -65 to -63 %
+     - +13 to +14 %
+     - -41 to -39 %
+   * - 75 mV
+     - +6 %
+     - -1 %
+     - -5 %
+     - -13 %
+     - +19 %
+     - +4 to +5 %
+   * - 100 mV
+     - +4 to +5 %
+     - +23 %
+     - -3 %
+     - +14 %
+     - +14 %
+     - +27 %
+
+The one-shot is right only where it was set. At 50 mV it leaves the
+current reversed by 40 to 65 % of the peak at every corner, outside the
+specification's window of -30 to +40 %, and at 100 mV it cuts 14 to 27 %
+early. KAZBO's detector holds the current at the gate's edge within -10 to
++19 % over the same inputs and corners. In the transistor runs the share
+where conduction ends is given in section 5.
+
+6.3 Waveforms
+~~~~~~~~~~~~~
+
+The three plots come from ``make plots`` on commit ccfde1a, transistor runs
+at tt with the extracted core (``doc/plots.rst``), made before the start-up
+bench took its 2 ns step. Start-up from a 1.1 V kick rail at 100 mV and
+1 uA reaches 1.74 V at 31.8 us, with the body diode carrying every phase
+until the VOUT domain wakes near 1.39 V.
+
+.. image:: startup_tt.png
+
+At 50 mV and 1 uA, bursts hold VOUT between 1.775 and 1.800 V (mean
+1.790 V, ripple 24.8 mV).
+
+.. image:: light_tt.png
+
+At 100 mV and 20 uA the mean is 1.771 V, the ripple 67.1 mV and the
+efficiency 59.7 %.
+
+.. image:: heavy_tt.png
+
+7. Switch node above the device rating
+--------------------------------------
+
+When the low side turns off, the inductor lifts LX above VOUT. The body
+diode of the high side carries the current for about 0.5 ns before the
+channel takes it, and at 100 mV the channel's own drop (4.4 mA through
+about 40 ohm) keeps LX near 1.98 V. LX therefore passes the 1.95 V rating
+of the 1.8 V devices once in every switching cycle. The table gives the
+highest LX (lx_max_v) and the longest single stay above 1.95 V
+(lx_over_ns) that the light and heavy benches printed in the CI run of
+section 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - light, 50 mV, 1 uA: lx_max_v (V)
+     - 2.61
+     - 2.67
+     - 2.50
+   * - light: lx_over_ns (ns)
+     - 1.7
+     - 1.8
+     - 2.8
+   * - heavy, 100 mV, 20 uA: lx_max_v (V)
+     - 2.65
+     - 2.69
+     - 2.57
+   * - heavy: lx_over_ns (ns)
+     - 2.8
+     - 2.0
+     - 4.4
+   * - start-up, 1.1 V kick rail: lx_max_v (V)
+     - 2.67
+     - 2.71
+     - 2.59
+
+LX thus stands up to 0.76 V above the rating for at most 4.4 ns in a cycle
+of 1 us, the longest at ff_hot and 100 mV, where the channel's drop keeps
+LX above 1.95 V for most of the high-side phase. This is the open part of
+design review case R4.
+
+8. Detector noise
+-----------------
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the detector's noise is an estimate from a .noise analysis
+at its operating point in the high-side phase (``benches/zcd_noise.sp``),
+referred to its input and integrated over the bench's band. The CI run of
+section 5 gave 690, 668 and 726 uV rms at tt, ss_cold and ff_hot. It is labelled an
+estimate and has no limit.
+
+9. Drawn core
+-------------
+
+The core (detector, set-reset gate and high-side driver) is drawn by
+``layout/kazbo_core.py`` with the detector's input pair in common centroid
+(dummy R S R R S R dummy) and every port labelled on metal. Every converter
+figure of section 5 simulates the core extracted from this layout,
+capacitance only. The table gives the checks of ``signoff/kazbo_core.toml``
+in the CI run of section 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Magic and KLayout DRC, kit rules (antenna and density rules not run)
+     - no violation
+   * - netgen LVS against the core's schematics
+     - match, 100 devices and 8 ports
+   * - size
+     - 133.2 x 50.7 um, 6753 um2
+   * - wiring capacitance (Magic, capacitance only)
+     - 570.1 fF
+   * - light bench on the extracted core, turn-off share
+     - -0.2 to +1.1 % (tt), -21.3 to -12.3 % (ss_cold), -22.4 to +12.6 % (ff_hot)
+   * - planted fault, a via2 left out of every NMOS stub
+     - caught by LVS
+   * - verdict
+     - SIGNOFF PASS
+
+.. image:: kazbo_core_layout.png
+
+10. Phase logic
+---------------
+
+The phase logic is also delivered as synthesisable SystemVerilog
+(``rtl/kazbo_phase.sv``), a standard-cell view for integrators with a
+1.8 V control domain and the control of the model. It holds the burst
+register, the high-side window, the armed and done states with
+reset-dominant set and reset, and the priorities of blanking and backstop,
+whose delays stay outside it as delay elements. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - converter clock, high phase is the low-side on-time
+   * - rst_n
+     - in
+     - control-domain power-on reset, active low
+   * - stop
+     - in
+     - regulation comparator, VOUT above its upper threshold
+   * - hs_off
+     - in
+     - switch replica, the high side cannot conduct
+   * - vok
+     - in
+     - VOUT domain awake, low holds the high-side gate reset
+   * - lxhi
+     - in
+     - LX near VOUT, arms the phase
+   * - pos
+     - in
+     - detector, current still flows forward
+   * - settled
+     - in
+     - blanking over, hs_on delayed by the blanking delay
+   * - expired
+     - in
+     - backstop, hs_on delayed by about 100 ns
+   * - ls_on
+     - out
+     - low-side command
+   * - hs_on
+     - out
+     - high-side command
+
+The logic is taken through the kit's stock OpenROAD flow on sky130hd by
+``flow/kazbo_phase_flow.sh``, placed, given its clock tree and routed, and
+the routed database is timed with the flow's extracted parasitics at the
+slow corner (ss, 100 C, 1.60 V) for setup and the fast corner (ff, -40 C,
+1.95 V) for hold, one corner at a time, with a 5 % derate. The converter
+clock is 1 MHz, and lxhi, settled, pos and expired are clocks of the same
+period at the earliest time that each can follow the falling clock edge,
+with budgets of 2 ns from a trip or arming event to hs_on and 5 ns to
+ls_on (``flow/constraint.sdc``). The table gives the figures of the CI run
+of section 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - worst setup slack, slow corner, 5 % derate (ns)
+     - at least 0
+     - 0.111
+   * - worst hold slack, fast corner, 5 % derate (ns)
+     - at least 0
+     - 996.88
+   * - detailed-route violations
+     - 0
+     - 0
+   * - self-checking bench failures (own stimulus and around the model)
+     - 0
+     - 0
+   * - outputs unknown after reset, Icarus
+     - 0
+     - 0
+
+The setup slack is that of the trip path through the done state to hs_on,
+1.89 ns against its 2 ns budget. The only minimum-delay checks are the
+removal checks of the two asynchronous resets, each against an event a
+period away, so the hold slack comes out close to a period. A planted
+fault in the logic (the trip taken inside blanking) is caught by the
+self-checking bench.
+
+11. Model
+---------
+
+The real-number model (``model/kazbo_model.sv``, described in
+``doc/model.rst``) runs in Icarus with the phase logic as its control. Its
+parameters (switch resistances, the off switches' conduction, the LX
+capacitance, gate energies, the detector's trip current and delay, the
+comparator's thresholds, decision times and charges, blanking, backstop and
+control current) are measured by block decks at the corner being run. The
+model bench of the sign-off runs those decks, the model and the heavy
+bench's transistor deck at 100 mV and 20 uA, and compares the efficiencies
+read by the same window rule.
+
+The table gives the figures of the model bench in the CI run of section 5.
+The current at the gate's turn-off edge compares the two runs directly,
+because the model's VOUT pin current has no capacitive spikes after the
+edge and its hs_off_pct reads the 10 % band's edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - efficiency, model (%)
+     - 60.20
+     - 60.65
+     - 51.26
+   * - efficiency, transistors (%)
+     - 59.69
+     - 61.37
+     - 51.43
+   * - difference (points, limit 5)
+     - 0.51
+     - 0.72
+     - 0.17
+   * - current at the gate's edge, model (% of peak)
+     - +4.5 to +5.0
+     - -3.3 to -2.8
+     - +14.0 to +14.5
+   * - current at the gate's edge, transistors (% of peak)
+     - +6.6 to +7.2
+     - -1.5 to -1.0
+     - +14.6 to +17.2
+   * - duty, model and transistors (%)
+     - 53.8, 53.8
+     - 53.8, 53.8
+     - 69.2, 53.8
+   * - CPU time of the whole bench (s)
+     - 126
+     - 144
+     - 123
+
+A planted circuit fault that draws the high-side switch with 4 of its 16
+fingers moves the model's current at the turn-off edge at 50 mV and 1 uA
+from -9.9 to -9.0 % to -35.2 to -34.7 % of the peak at ss_cold, outside
+the specification's window, and ``make model_check`` catches it.
+
+12. Open items
+--------------
+
+The items below are measured and written down but not closed. None of them
+gates a row of the specification.
+
+* LX passes the 1.95 V rating once a cycle (section 7, design review R4).
+* The efficiency goal of 55 % is missed at ff_hot (section 5), where the
+  control current and the faster driver edges cost more.
+* At ff_hot the light bench switches on every clock cycle, because the
+  control takes about 4.5 uA from VOUT there (idle bench, run by hand), so
+  at 50 mV and 1 uA VOUT is set by the power balance.
+* The regulation comparator decides at 3 mV of overdrive in 122 ns at tt
+  and 142 ns at ss and 0 C, past the 100 ns aimed for (design review R6).
+  The ripple rows bound the effect.
+* At 35 mV the high-side phase is shorter than the detector's blanking, so
+  the trip can act only after the current has reversed. The transistor run
+  at tt with no load holds VOUT (the stretch row of section 5), and the
+  model at 1 uA holds it at no corner (``doc/model_sweep.rst``).

@@ -37,9 +37,10 @@ about 1.38 V, and from VOUT after that.
 ## 2. Results
 
 The table below gives every row of the specification and the detector rows
-of the project's own, from the CI run of commit 97b1888 (`.ci/run` on a
+of the project's own, from the CI run of commit a56a748 (`.ci/run` on a
 clean clone with an empty HOME, made on 2026-12-21), which runs `signoff
-run` on `signoff/kazbo.toml` and `signoff/kazbo_core.toml`. Every converter
+run` on `signoff/kazbo.toml` and `signoff/kazbo_core.toml`. The datasheet,
+`doc/datasheet.rst`, gives the same figures with the curves. Every converter
 row simulates the core (detector, set-reset gate and high-side driver)
 extracted from its layout, capacitance only. The other blocks, and the
 detector in its own bench, are schematics with junction areas and
@@ -62,17 +63,21 @@ fixed seeds at tt.
 | turn-off current, 50 mV, 20 seeds, % | -30 to +40 | -25.0 to +7.8 | - | - | met |
 | turn-off current, 100 mV, 20 seeds, % | -30 to +40 | +2.0 to +16.8 | - | - | met |
 | start-up from a 1.1 V kick rail, us | at most 100 | 31.8 | 34.8 | 29.8 | met |
-| VOUT minimum after the kick rail goes | at least 1.70 V | 1.783 | 1.784 | 1.784 | met |
+| VOUT minimum after the kick rail goes | at least 1.70 V | 1.782 | 1.782 | 1.783 | met |
 | control current, switching off, uA | at most 4 | 1.69 | - | - | met |
 | efficiency, 100 mV, 20 uA, % | at least 40 | 59.7 | 61.4 | 51.4 | met |
 | stretch: efficiency, 100 mV, 20 uA, % | at least 55 | 59.7 | 61.4 | 51.4 | missed at ff_hot (stretch) |
-| VOUT mean, 75 mV, 10 uA, tt alone | 1.74 to 1.86 V | 1.782 | - | - | met |
-| VOUT mean, 75 mV, 10 uA | 1.74 to 1.86 V | 1.782 | 1.784 | 1.778 | met |
+| VOUT mean, 75 mV, 10 uA, tt alone | 1.74 to 1.86 V | 1.781 | - | - | met |
+| VOUT mean, 75 mV, 10 uA | 1.74 to 1.86 V | 1.781 | 1.784 | 1.777 | met |
 | bias settling after a rail ramp, us | at most 20 | 0.00 to 2.12 | 0.00 to 3.88 | 0.00 to 1.57 | met |
 | stretch: VOUT minimum at 35 mV, no load | at least 1.70 V | 1.764 | - | - | met (stretch) |
 | detector input noise, .noise estimate, uV rms | none (stretch) | 690 | 668 | 726 | estimate |
-| model against transistors, efficiency | at most 5 points | - | - | - | not built, pending |
-| phase logic bench and reset test, flow | 0 failures, no negative slack | - | - | - | not built, pending |
+| model against transistors, efficiency, points | at most 5 | 0.51 | 0.72 | 0.17 | met (model and extracted core) |
+| phase logic, self-checking bench failures | 0 | 0 | - | - | met (Icarus) |
+| phase logic, outputs unknown after reset | 0 | 0 | - | - | met (Icarus) |
+| phase logic, worst setup slack, slow corner, 5 % derate, ns | at least 0 | 0.111 | - | - | met (routed, sky130hd) |
+| phase logic, worst hold slack, fast corner, 5 % derate, ns | at least 0 | 996.88 | - | - | met (routed, sky130hd) |
+| phase logic, detailed-route violations | 0 | 0 | - | - | met |
 | own: detector trip, uA | 1000 to 2100 | 1457 | 1254 | 1731 | met |
 | own: LX - VOUT at the trip, mV | 40 to 85 | 58.6 | 54.6 | 64.1 | met |
 | own: detector delay, ns | 2 to 7 | 3.83 | 4.11 | 3.72 | met |
@@ -84,12 +89,14 @@ share of clock cycles with a high-side phase) of 73, 55 and 100 % at tt,
 ss_cold and ff_hot. At ff_hot the control takes more current (4.5 uA from
 VOUT in the idle bench, run by hand, against 1.7 uA at tt), so at 50 mV and
 1 uA the converter switches on every cycle and the power balance sets VOUT.
-LX peaked at 2.50 to 2.72 V over the light, heavy and start-up benches,
-above the 1.95 V rating of the 1.8 V devices (design review R4). The
-control rail stayed at or above 1.000 V during start-up and 1.691 V in the
-function bench.
+LX peaked at 2.50 to 2.71 V over the light, heavy and start-up benches,
+above the 1.95 V rating of the 1.8 V devices (design review R4), and
+stayed above that rating for at most 4.4 ns a cycle (lx_over_ns, heavy
+bench at ff_hot). The control rail stayed at or above 1.000 V during
+start-up and 1.683 V in the function bench.
 
-The function bench at tt in the same run, from 4 to 14 us, is drawn below:
+The function bench at tt in the CI run of commit 97b1888, from 4 to 14 us,
+before it took a 2 ns step, is drawn below:
 bursts of one cycle hold VOUT between 1.76 and 1.80 V, the inductor current
 returns to near zero where the high side turns off, and LX and the inductor
 ring after each turn-off.
@@ -167,7 +174,25 @@ ff_hot, with 141 to 157 CPU seconds each, of which the model took 3.5 to
 `make sweep` runs the model over input and load at the three corners,
 outside CI, and writes `doc/model_sweep.rst` and `doc/model_efficiency.png`.
 It also prints the current at the high side's turn-off beside that of the
-reference one-shot.
+reference one-shot. `make model_check` measures the parameters at ss_cold
+(CHECK_CORNER names another), runs the model at 50 mV and 1 uA and fails
+when the current at its high side's turn-off leaves the specification's
+window of -30 to +40 % of the peak. The planted fault hs_switch_fingers is
+caught by it.
+
+The phase logic is also written as synthesisable SystemVerilog in
+`rtl/kazbo_phase.sv`, the control of the model and a standard-cell view for
+integrators with a 1.8 V control domain. `make logic` runs its reset test
+and two self-checking benches in Icarus, one on a switch-node stimulus of
+its own and one around the model, and `make flow` takes it through the
+kit's stock OpenROAD flow on sky130hd (`flow/kazbo_phase_flow.sh`), routed,
+and times it at the slow corner (ss, 100 C, 1.60 V) for setup and the fast
+corner (ff, -40 C, 1.95 V) for hold with a 5 % derate. The blanking and
+backstop delays stay outside the logic as delay elements, and the logic
+gives them their priorities. The armed and done states are flops with an
+asynchronous reset, clocked by their set events, so static timing sees
+each event as a clock (`flow/constraint.sdc` gives each constraint its
+reason).
 
 The devices are sized from tables that `make tables` sweeps in ngspice at
 the three corners into `build/tables/` (about 15 s of CPU, run by CI). The
@@ -201,11 +226,13 @@ builds before `signoff run`, and `make layout_png` redraws its picture in
 | `ip/`      | one hand-written SPICE subcircuit for each block, and kazbo_top                |
 | `benches/` | ngspice decks, the shared testbench parts and start states, the sizer's sweeps, the crossing configuration, the reference one-shot |
 | `kazbo/`   | measurement of the converter waveforms, the plot, the sizer and its tables     |
-| `tests/`   | pytest cases on synthetic waveforms and tables, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/`   | pytest cases on synthetic waveforms and tables, inputs in `tests/cases/`, planted faults in `tests/faults/`, the logic's benches in `tests/logic/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list                 |
 | `layout/`  | gdstk script of the drawn core, and the script of its picture                  |
 | `model/`   | real-number model, its parameter decks and the sweep configuration             |
-| `doc/`     | design review table, design failures, corner crossings, plots                  |
+| `rtl/`     | the phase logic in SystemVerilog                                               |
+| `flow/`    | the stock OpenROAD flow script for the phase logic, its settings and constraints |
+| `doc/`     | datasheet, design review table, design failures, corner crossings, model, plots |
 
 ## 6. Operation
 
@@ -245,7 +272,7 @@ then moves VDDC to VOUT, and returns it to the kick rail if VOUT falls below
 
 The converter benches pass the IP's VOUT pin current through a 0 V source
 (vpin) and write it with the other waveforms. `kazbo/measure.py` reads the
-steady-state benches from 4 us on.
+steady-state benches from 3 us on, and the idle bench from 4 us.
 
 The turn-off share is the inductor current at the instant the last path
 from LX to VOUT stops conducting, over that cycle's peak. A path counts as
@@ -259,7 +286,9 @@ reads the edge of that band.
 
 The light bench also prints duty_pct, the share of clock periods in the
 window that hold a high-side phase. A gate that turns on again while the pin
-still conducts continues the same phase.
+still conducts continues the same phase. The light and heavy benches print
+lx_max_v and lx_over_ns, the longest single stay of LX above the 1.95 V
+rating of the 1.8 V devices.
 
 ## 8. Simulation cost
 
@@ -310,16 +339,51 @@ limit stays at 1 ns. A reltol of 1e-4, which kept a latch of the schematic
 core from flipping at a clock edge (doc/failures.rst, entry 16), took more
 than twice the time of a run at the default and is not used.
 
-The CI run of section 2 took 31.4 minutes of wall time on the 8 cores of
-this machine and 183 CPU-minutes (10,938 s of user and 54 s of system time,
-from `/usr/bin/time -v` around `.ci/run`). Summed over their runs, while
-they shared the cores, the heavy bench took 54.5 minutes, the light bench
-49.5, hold-up 42.5 (14 minutes a run), start-up 17.7, function 6.6 and
-everything else 5.5. That is over the 150 CPU-minutes and the 30 minutes
-aimed at. On a 2-core machine the same CPU time would take about 92
-minutes, inside CI's 120, but this was not measured. In that run the three
-hold-up runs started last and ran alone at the end, so the configuration
-now lists them first.
+The hold-up, start-up, function and sustain benches read VOUT alone, so
+they run with a 2 ns step limit and a truncation tolerance (trtol) of 14
+instead of 7. The table gives the trials, made by `ngspice -b` at tt on the
+decks that the CI run of d73a149 wrote (without signoff's own ngspice
+settings, so their figures differ slightly from CI's). At a 2 ns limit
+alone the hold-up run rejected more than a fifth of its time points, which
+the looser tolerance removes.
+
+| Setting | Bench | CPU s | Figure |
+|---|---|---|---|
+| 1 ns step limit | hold-up | 559 | vout_min_v 1.7829 |
+| 2 ns step limit | hold-up | 452 | vout_min_v 1.7832 |
+| 5 ns step limit | hold-up | 453 | vout_min_v 1.7832 |
+| 2 ns, trtol 14 | hold-up | 286 | vout_min_v 1.7828 |
+| 2 ns, trtol 14 | start-up | 108 | startup_us 31.763 (31.762 at 1 ns) |
+| 1 ns step limit | light | 99 | hs_off_pct -0.3 to +1.7 |
+| 0.5 ns step limit | light | 163 | hs_off_pct -22.1 to +1.7 |
+| 1 ns, trtol 14 | light | 86 | hs_off_pct +1.6 to +14.0 |
+| 2 ns, trtol 14 | light | 56 | hs_off_pct +1.3 to +17.3 |
+| 0.5 ns step limit | heavy | 165 | hs_off_pct +6.0 to +7.1, efficiency 59.67 |
+| 2 ns, trtol 14 | heavy | 61 | hs_off_pct +12.4 to +17.6, efficiency 60.27 |
+
+The looser tolerance moves the turn-off shares by up to 16 points, so the
+light and heavy benches keep the defaults. At 0.5 ns the heavy bench agreed
+with the 1 ns run of CI (+6.4 to +7.1 %, 59.69 %). The light bench at 0.5 ns
+showed one phase at -22 %, a phase of the kind that some of the 20 seeds
+show at 1 ns too, so that bench's most negative share depends on where the
+steps fall. Against the CI run of d73a149, the CI run of section 2 moved
+the hold-up minimum by 1.3 to 2.1 mV, the function bench's mean by 0.04 to
+1.7 mV, the sustain minimum by 0.7 mV and the start-up time by 0.001 us or
+less.
+
+The CI run of section 2 took 20.7 minutes of wall time on the 8 cores of
+this machine and 133.9 CPU-minutes (7,961 s of user and 70 s of system
+time, from `/usr/bin/time -v` around `.ci/run`). Summed over their runs,
+while they shared the cores, the heavy bench took 45.2 minutes, the light
+bench 42.7, hold-up 16.4, start-up 7.1, the model bench 6.6, function 2.6,
+the flow 2.0, the detector bench 1.9 and everything else 2.3, and the
+drawn core's light runs, the planted faults, the tests, the tables and the
+layout the rest. Every row and check passed in that run except one planted
+fault, hs_switch_fingers: its check failed as it should, but its message
+came out ahead of its figures, so signoff did not see the words that it
+looks for, and the run ended SIGNOFF FAIL. The check now prints its figures
+first (commit 10207bc). On a 2-core machine the same CPU time would take
+about 67 minutes, inside CI's 120, but this was not measured.
 
 ## 9. Layout
 
