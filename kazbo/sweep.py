@@ -327,6 +327,11 @@ def report(records, rst, png):
     table(lines, ["Corner", "Input (mV)", "KAZBO (%)", "KAZBO (mA)", "One-shot (%)", "One-shot (mA)",
                   "KAZBO VOUT (V)", "One-shot VOUT (V)"], turn_off_rows(records))
 
+    lines.append("")
+    paragraph(lines, """The plot draws the same currents as shares of the peak at each corner,
+        with the specification's window of -30 to +40 % shaded.""")
+    lines += [f".. image:: {turn_off_png(png).name}", ""]
+
     lines += ["", "3. Model parameters", "-------------------", ""]
     paragraph(lines, "The main parameters measured at each corner are listed below.")
     rows = [[label] + [f"{record['figures'][name]:.{digits}f}" for record in records]
@@ -338,6 +343,11 @@ def report(records, rst, png):
     lines += [f".. image:: {Path(png).name}", ""]
     Path(rst).write_text("\n".join(lines))
     plot(records, png)
+    plot_turn_off(records, turn_off_png(png))
+
+
+def turn_off_png(png):
+    return Path(png).with_name("model_turn_off.png")
 
 
 def plot(records, png):
@@ -361,6 +371,33 @@ def plot(records, png):
         axis.grid(True, linewidth=0.3)
         axis.tick_params(labelsize=7)
     axes[0].set_ylabel("efficiency, model (%)", fontsize=8)
+    axes[-1].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    plt.close(figure)
+
+
+def plot_turn_off(records, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(records), sharey=True, figsize=(9, 3), dpi=90)
+    inputs = [teg * 1e3 for teg in INPUTS_V]
+    for axis, record in zip(axes, records):
+        kazbo = [kazbo_at(record, teg) for teg in INPUTS_V]
+        for results, label, marker in ((kazbo, "KAZBO", "o"), (record["oneshot"], "one-shot", "s")):
+            shares = [np.mean(result["edge_share_pct"]) if result["edge_share_pct"] else np.nan
+                      for result in results]
+            axis.plot(inputs, shares, marker=marker, markersize=3, linewidth=1, label=label)
+        axis.axhspan(*WINDOW_PCT, color="0.9", zorder=0)
+        axis.axhline(0, color="0.5", linewidth=0.5)
+        axis.set_title(record["corner"], fontsize=9)
+        axis.set_xticks(inputs)
+        axis.set_xlabel("TEG (mV)", fontsize=8)
+        axis.grid(True, linewidth=0.3)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("current at turn-off, model (% of peak)", fontsize=8)
     axes[-1].legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(png, dpi=90)

@@ -419,6 +419,7 @@ def test_report_tables(tmp_path, capsys):
     assert "- (a)" in text and "-64.0" not in text
     assert "14.00 ns at tt" in text and "16.00 ns at ff_hot" in text
     assert png.stat().st_size > 1000
+    assert (tmp_path / "model_turn_off.png").stat().st_size > 1000
     printed = capsys.readouterr().out.splitlines()
     assert printed[1].split() == ["tt", "35", "+4", "to", "+6", "+0.10", "to", "+0.20", "-16", "-0.23",
                                   "1.700", "(a)", "1.720", "(a)"]
