@@ -342,7 +342,7 @@ bench. The flow rows of the phase logic are given in section 10.
 
 The plot gives the efficiency (load power over power at the TEG terminals)
 of the real-number model over input and load at the three corners, from
-``make sweep`` on commit f17c2bf. Its parameters were measured on the
+``make sweep`` on commit 2f4273f. Its parameters were measured on the
 blocks at each corner, and ``doc/model_sweep.rst`` lists them with the full
 table. The model reads the efficiency by the window rule of the transistor
 benches. At 35 mV VOUT is not held at any load or corner, and at 50 mV it is
@@ -361,7 +361,8 @@ zero at 75 mV. Its transistor deck gives a delay of 16.03 ns at tt,
 17.64 ns at ss_cold and 15.47 ns at ff_hot. The table compares the current
 at the high-side gate's turn-off, as a share of the cycle's peak, of KAZBO's
 detector and of that one-shot in the same model at 1 uA of load (``make
-sweep`` on commit f17c2bf). A negative share drains VOUT and a positive one
+sweep`` on commit 2f4273f), and the plot draws them with the window
+shaded. A negative share drains VOUT and a positive one
 is cut early into the body diode.
 
 .. list-table::
@@ -402,6 +403,8 @@ specification's window of -30 to +40 %, and at 100 mV it cuts 14 to 27 %
 early. KAZBO's detector holds the current at the gate's edge within -10 to
 +19 % over the same inputs and corners. In the transistor runs the share
 where conduction ends is given in section 5.
+
+.. image:: model_turn_off.png
 
 6.3 Waveforms
 ~~~~~~~~~~~~~

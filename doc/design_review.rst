@@ -46,7 +46,7 @@ R15 from the review of the first transistor-level converter.
        window, below the VOUT power-on level, and by a backstop about 100 ns
        after turn-on. The model's phase deck times the backstop in the
        converter at 110, 176 and 74 ns at tt, ss_cold and ff_hot (``make
-       sweep`` on commit f17c2bf, doc/model_sweep.rst).
+       sweep`` on commit 2f4273f, doc/model_sweep.rst).
      - light bench starts with the gate forced on and the hand-over latch
        forced to the absent kick rail, and its rows are read from 3 us on;
        holdup row; logic_bench row, whose bench around the model forces a

@@ -330,7 +330,7 @@ def report(records, rst, png):
     lines.append("")
     paragraph(lines, """The plot draws the same currents as shares of the peak at each corner,
         with the specification's window of -30 to +40 % shaded.""")
-    lines += [f".. image:: {turn_off_png(png).name}", ""]
+    lines.append(f".. image:: {turn_off_png(png).name}")
 
     lines += ["", "3. Model parameters", "-------------------", ""]
     paragraph(lines, "The main parameters measured at each corner are listed below.")
