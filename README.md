@@ -172,7 +172,8 @@ command on commit 0d552a1 gave 0.51, 0.72 and 0.17 points at tt, ss_cold and
 ff_hot, with 141 to 157 CPU seconds each, of which the model took 3.5 to
 6.4 s.
 `make sweep` runs the model over input and load at the three corners,
-outside CI, and writes `doc/model_sweep.rst` and `doc/model_efficiency.png`.
+outside CI, and writes `doc/model_sweep.rst`, `doc/model_efficiency.png` and
+`doc/model_turn_off.png`.
 It also prints the current at the high side's turn-off beside that of the
 reference one-shot. `make model_check` measures the parameters at ss_cold
 (CHECK_CORNER names another), runs the model at 50 mV and 1 uA and fails
