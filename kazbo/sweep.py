@@ -350,39 +350,45 @@ def turn_off_png(png):
     return Path(png).with_name("model_turn_off.png")
 
 
-def plot(records, png):
+def panels(records):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, len(records), sharey=True, figsize=(9, 3), dpi=90)
-    loads = [load * 1e6 for load in LOADS_A]
+    return plt, figure, axes
+
+
+def finish(plt, figure, axes, records, xlabel, ylabel, png):
     for axis, record in zip(axes, records):
-        for teg in INPUTS_V:
-            values = [result["efficiency_pct"] if result["efficiency_pct"] is not None and held(result) else np.nan
-                      for result in record["points"] if math.isclose(result["teg_v"], teg)]
-            axis.plot(loads, values, marker="o", markersize=3, linewidth=1, label=f"{round(teg * 1e3)} mV")
         axis.set_title(record["corner"], fontsize=9)
-        axis.set_xscale("log")
-        axis.set_xticks(loads)
-        axis.set_xticklabels([f"{load:g}" for load in loads])
-        axis.minorticks_off()
-        axis.set_xlabel("load (uA)", fontsize=8)
+        axis.set_xlabel(xlabel, fontsize=8)
         axis.grid(True, linewidth=0.3)
         axis.tick_params(labelsize=7)
-    axes[0].set_ylabel("efficiency, model (%)", fontsize=8)
+    axes[0].set_ylabel(ylabel, fontsize=8)
     axes[-1].legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(png, dpi=90)
     plt.close(figure)
 
 
-def plot_turn_off(records, png):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def plot(records, png):
+    plt, figure, axes = panels(records)
+    loads = [load * 1e6 for load in LOADS_A]
+    for axis, record in zip(axes, records):
+        for teg in INPUTS_V:
+            values = [result["efficiency_pct"] if result["efficiency_pct"] is not None and held(result) else np.nan
+                      for result in record["points"] if math.isclose(result["teg_v"], teg)]
+            axis.plot(loads, values, marker="o", markersize=3, linewidth=1, label=f"{round(teg * 1e3)} mV")
+        axis.set_xscale("log")
+        axis.set_xticks(loads)
+        axis.set_xticklabels([f"{load:g}" for load in loads])
+        axis.minorticks_off()
+    finish(plt, figure, axes, records, "load (uA)", "efficiency, model (%)", png)
 
-    figure, axes = plt.subplots(1, len(records), sharey=True, figsize=(9, 3), dpi=90)
+
+def plot_turn_off(records, png):
+    plt, figure, axes = panels(records)
     inputs = [teg * 1e3 for teg in INPUTS_V]
     for axis, record in zip(axes, records):
         kazbo = [kazbo_at(record, teg) for teg in INPUTS_V]
@@ -392,16 +398,8 @@ def plot_turn_off(records, png):
             axis.plot(inputs, shares, marker=marker, markersize=3, linewidth=1, label=label)
         axis.axhspan(*WINDOW_PCT, color="0.9", zorder=0)
         axis.axhline(0, color="0.5", linewidth=0.5)
-        axis.set_title(record["corner"], fontsize=9)
         axis.set_xticks(inputs)
-        axis.set_xlabel("TEG (mV)", fontsize=8)
-        axis.grid(True, linewidth=0.3)
-        axis.tick_params(labelsize=7)
-    axes[0].set_ylabel("current at turn-off, model (% of peak)", fontsize=8)
-    axes[-1].legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(png, dpi=90)
-    plt.close(figure)
+    finish(plt, figure, axes, records, "TEG (mV)", "current at turn-off, model (% of peak)", png)
 
 
 def print_turn_off(records):
