@@ -166,6 +166,8 @@ least and greatest value that the bench printed, and the mismatch rows are
 20 fixed seeds at tt. No figure is trimmed. That run met every row and
 ended SIGNOFF FAIL only because the message of one planted fault's check
 was hidden from signoff, which commit 10207bc mended (README, section 8).
+The CI run of commit 53d5231 printed the same figures and ended SIGNOFF
+PASS for both configurations.
 
 .. list-table::
    :header-rows: 1

@@ -194,8 +194,8 @@ R15 from the review of the first transistor-level converter.
        points. The hold-up, start-up, function and sustain benches, which
        read VOUT alone, take a 2 ns limit and a trtol of 14, which halved
        their run time and moved their figures by 2.1 mV or less. With the
-       model, the flow and every planted fault in, CI took 133.9
-       CPU-minutes and 20.7 minutes on 8 cores.
+       model, the flow and every planted fault in, CI took 141.8
+       CPU-minutes and 23.2 minutes on 8 cores (commit 53d5231).
      - CI's wall and CPU time in the README; the trials of step and
        tolerance in its section 8.
    * - R15

@@ -383,8 +383,12 @@ layout the rest. Every row and check passed in that run except one planted
 fault, hs_switch_fingers: its check failed as it should, but its message
 came out ahead of its figures, so signoff did not see the words that it
 looks for, and the run ended SIGNOFF FAIL. The check now prints its figures
-first (commit 10207bc). On a 2-core machine the same CPU time would take
-about 67 minutes, inside CI's 120, but this was not measured.
+first (commit 10207bc). The CI run of commit 53d5231, on a clean clone with
+an empty HOME, printed the same figures for every row, ended SIGNOFF PASS
+for both configurations and exited 0. It took 23.2 minutes of wall time and
+141.8 CPU-minutes (8,435 s of user and 71 s of system time). On a 2-core
+machine that CPU time would take about 71 minutes, inside CI's 120, but
+this was not measured.
 
 ## 9. Layout
 
