@@ -44,12 +44,7 @@ def corner():
     }
 
 
-def defined_cells(netlist):
-    with open(netlist) as handle:
-        return {match.group(1).lower() for match in map(SUBCKT.match, handle) if match}
-
-
-def file_cells(path):
+def subckt_names(path):
     with open(path) as handle:
         return {match.group(1).lower() for match in map(SUBCKT.match, handle) if match}
 
@@ -76,7 +71,7 @@ def expand(path, cells, seen=()):
                 target = (path.parent / match.group(1)).resolve()
                 if not target.is_file():
                     raise DeckError(f"{path}: included file {match.group(1)} not found")
-                provided = file_cells(target)
+                provided = subckt_names(target)
                 if provided and provided <= cells:
                     continue
                 lines.append(f"* from {target.relative_to(ROOT) if target.is_relative_to(ROOT) else target}\n")
@@ -87,7 +82,7 @@ def expand(path, cells, seen=()):
 
 
 def compose(deck, site, params=None):
-    cells = defined_cells(site["netlist"])
+    cells = subckt_names(site["netlist"])
     body = expand(deck, cells)
     if not body:
         raise DeckError(f"{deck}: empty deck")

@@ -134,9 +134,7 @@ def agreement():
     folder = site["dir"]
     started = time.process_time()
 
-    figures = params.measure(site, folder / "params")
-    values = params.model_parameters(figures)
-    values.update(params.environment(TRANSISTOR_DECK))
+    _, values = corner_values(site)
     values["run_time"] = transistor_run_time()
 
     image = build(folder / "model")
@@ -174,6 +172,14 @@ def agreement():
             handle.write(f"{name} = {plusarg(value)}\n")
     for name, value in lines:
         print(f"{name} = {value:.6g}")
+
+
+def corner_values(site):
+    # Block figures at the corner, and the model's values from them and the heavy bench
+    figures = params.measure(site, site["dir"] / "params")
+    values = params.model_parameters(figures)
+    values.update(params.environment(TRANSISTOR_DECK))
+    return figures, values
 
 
 def parameters():

@@ -125,9 +125,7 @@ def point(image, values, folder, teg, load):
 def run_corner():
     site = deck.corner()
     folder = site["dir"]
-    figures = params.measure(site, folder / "params")
-    base = params.model_parameters(figures)
-    base.update(params.environment(model.TRANSISTOR_DECK))
+    figures, base = model.corner_values(site)
     oneshot_ns = params.measure_oneshot(site, folder / "params")
     oneshot = dict(base, oneshot_delay=params.oneshot_delay(figures, oneshot_ns))
 
@@ -165,8 +163,7 @@ def run_corner():
 def check_corner():
     site = deck.corner()
     folder = site["dir"]
-    base = params.model_parameters(params.measure(site, folder / "params"))
-    base.update(params.environment(model.TRANSISTOR_DECK))
+    _, base = model.corner_values(site)
     result, _ = point(model.build(folder / "model"), base, folder / "model", CHECK_TEG_V, CHECK_LOAD_A)
     if result["edge_share_pct"] is None:
         raise SweepError("the model run has no high-side turn-off in its window")
