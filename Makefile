@@ -6,6 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
+PLOT    = MPLCONFIGDIR=$${MPLCONFIGDIR:-$$(mktemp -d)} $(PYTHON) -m kazbo.plot
 
 .PHONY: deps test tables function signoff layout layout_png crossings logic flow oneshot oneshot_target plots sweep model_check
 
@@ -29,15 +30,15 @@ tables:
 # ------------------------------------------------------------------------------
 # Main job: the function bench with a plot of VOUT, LX and the inductor current
 # ------------------------------------------------------------------------------
-function: deps
+# The converter benches simulate the drawn core, so its GDS is built first.
+function: deps layout
 	$(SIM) function --corner $(CORNER) --samples 0
-	$(PYTHON) -m kazbo.plot $(RUNS)/kazbo.sim.function/spec/function/$(CORNER)/wave.txt \
+	$(PLOT) $(RUNS)/kazbo.sim.function/spec/function/$(CORNER)/wave.txt \
 		doc/function_$(CORNER).png --from 4e-6 --to 14e-6
 
 # ------------------------------------------------------------------------------
 # Datasheet plots at tt, one bench at a time
 # ------------------------------------------------------------------------------
-PLOT      = MPLCONFIGDIR=$${MPLCONFIGDIR:-$$(mktemp -d)} $(PYTHON) -m kazbo.plot
 PLOT_DOCS = doc/startup_tt.png doc/light_tt.png doc/heavy_tt.png
 PLOT_MAX  = 150000
 
@@ -57,7 +58,7 @@ plots: deps layout
 # ------------------------------------------------------------------------------
 GDS = build/layout/kazbo_core.gds
 
-layout:
+layout: deps
 	$(PYTHON) layout/kazbo_core.py $(GDS)
 
 layout_png: layout

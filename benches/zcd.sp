@@ -21,6 +21,10 @@ chs   hs_on   0 10f
 xzcd  lx vout hs_gate pos lxhi 0 kazbo_zcd
 cpos  pos     0 5f
 
+* The delay reads the ramp's own current, so the detector's supply current
+* from VOUT stays out of it.
+.save v(pos) v(lx) @iind[current]
+
 .control
 set num_threads=1
 dc iind 3m -1m -5u
@@ -28,7 +32,7 @@ meas dc itrip when v(pos)=0.9 fall=1
 meas dc vtrip find v(lx) when v(pos)=0.9 fall=1
 tran 10p 145n
 meas tran tfire when v(pos)=0.9 fall=1 td=115n
-meas tran ifire find i(vout) at=tfire
+meas tran ifire find @iind[current] at=tfire
 let trip_ua = dc1.itrip * 1e6
 let trip_mv = (dc1.vtrip - 1.8) * 1000
 let fire_ua = ifire * 1e6

@@ -19,17 +19,29 @@ COUT_F             = 1e-9
 TIME_SLACK_S       = 1e-12
 RATING_V           = 1.95
 
-# A path from LX to VOUT conducts while the VOUT pin carries more than this
-# share of the cycle's peak, which sits above the switch node's ring and the
-# control current. A phase that ends within 10 % of zero reads the edge of
-# that band.
-CONDUCTION_SHARE   = 0.10
+# The switch's channel conducts while it carries more than this share of the
+# cycle's peak. Its current falls from there to nanoamperes within a few tens
+# of picoseconds at turn-off, so the share read is within 2 points of where
+# the channel stops.
+CHANNEL_SHARE      = 0.02
+
+# A phase starts where LX rises through half of VOUT after the low side has
+# held it down this long. The ring after a turn-off stays below for a few
+# nanoseconds only.
+LOW_SIDE_MIN_S     = 100e-9
+PEAK_SEARCH_S      = 50e-9
 LOOK_AHEAD_S       = 100e-9
 
+# benches/record.spice adds the sense slice's current by the slice's device
+# name in the extracted core, which a new drawing can give to another device.
+SLICE_CELL         = "kazbo_core"
+SLICE_DEVICE       = "X8"
+
 BENCH_FIGURES = {
-    "light":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "duty_pct", "lx_max_v", "lx_min_v", "lx_over_ns"],
-    "heavy":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "efficiency_pct", "lx_max_v", "lx_min_v",
+    "light":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "diode_phases", "duty_pct", "lx_max_v", "lx_min_v",
                  "lx_over_ns"],
+    "heavy":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "diode_phases", "efficiency_pct", "lx_max_v",
+                 "lx_min_v", "lx_over_ns"],
     "function": ["vout_mean_v", "vddc_min_v"],
     "startup":  ["startup_us", "vddc_min_v", "lx_max_v", "lx_min_v"],
     "holdup":   ["vout_min_v", "vddc_min_v"],
@@ -266,8 +278,27 @@ def cycle_peak(time, il, begin, end):
     return float(times[index]), float(current[index])
 
 
-def conduction_end(time, ipin, begin, end, threshold):
-    times, current = clip(time, ipin, begin, end)
+def phase_spans(time, lx, vout):
+    # A phase runs from LX's rise through half of VOUT, after the low side has
+    # held it below for a while, to the low side's next turn-on.
+    level = lx - 0.5 * vout
+    rises = rising_zero_crossings(time, level)
+    falls = rising_zero_crossings(time, -level)
+    starts, ends = [], []
+    for rise in rises:
+        earlier = falls[falls < rise]
+        low_since = earlier[-1] if earlier.size else (time[0] if level[0] < 0 else rise)
+        if rise - low_since >= LOW_SIDE_MIN_S:
+            if starts:
+                ends.append(low_since)
+            starts.append(rise)
+    if starts:
+        ends.append(time[-1])
+    return list(zip(starts, ends))
+
+
+def channel_end(time, isw, begin, end, threshold):
+    times, current = clip(time, isw, begin, end)
     above = np.nonzero(np.abs(current) > threshold)[0]
     if not above.size:
         return None
@@ -275,63 +306,74 @@ def conduction_end(time, ipin, begin, end, threshold):
     if last == len(times) - 1:
         return end
 
-    # Interpolate where |ipin| falls back through the threshold.
+    # Interpolate where |isw| falls back through the threshold.
     level = np.copysign(threshold, current[last])
     fraction = (current[last] - level) / (current[last] - current[last + 1])
     return float(times[last] + fraction * (times[last + 1] - times[last]))
 
 
-def phase_ends(time, hsg, vout, il, ipin, start, stop, period=PERIOD_S):
-    edges = turn_offs(time, hsg, vout)
-    ons = turn_ons(time, hsg, vout)
-    begin = time[0]
-    for edge in edges[edges <= stop]:
-        inside = edge >= start
-        opening = max(begin, edge - period)
-        peak_time, peak = cycle_peak(time, il, opening, edge)
-        if peak <= 0 or peak_time == opening:
-            if inside:
-                raise MeasureError(f"no rise of the inductor current before the turn-off at {1e6 * edge:.6g} us")
-            begin = edge
+def phases(time, lx, vout, il, isw, start, stop):
+    # Each phase in the window as (start, share at the channel's end), with a
+    # share of None where the body diode alone carried the current.
+    for begin, limit in phase_spans(time, lx, vout):
+        if not start <= begin <= stop:
             continue
-
-        # A gate that turns on again while the pin still conducts has not ended
-        # the phase, so the phase runs on to a later edge and keeps its peak.
-        following = ons[ons > edge]
-        rejoin = following[0] if following.size and following[0] < edge + LOOK_AHEAD_S else None
-        limit = min(edge + LOOK_AHEAD_S if rejoin is None else rejoin, time[-1])
-        threshold = CONDUCTION_SHARE * peak
-        instant = conduction_end(time, ipin, peak_time, limit, threshold)
-        if instant == limit and rejoin is not None:
+        peak_time, peak = cycle_peak(time, il, max(time[0], begin - PEAK_SEARCH_S), begin)
+        if peak <= 0 or peak_time == max(time[0], begin - PEAK_SEARCH_S):
+            raise MeasureError(f"no rise of the inductor current before the phase at {1e6 * begin:.6g} us")
+        instant = channel_end(time, isw, begin, limit, CHANNEL_SHARE * peak)
+        if instant is None:
+            yield begin, None
             continue
-        if instant is None or instant == limit:
-            if inside:
-                reason = "no current at the VOUT pin" if instant is None else \
-                         f"VOUT pin still conducts at {1e6 * limit:.6g} us"
-                raise MeasureError(f"{reason} in the phase ending at {1e6 * edge:.6g} us")
-            begin = edge
-            continue
-
-        begin = instant
-        if inside:
-            yield edge, 100 * float(np.interp(instant, time, il)) / peak
+        if instant == limit:
+            raise MeasureError(f"switch channel still conducts at {1e6 * limit:.6g} us, "
+                               f"in the phase from {1e6 * begin:.6g} us")
+        yield begin, 100 * float(np.interp(instant, time, il)) / peak
 
 
-def turn_off_shares(time, hsg, vout, il, ipin, start, stop, period=PERIOD_S):
-    shares = np.array([share for _, share in phase_ends(time, hsg, vout, il, ipin, start, stop, period)])
+def turn_off_shares(time, lx, vout, il, isw, start, stop):
+    shares = np.array([share for _, share in phases(time, lx, vout, il, isw, start, stop) if share is not None])
     if not shares.size:
         raise MeasureError("no high-side turn-off in the window")
     return shares
 
 
-def hs_off_pct(time, hsg, vout, il, ipin, start, stop, period=PERIOD_S):
-    shares = turn_off_shares(time, hsg, vout, il, ipin, start, stop, period)
+def hs_off_pct(time, lx, vout, il, isw, start, stop):
+    shares = turn_off_shares(time, lx, vout, il, isw, start, stop)
     return float(np.min(shares)), float(np.max(shares))
 
 
-def duty_pct(time, hsg, vout, il, ipin, start, stop, period=PERIOD_S):
-    phases = sum(1 for _ in phase_ends(time, hsg, vout, il, ipin, start, stop, period))
-    return 100 * phases * period / (stop - start)
+def diode_phases(time, lx, vout, il, isw, start, stop):
+    return sum(1 for _, share in phases(time, lx, vout, il, isw, start, stop) if share is None)
+
+
+def duty_pct(time, lx, vout, il, isw, start, stop, period=PERIOD_S):
+    count = sum(1 for _ in phases(time, lx, vout, il, isw, start, stop))
+    return 100 * count * period / (stop - start)
+
+
+def check_slice_probe(path):
+    try:
+        lines = open(path).read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read the netlist {path}: {getattr(error, 'strerror', None) or error}")
+    inside = False
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == SLICE_CELL
+        elif keyword == ".ends":
+            inside = False
+        elif inside and fields[0].upper() == SLICE_DEVICE:
+            drain, gate, source = (fields[1:4] + ["", "", ""])[:3]
+            if gate != "hs_gate" or "lx" not in (drain, source):
+                raise MeasureError(f"device {SLICE_DEVICE} of {SLICE_CELL} in {path} is not the sense slice "
+                                   f"(drain {drain}, gate {gate}, source {source})")
+            return
+    raise MeasureError(f"{path} holds no device {SLICE_DEVICE} in {SLICE_CELL}")
 
 
 # ------------------------------------------------------------------------------
@@ -396,8 +438,9 @@ FIGURE_COLUMNS = {
     "vddc_min_v":     ["vddc"],
     "startup_us":     ["vout"],
     "recovery_us":    ["vout"],
-    "hs_off_pct":     ["hsg", "vout", "il", "ipin"],
-    "duty_pct":       ["hsg", "vout", "il", "ipin"],
+    "hs_off_pct":     ["lx", "vout", "il", "isw"],
+    "diode_phases":   ["lx", "vout", "il", "isw"],
+    "duty_pct":       ["lx", "vout", "il", "isw"],
     "efficiency_pct": ["vteg", "il", "vout", "iload", "hsg"],
     "control_ua":     ["ivout"],
     "zero_ns":        ["hsg", "vout", "il"],
@@ -426,9 +469,11 @@ def figure(name, wave, part, start, stop, period, cout):
     if name == "recovery_us":
         return [reach_us(part["time"], part["vout"])]
     if name == "hs_off_pct":
-        return list(hs_off_pct(full, wave["hsg"], wave["vout"], wave["il"], wave["ipin"], start, stop, period))
+        return list(hs_off_pct(full, wave["lx"], wave["vout"], wave["il"], wave["isw"], start, stop))
+    if name == "diode_phases":
+        return [diode_phases(full, wave["lx"], wave["vout"], wave["il"], wave["isw"], start, stop)]
     if name == "duty_pct":
-        return [duty_pct(full, wave["hsg"], wave["vout"], wave["il"], wave["ipin"], start, stop, period)]
+        return [duty_pct(full, wave["lx"], wave["vout"], wave["il"], wave["isw"], start, stop, period)]
     if name == "efficiency_pct":
         return [efficiency_pct(full, wave["vteg"], wave["il"], wave["vout"], wave["iload"], wave["hsg"],
                                start, stop, period, cout)]
@@ -462,9 +507,14 @@ def main(arguments=None):
     parser.add_argument("--to", dest="stop", type=float)
     parser.add_argument("--period", type=float, default=PERIOD_S)
     parser.add_argument("--cout", type=float, default=COUT_F)
+    parser.add_argument("--netlist")
     options = parser.parse_args(arguments)
 
     try:
+        if any("isw" in FIGURE_COLUMNS[name] for name in BENCH_FIGURES[options.bench]):
+            if options.netlist is None:
+                raise MeasureError("the switch current needs --netlist, the run's netlist with the slice probe")
+            check_slice_probe(options.netlist)
         if not (0 < options.period < np.inf and 0 < options.cout < np.inf):
             raise MeasureError("period and cout must be positive and finite")
         results = measure(options.bench, read_waveform(options.file),

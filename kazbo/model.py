@@ -112,7 +112,7 @@ def converter_figures(wave_path, start=READ_FROM_S):
     for name, value in measure.measure("heavy", wave, start):
         figures.setdefault(name, []).append(value)
     stop = float(wave["time"][-1])
-    figures["duty_pct"] = [measure.duty_pct(wave["time"], wave["hsg"], wave["vout"], wave["il"], wave["ipin"],
+    figures["duty_pct"] = [measure.duty_pct(wave["time"], wave["lx"], wave["vout"], wave["il"], wave["isw"],
                                             start, stop)]
     shares, _ = edge_currents(wave["time"], wave["hsg"], wave["vout"], wave["il"], start, stop)
     figures["edge_pct"] = [float(np.min(shares)), float(np.max(shares))]
@@ -142,6 +142,7 @@ def agreement():
     model = converter_figures(folder / "model" / "wave.txt")
 
     deck.run(ROOT / TRANSISTOR_DECK, site, folder / "transistor", [])
+    measure.check_slice_probe(site["netlist"])
     transistor = converter_figures(folder / "transistor" / "wave.txt")
 
     own = time.process_time() - started

@@ -86,7 +86,7 @@ def point(image, values, folder, teg, load):
         ends = measure.burst_ends(measure.turn_offs(time, hsg, vout), time[-1])
         result["run_s"] = run_time
         inside = np.count_nonzero(ends >= READ_FROM_S)
-        result["duty_pct"] = measure.duty_pct(time, hsg, vout, wave["il"], wave["ipin"], READ_FROM_S, run_time)
+        result["duty_pct"] = measure.duty_pct(time, wave["lx"], vout, wave["il"], wave["isw"], READ_FROM_S, run_time)
         if inside >= 2 or (inside == 0 and result["duty_pct"] > EVERY_CYCLE_PCT):
             break
 

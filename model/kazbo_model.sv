@@ -339,8 +339,8 @@ module kazbo_model;
     // Waveform
     // -------------------------------------------------------------------------
     task automatic record;
-        $fwrite(wave, "%.12e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", now, v_out, v_lx, i_l,
-                hs_conducting ? 0.0 : v_out, v_teg, load, v_out, i_pin);
+        $fwrite(wave, "%.12e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", now, v_out, v_lx, i_l,
+                hs_conducting ? 0.0 : v_out, v_teg, load, v_out, i_pin, i_channel);
     endtask
 
     // -------------------------------------------------------------------------
@@ -418,7 +418,7 @@ module kazbo_model;
 
         wave = $fopen(wave_name, "w");
         if (wave == 0) $fatal(1, "kazbo_model: cannot write %s", wave_name);
-        $fwrite(wave, "time vout lx il hsg vteg iload vddc ipin\n");
+        $fwrite(wave, "time vout lx il hsg vteg iload vddc ipin isw\n");
         record;
 
         #(STEP_FAST * 1e9);

@@ -210,42 +210,53 @@ RING_SHARE = 0.04
 RING_HZ    = 70e6
 RING_TAU   = 200 * NS
 CONTROL_A  = 3e-6
+SPIKE_A    = -1.4e-3
+NETLIST    = CASES / "slice_netlist.spice"
 
 
-def phase_train(cycles, period=1 * US, lx_high=0.3, lx_low=-0.4):
-    # Each cycle is (peak, share at the gate edge, share where the pin stops
-    # conducting, VOUT), or None for a period without a phase.
+def phase_train(cycles, period=1 * US, lx_high=0.3, lx_low=-0.4, extra_breaks=()):
+    # Each cycle is (peak, share at the gate edge, share where the channel
+    # stops, VOUT), or None for a period without a phase. A channel share of
+    # None is a phase that the body diode carries alone.
     il_points, gate_points, vout_points, lx_points, phases = [], [], [], [], []
     for k, cycle in enumerate(cycles):
         if cycle is None:
             continue
         peak, gate_share, end_share, level = cycle
+        diode = end_share is None
+        end_share = 0.0 if diode else end_share
         begin = (k + 0.2) * period
         release = begin + RISE
         crossing = release + FALL * (1 - gate_share)
         cut = release + FALL * (1 - end_share)
         edge_start = crossing - EDGE * (1 - measure.GATE_OFFSET_V / level)
         il_points += [(begin, 0), (release, peak), (cut, peak * end_share), (cut + 5 * NS, 0)]
-        gate_points += [(release, 1), (release + 2 * NS, 0), (edge_start, 0), (edge_start + EDGE, 1)]
+        if not diode:
+            gate_points += [(release, 1), (release + 2 * NS, 0), (edge_start, 0), (edge_start + EDGE, 1)]
         vout_points += [(begin, level), (begin + 0.9 * period, level)]
         lx_points += [(begin, level), (begin + 1 * NS, 0), (release, 0),
                       (release + 1 * NS, level + lx_high), (cut + 5 * NS, level),
                       (cut + 7 * NS, lx_low), (cut + 9 * NS, level)]
-        phases.append((release, cut, peak))
+        phases.append((release, cut, peak, diode))
     stop = (len(cycles) + 0.2) * period
     breaks = [point[0] for point in il_points + gate_points + vout_points + lx_points]
-    breaks += [cut + CUT for _, cut, _ in phases]
+    breaks += [cut + CUT for _, cut, _, _ in phases] + list(extra_breaks)
     time = uneven_grid(0, stop, 3000 * len(cycles), breaks, seed=len(cycles))
     vout = np.interp(time, *zip(*vout_points))
-    gate = np.interp(time, *zip(*gate_points), left=1, right=1)
+    gate = np.interp(time, *zip(*gate_points), left=1, right=1) if gate_points else np.ones_like(time)
     il = np.interp(time, *zip(*il_points), left=0, right=0)
 
-    # The pin carries the inductor current while a path conducts, then the
-    # switch node's ring through the switch capacitance, less the control current.
+    # The channel carries the inductor current until its cut. The pin carries
+    # it too, then the switch node's ring through the switch capacitance, less
+    # the control current, with the driver's spike 2 ns after the cut.
+    isw = np.zeros_like(time)
     ipin = np.full_like(time, -CONTROL_A)
-    for release, cut, peak in phases:
+    for release, cut, peak, diode in phases:
         conducting = (time >= release) & (time <= cut)
         ipin[conducting] += il[conducting]
+        if not diode:
+            isw[conducting] = il[conducting]
+        ipin += SPIKE_A * np.interp(time, [cut + 1 * NS, cut + 2 * NS, cut + 3 * NS], [0, 1, 0], left=0, right=0)
         lag = time - cut - CUT
         ringing = lag >= 0
         ipin[ringing] += (RING_SHARE * peak * np.sin(2 * np.pi * RING_HZ * lag[ringing])
@@ -257,41 +268,51 @@ def phase_train(cycles, period=1 * US, lx_high=0.3, lx_low=-0.4):
         "il":   il,
         "hsg":  vout * gate,
         "ipin": ipin,
+        "isw":  isw,
     }
 
 
-def shares_of(wave, start=None, stop=None, period=1 * US):
+def shares_of(wave, start=None, stop=None):
     start, stop = measure.resolve_window(wave["time"], start, stop)
-    return measure.hs_off_pct(wave["time"], wave["hsg"], wave["vout"], wave["il"], wave["ipin"],
-                              start, stop, period)
+    return measure.hs_off_pct(wave["time"], wave["lx"], wave["vout"], wave["il"], wave["isw"], start, stop)
+
+
+def diodes_of(wave, start=None, stop=None):
+    start, stop = measure.resolve_window(wave["time"], start, stop)
+    return measure.diode_phases(wave["time"], wave["lx"], wave["vout"], wave["il"], wave["isw"], start, stop)
 
 
 REVERSE = (2e-3, 0.05, -0.50, 1.80)
 FORWARD = (4e-3, 0.60, 0.20, 1.80)
+DIODE   = (3e-3, 0.00, None, 1.80)
 
 
-@pytest.mark.parametrize("cycle, expected, by_gate", [
-    (REVERSE,                    -50.0, 5.0),
-    (FORWARD,                    20.0,  60.0),
-    ((3e-3, -0.25, -0.25, 1.80), -25.0, -25.0),
-    ((3e-3, 0.30, 0.30, 1.80),   30.0,  30.0),
+@pytest.mark.parametrize("cycle, expected", [
+    (REVERSE,                    -50.0),
+    (FORWARD,                    20.0),
+    ((3e-3, -0.25, -0.25, 1.80), -25.0),
+    ((3e-3, 0.30, 0.30, 1.80),   30.0),
 ])
-def test_turn_off_where_the_pin_stops(cycle, expected, by_gate):
+def test_turn_off_where_the_channel_stops(cycle, expected):
     wave = phase_train([cycle])
     assert shares_of(wave) == pytest.approx((expected, expected), abs=0.01)
 
-    # The gate edge alone reads the tails wrong and the clean edges right.
-    edge = measure.turn_offs(wave["time"], wave["hsg"], wave["vout"])[0]
-    peak = cycle[0]
-    assert 100 * np.interp(edge, wave["time"], wave["il"]) / peak == pytest.approx(by_gate, abs=0.01)
+
+def test_control_spike_after_the_edge_leaves_the_share():
+    # The pin's driver spike and ring follow the cut. Read at the pin with a
+    # band of 10 % of the peak, the spike would end the phase 3 ns late.
+    wave = phase_train([(2e-3, 0.25, 0.25, 1.80)])
+    assert shares_of(wave) == pytest.approx((25.0, 25.0), abs=0.01)
+    after = wave["time"] > (0.2 + 0.5) * US + 0.75 * FALL + 1 * NS
+    assert np.min(wave["ipin"][after]) < -0.5 * 2e-3
 
 
-def test_tail_to_zero_reads_the_threshold():
-    # A body diode that carries the current down to zero leaves the pin at the
-    # threshold share, so a phase that ends inside the band reads its edge.
-    peak = 4e-3
-    wave = phase_train([(peak, 0.60, 0.0, 1.80)])
-    expected = 100 * (measure.CONDUCTION_SHARE + CONTROL_A / peak)
+def test_channel_to_zero_reads_the_threshold():
+    # A channel that carries the current down through zero and stops there
+    # reads the edge of its band.
+    wave = phase_train([(4e-3, 0.0, 0.0, 1.80)])
+    wave["isw"] = np.where(wave["isw"] > 0, wave["il"], 0.0)
+    expected = 100 * measure.CHANNEL_SHARE
     assert shares_of(wave) == pytest.approx((expected, expected), abs=0.01)
 
 
@@ -312,49 +333,57 @@ def test_turn_off_window_keeps_its_own_cycles():
     assert shares_of(wave, 0.0, 1.0 * US) == pytest.approx((20.0, 20.0), abs=0.01)
 
 
-def test_turn_off_peak_starts_after_the_previous_turn_off():
-    wave = phase_train([(4e-3, 0.60, 0.20, 1.75), (2e-3, 0.05, -0.50, 1.85)])
-    assert shares_of(wave, period=2 * US) == pytest.approx((-50.0, 20.0), abs=0.01)
+def test_each_phase_takes_its_own_peak():
+    wave = phase_train([(4e-3, 0.60, 0.20, 1.75), (1e-3, 0.05, -0.50, 1.85)])
+    assert shares_of(wave) == pytest.approx((-50.0, 20.0), abs=0.01)
 
 
 def test_turn_off_missing_in_window():
     wave = phase_train([FORWARD])
     with pytest.raises(MeasureError, match="no high-side turn-off"):
-        shares_of(wave, 0.0, 0.7 * US)
+        shares_of(wave, 0.0, 0.6 * US)
 
 
-def test_pin_still_conducting_after_the_look_ahead():
-    wave = phase_train([(2e-3, 0.05, -3.0, 1.80)])
+def test_channel_still_conducting_at_the_end_fails():
+    wave = phase_train([FORWARD])
+    wave["isw"] = np.where(wave["time"] > 0.71 * US, 1e-3, wave["isw"])
     with pytest.raises(MeasureError, match="still conducts"):
         shares_of(wave)
 
 
-def test_phase_without_pin_current():
-    wave = phase_train([FORWARD])
-    wave["ipin"] = np.full_like(wave["time"], -CONTROL_A)
-    with pytest.raises(MeasureError, match="no current at the VOUT pin"):
+@pytest.mark.parametrize("cycles, diodes, expected", [
+    ([DIODE, FORWARD],          1, (20.0, 20.0)),
+    ([REVERSE, DIODE, DIODE],   2, (-50.0, -50.0)),
+    ([FORWARD, REVERSE],        0, (-50.0, 20.0)),
+])
+def test_diode_phases_counted_apart(cycles, diodes, expected):
+    wave = phase_train(cycles)
+    assert diodes_of(wave) == diodes
+    assert shares_of(wave) == pytest.approx(expected, abs=0.01)
+
+
+def test_diode_phases_alone_give_no_share():
+    wave = phase_train([DIODE, DIODE])
+    assert diodes_of(wave) == 2
+    with pytest.raises(MeasureError, match="no high-side turn-off"):
         shares_of(wave)
 
 
-def gate_pulse(wave, on, off):
-    pulse = np.interp(wave["time"], [on - 1 * NS, on, off, off + 1 * NS], [0, 1, 1, 0])
-    wave["hsg"] = wave["hsg"] * (1 - pulse)
-    return wave
-
-
-def test_gate_back_on_during_the_tail_is_one_phase():
-    wave = phase_train([FORWARD])
-    edge = measure.turn_offs(wave["time"], wave["hsg"], wave["vout"])[0]
-    gate_pulse(wave, edge + 5 * NS, edge + 12 * NS)
-    assert len(measure.turn_offs(wave["time"], wave["hsg"], wave["vout"])) == 2
-    assert shares_of(wave) == pytest.approx((20.0, 20.0), abs=0.01)
+def test_channel_back_on_during_the_tail_is_one_phase():
+    # The channel conducts again from 2 to 4 ns after its cut, while the body
+    # diode carries the rest of a 20 % tail down to zero in 5 ns.
+    cut = (0.2 + 0.5) * US + FALL * 0.8
+    wave = phase_train([FORWARD], extra_breaks=[cut + 2 * NS, cut + 4 * NS, cut + 4 * NS + CUT])
+    again = (wave["time"] >= cut + 2 * NS) & (wave["time"] <= cut + 4 * NS)
+    wave["isw"][again] = wave["il"][again]
+    assert shares_of(wave) == pytest.approx((4.0, 4.0), abs=0.01)
     assert duty_of(wave, 0.0, 1.0 * US) == pytest.approx(100.0, abs=1e-9)
 
 
-def test_gate_pulse_without_a_new_peak_fails():
-    wave = phase_train([(3e-3, 0.30, 0.30, 1.80)])
-    edge = measure.turn_offs(wave["time"], wave["hsg"], wave["vout"])[0]
-    gate_pulse(wave, edge + 40 * NS, edge + 60 * NS)
+def test_switch_node_edge_without_a_current_rise_fails():
+    wave = phase_train([FORWARD, OFF])
+    low = (wave["time"] > 1.3 * US) & (wave["time"] < 1.6 * US)
+    wave["lx"] = np.where(low, 0.0, wave["lx"])
     with pytest.raises(MeasureError, match="no rise of the inductor current"):
         shares_of(wave)
 
@@ -369,24 +398,47 @@ def test_light_bench_prints_its_figures(tmp_path):
     # The second phase: LX rises to 2.15 V in 1 ns, then falls to 1.85 V over
     # the 75 ns of its current's fall and 5 ns more.
     over = 1e9 * (1 * NS * (1 - measure.RATING_V / 2.15) + (0.75 * FALL / 0.5 + 4 * NS) * (2.15 - measure.RATING_V) / 0.3)
-    assert printed(run("kazbo.measure", "light", path)) == [
-        ("vout_mean_v", pytest.approx(mean, abs=1e-5)),
-        ("ripple_mv",   pytest.approx(100.0, abs=1e-3)),
-        ("hs_off_pct",  pytest.approx(-50.0, abs=0.01)),
-        ("hs_off_pct",  pytest.approx(20.0, abs=0.01)),
-        ("duty_pct",    pytest.approx(200 / 2.2, abs=1e-4)),
-        ("lx_max_v",    pytest.approx(2.15, abs=1e-5)),
-        ("lx_min_v",    pytest.approx(-0.4, abs=1e-5)),
-        ("lx_over_ns",  pytest.approx(over, abs=1e-3)),
+    assert printed(run("kazbo.measure", "light", path, "--netlist", NETLIST)) == [
+        ("vout_mean_v",  pytest.approx(mean, abs=1e-5)),
+        ("ripple_mv",    pytest.approx(100.0, abs=1e-3)),
+        ("hs_off_pct",   pytest.approx(-50.0, abs=0.01)),
+        ("hs_off_pct",   pytest.approx(20.0, abs=0.01)),
+        ("diode_phases", 0.0),
+        ("duty_pct",     pytest.approx(200 / 2.2, abs=1e-4)),
+        ("lx_max_v",     pytest.approx(2.15, abs=1e-5)),
+        ("lx_min_v",     pytest.approx(-0.4, abs=1e-5)),
+        ("lx_over_ns",   pytest.approx(over, abs=1e-3)),
     ]
 
 
 def test_single_turn_off_prints_twice(tmp_path):
     wave = phase_train([(4e-3, 0.60, 0.20, 1.80)])
     path = write_wave(tmp_path / "single.dat", wave)
-    figures = printed(run("kazbo.measure", "light", path))
+    figures = printed(run("kazbo.measure", "light", path, "--netlist", NETLIST))
     assert [value for name, value in figures if name == "hs_off_pct"] == \
         [pytest.approx(20.0, abs=0.01)] * 2
+
+
+# ------------------------------------------------------------------------------
+# Slice probe
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name, words", [
+    ("slice_netlist_moved.spice",  ["X8 of kazbo_core", "not the sense slice", "gate xph_clkb"]),
+    ("slice_netlist_missing.spice", ["no device X8 in kazbo_core"]),
+    ("absent.spice",               ["cannot read the netlist"]),
+])
+def test_slice_probe_on_another_device_fails(tmp_path, name, words):
+    path = write_wave(tmp_path / "light.dat", phase_train([FORWARD]))
+    assert_fails(run("kazbo.measure", "light", path, "--netlist", CASES / name), *words)
+
+
+def test_switch_current_needs_the_netlist(tmp_path):
+    path = write_wave(tmp_path / "light.dat", phase_train([FORWARD]))
+    assert_fails(run("kazbo.measure", "light", path), "needs --netlist")
+
+
+def test_slice_probe_passes_on_the_slice():
+    measure.check_slice_probe(NETLIST)
 
 
 # ------------------------------------------------------------------------------
@@ -397,7 +449,7 @@ OFF = None
 
 
 def duty_of(wave, start, stop):
-    return measure.duty_pct(wave["time"], wave["hsg"], wave["vout"], wave["il"], wave["ipin"], start, stop)
+    return measure.duty_pct(wave["time"], wave["lx"], wave["vout"], wave["il"], wave["isw"], start, stop)
 
 
 def test_duty_of_bursts():
@@ -410,6 +462,11 @@ def test_duty_of_every_cycle():
     wave = phase_train([ON] * 8)
     assert duty_of(wave, 0.0, 8 * US) == pytest.approx(100.0, abs=1e-9)
     assert duty_of(wave, 2.0 * US, 6.0 * US) == pytest.approx(100.0, abs=1e-9)
+
+
+def test_duty_counts_diode_phases():
+    wave = phase_train([ON, DIODE, OFF, DIODE])
+    assert duty_of(wave, 0.0, 4 * US) == pytest.approx(75.0, abs=1e-9)
 
 
 def test_duty_of_a_window_without_phases():
@@ -532,6 +589,7 @@ def burst_train(bursts, gaps, period=1 * US):
         "vteg":  np.full_like(time, VTEG),
         "iload": LOAD_W / vout,
         "ipin":  ipin,
+        "isw":   np.where(gate < 1, il, 0.0),
     }
     return wave, np.array(ends)
 
@@ -594,7 +652,7 @@ def test_efficiency_needs_two_burst_ends():
 def test_heavy_bench_prints_efficiency(tmp_path):
     wave, _ = burst_train(BURSTS, GAPS)
     path = write_wave(tmp_path / "heavy.dat", wave)
-    figures = dict(printed(run("kazbo.measure", "heavy", path, "--from", 2.3e-6)))
+    figures = dict(printed(run("kazbo.measure", "heavy", path, "--from", 2.3e-6, "--netlist", NETLIST)))
     assert figures["efficiency_pct"] == pytest.approx(100 * EFFICIENCY, abs=1e-4)
 
 
@@ -631,7 +689,7 @@ def test_idle_bench_prints_microamperes(tmp_path):
     ("garbled.dat",        ["line 4", "not numeric"]),
     ("short_line.dat",     ["line 4", "4 fields"]),
     ("missing_column.dat", ["missing column il"]),
-    ("missing_ipin.dat",   ["missing column ipin"]),
+    ("missing_isw.dat",    ["missing column isw"]),
     ("ipin_garbled.dat",   ["line 4", "not numeric"]),
     ("ipin_not_a_number.dat", ["line 3", "non-finite ipin"]),
     ("not_a_number.dat",   ["line 3", "non-finite lx"]),
@@ -640,11 +698,12 @@ def test_idle_bench_prints_microamperes(tmp_path):
     ("header_only.dat",    ["fewer than two rows"]),
 ])
 def test_bad_file_fails(name, words):
-    assert_fails(run("kazbo.measure", "light", CASES / name), *words)
+    assert_fails(run("kazbo.measure", "light", CASES / name, "--netlist", NETLIST), *words)
 
 
-def test_heavy_bench_needs_the_pin_current():
-    assert_fails(run("kazbo.measure", "heavy", CASES / "missing_ipin.dat"), "missing column", "ipin")
+def test_heavy_bench_needs_the_switch_current():
+    assert_fails(run("kazbo.measure", "heavy", CASES / "missing_isw.dat", "--netlist", NETLIST),
+                 "missing column", "isw")
 
 
 @pytest.mark.parametrize("arguments, words", [
@@ -654,7 +713,7 @@ def test_heavy_bench_needs_the_pin_current():
 ])
 def test_window_outside_data_fails(tmp_path, arguments, words):
     path = write_wave(tmp_path / "light.dat", phase_train([FORWARD]))
-    assert_fails(run("kazbo.measure", "light", path, *arguments), *words)
+    assert_fails(run("kazbo.measure", "light", path, "--netlist", NETLIST, *arguments), *words)
 
 
 def test_missing_figure_fails(tmp_path):
