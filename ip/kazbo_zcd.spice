@@ -45,9 +45,12 @@ xgp  g     hs_gate vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 * ------------------------------------------------------------------------------
 * A resistor from VOUT sets the sink current only while the switch is on,
 * so the detector draws nothing between phases and needs no bias line. The
-* current sets the detector's speed, not its trip.
+* current sets the detector's speed, not its trip. The resistor is
+* res_high_po: the xhigh_po model's resistance turns negative at large
+* voltage, which gave the kit's hsa mode a start with rt at -257 V.
 xen  rt    hs_gate vout  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ opens with the slices
-xrf  rt    vb      vss        sky130_fd_pr__res_xhigh_po w=0.35 l=18                                         $ 100 kohm, 11 uA at tt
+xrfa rt    rm      vss        sky130_fd_pr__res_high_po  w=0.35 l=65                                         $ half of 130 kohm, 7.6 uA at tt
+xrfb rm    vb      vss        sky130_fd_pr__res_high_po  w=0.35 l=65                                         $ second half, folded beside the first
 xd   vb    vb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ reference diode
 xvbo vb    hs_gate vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ clears vb at turn-off
 xs1  d1    vb      vss   vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sense sink, 2.5 diodes, 29 uA at tt

@@ -19,7 +19,7 @@ LICON   = (66, 44)
 NPC     = (95, 20)
 NSDM    = (93, 44)
 PSDM    = (94, 20)
-URPM    = (79, 20)
+RPM     = (86, 20)
 LI      = (67, 20)
 MCON    = (67, 44)
 MET1    = (68, 20)
@@ -148,7 +148,8 @@ PAIR_W,   PAIR_L   = 10.0, 0.5      # xm1a xm1b xm2a to xm2d and the dummies
 PAIR_FINGERS       = 2              # 5 um each; one 10 um finger makes the core 21 um wider
 HOLD_W,   HOLD_L   = 0.42, 0.15     # xgp
 FEED_W,   FEED_L   = 1.0,  0.15     # xen
-RES_W,    RES_L    = 0.35, 18.0     # xrf, res_xhigh_po
+RES_W,    RES_L    = 0.35, 65.0     # xrfa xrfb, res_high_po halves
+RES_GAP            = 0.6            # poly between the halves, 0.48 at least
 DIODE_W,  DIODE_L  = 2.0,  0.5      # xd
 CLEAR_W,  CLEAR_L  = 0.42, 0.15     # xvbo
 SINK_W,   SINK_L   = 5.0,  0.5      # xs1
@@ -196,7 +197,7 @@ ZCD = [
     ("xd",   "n", "vb",      "vb",      "vss",   DIODE_W,   DIODE_L,   1),
     ("xs2",  "n", "g",       "vb",      "vss",   REF_SINK_W, SINK_L,    1),
 ]
-FEED = ("xrf", "vb", "rt", RES_W, RES_L)     # res_xhigh_po, body on VSS
+FEED = ("xrf", "rt", "vb", RES_W, RES_L)     # res_high_po halves, body on VSS
 
 # ------------------------------------------------------------------------------
 # Core
@@ -271,23 +272,35 @@ def mosfet(kind, w, l, fingers, gate_to_rail):
     return shapes, pins, columns["d"] + 0.165, top_v
 
 
-def resistor(length, width):
+# Two halves, one above the other in a single rpm, joined on li at their
+# right-hand heads. Both pins stand on the left-hand heads, a column apart,
+# and the far half's stub crosses the near half's head on met1.
+def folded_resistor(length, width):
     shapes = []
     head = 2.0 + 0.08
-    v = 1.0
     total = length + 2 * head
-    shapes.append((POLY, 0, v - width / 2, total, v + width / 2))
-    shapes.append((POLYRES, head, v - width / 2, head + length, v + width / 2))
-    shapes.append((URPM, -0.2, v - 0.635, total + 0.2, v + 0.635))
-    shapes.append((PSDM, -0.11, v - width / 2 - 0.11, total + 0.11, v + width / 2 + 0.11))
-    shapes.append((NPC, -0.095, v - width / 2 - 0.095, total + 0.095, v + width / 2 + 0.095))
+    rows = [1.0, 1.0 + width + RES_GAP]
+    for v in rows:
+        shapes.append((POLY, 0, v - width / 2, total, v + width / 2))
+        shapes.append((POLYRES, head, v - width / 2, head + length, v + width / 2))
+        for start in (0.08, head + length):
+            shapes.append((LICON, start, v - 0.095, start + 2.0, v + 0.095))
+            shapes.append((LI, start - 0.08, v - width / 2, start + 2.08, v + width / 2))
+    near, far = rows
+    shapes.append((RPM, -0.2, near - 0.635, total + 0.2, far + 0.635))
+    shapes.append((PSDM, -0.11, near - width / 2 - 0.11, total + 0.11, far + width / 2 + 0.11))
+    shapes.append((NPC, -0.095, near - width / 2 - 0.095, total + 0.095, far + width / 2 + 0.095))
+
+    # Fold
+    fold = head + length
+    shapes.append((LI, fold - 0.08, near - width / 2, fold + 2.08, far + width / 2))
+
+    # Pins
     pins = []
-    for start in (0.08, head + length):
-        shapes.append((LICON, start, v - 0.095, start + 2.0, v + 0.095))
-        shapes.append((LI, start - 0.08, v - width / 2, start + 2.08, v + width / 2))
-        shapes.append((MCON, start + 1.0, v, CONTACT))
-        pins.append((start + 1.0, [v]))
-    return shapes, pins, total, v + 0.635
+    for v, u in zip(rows, (0.58, 1.58)):
+        shapes.append((MCON, u, v, CONTACT))
+        pins.append((u, [v]))
+    return shapes, pins, total, far + 0.635
 
 
 # ------------------------------------------------------------------------------
@@ -306,7 +319,7 @@ def block(devices, y0, x0, resistor_part=None, capacitor=None):
         cursor[kind] += width + gap - 0.165
     if resistor_part:
         name, end_a, end_b, w, l = resistor_part
-        shapes, pins, width, height = resistor(l, w)
+        shapes, pins, width, height = folded_resistor(l, w)
         start = cursor["n"] + 1.5
         rows["n"].append((start, shapes, [(end_a,) + pins[0], (end_b,) + pins[1]], height))
         cursor["n"] = start + width + 1.5
