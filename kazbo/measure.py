@@ -26,6 +26,14 @@ RATING_V           = 1.95
 CONDUCTION_SHARE   = 0.10
 LOOK_AHEAD_S       = 100e-9
 
+# A bench that starts in regulation holds the VOUT pin at the control current
+# until the first rising clock edge at 250 ns. The window opens at 50 ns
+# because the light bench starts with the high side forced on, which the IP
+# must end within a few nanoseconds.
+START_OPEN_S       = 50e-9
+START_CLOSE_S      = 240e-9
+START_PIN_A        = 50e-6
+
 BENCH_FIGURES = {
     "light":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "duty_pct", "lx_max_v", "lx_min_v", "lx_over_ns"],
     "heavy":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "efficiency_pct", "lx_max_v", "lx_min_v",
@@ -38,6 +46,7 @@ BENCH_FIGURES = {
     "interrupt": ["vout_min_v", "vddc_min_v", "recovery_us"],
     "oneshot":  ["zero_ns", "zero_mean_ns"],
 }
+STEADY_BENCHES = ["light", "heavy", "function", "holdup", "sustain", "interrupt"]
 
 
 class MeasureError(Exception):
@@ -178,6 +187,26 @@ def first_reach(time, values, level):
         return float(time[0])
     crossings = rising_zero_crossings(time, values - level)
     return float(crossings[0]) if crossings.size else None
+
+
+# ------------------------------------------------------------------------------
+# Start of a bench that claims regulation
+# ------------------------------------------------------------------------------
+def start_check(time, vout, ipin, opening=START_OPEN_S, closing=START_CLOSE_S,
+                pin_limit=START_PIN_A, level=STARTUP_LEVEL_V):
+    if time[0] > opening + TIME_SLACK_S or time[-1] < closing - TIME_SLACK_S:
+        raise MeasureError(f"the record, {time[0]:.6g} to {time[-1]:.6g} s, does not cover the start check "
+                           f"from {1e9 * opening:.6g} to {1e9 * closing:.6g} ns")
+    times, current = clip(time, ipin, opening, closing)
+    worst = int(np.argmax(np.abs(current)))
+    if abs(current[worst]) > pin_limit:
+        raise MeasureError(f"false start: the VOUT pin carries {1e6 * current[worst]:.6g} uA at "
+                           f"{1e9 * times[worst]:.6g} ns, more than {1e6 * pin_limit:.6g} uA before the first clock edge")
+    times, level_v = clip(time, vout, opening, closing)
+    lowest = int(np.argmin(level_v))
+    if level_v[lowest] < level:
+        raise MeasureError(f"false start: vout is {level_v[lowest]:.6g} V at {1e9 * times[lowest]:.6g} ns, "
+                           f"below {level} V before the first clock edge")
 
 
 # ------------------------------------------------------------------------------
@@ -444,7 +473,12 @@ def figure(name, wave, part, start, stop, period, cout):
 
 def measure(bench, wave, start=None, stop=None, period=PERIOD_S, cout=COUT_F):
     names = BENCH_FIGURES[bench]
-    require(wave, sorted({column for name in names for column in FIGURE_COLUMNS[name]}), f"bench {bench}")
+    columns = {column for name in names for column in FIGURE_COLUMNS[name]}
+    if bench in STEADY_BENCHES:
+        columns |= {"vout", "ipin"}
+    require(wave, sorted(columns), f"bench {bench}")
+    if bench in STEADY_BENCHES:
+        start_check(wave["time"], wave["vout"], wave["ipin"])
     start, stop = resolve_window(wave["time"], start, stop)
     part = window(wave, start, stop)
     return [(name, value) for name in names

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_measure.py             measurement figures on synthetic waveforms
 # ==============================================================================
+import re
 import struct
 import subprocess
 import sys
@@ -387,6 +388,123 @@ def test_single_turn_off_prints_twice(tmp_path):
     figures = printed(run("kazbo.measure", "light", path))
     assert [value for name, value in figures if name == "hs_off_pct"] == \
         [pytest.approx(20.0, abs=0.01)] * 2
+
+
+# ------------------------------------------------------------------------------
+# Start of a bench that claims regulation
+# ------------------------------------------------------------------------------
+FORCED_A   = -14.7e-3
+FORCED_TAU = 3 * NS
+
+
+def start_wave(pin=-1.5e-6, vout=None, stop=1 * US, spikes=()):
+    # The light bench's forced high side draws -14.7 mA at t = 0 and is over
+    # within 20 ns; after it the pin carries the control current 'pin', and
+    # each spike is a 10 ns triangle of (time, peak current).
+    corners = [instant + offset for instant, _ in spikes for offset in (-5 * NS, 0, 5 * NS)]
+    time = uneven_grid(0, stop, 3000, corners + list(np.linspace(0, 40 * NS, 200)), seed=3)
+    ipin = pin + FORCED_A * np.exp(-time / FORCED_TAU)
+    for instant, peak in spikes:
+        ipin += peak * np.clip(1 - np.abs(time - instant) / (5 * NS), 0, None)
+    level = np.full_like(time, 1.79) if vout is None else vout(time)
+    return {"time": time, "vout": level, "ipin": ipin}
+
+
+def start_of(wave):
+    measure.start_check(wave["time"], wave["vout"], wave["ipin"])
+
+
+def start_failure(wave, pattern):
+    # The figures of the message, as numbers
+    with pytest.raises(MeasureError) as caught:
+        start_of(wave)
+    found = re.search(pattern, str(caught.value))
+    assert found, str(caught.value)
+    return [float(value) for value in found.groups()]
+
+
+PIN_FAILURE  = r"false start: the VOUT pin carries (\S+) uA at (\S+) ns, more than 50 uA"
+VOUT_FAILURE = r"false start: vout is (\S+) V at (\S+) ns, below 1.74 V"
+
+
+def test_start_after_the_forced_high_side_passes():
+    wave = start_wave(spikes=[(240.5 * NS, -7e-6)])
+    assert np.min(wave["ipin"]) < -14e-3
+    start_of(wave)
+
+
+@pytest.mark.parametrize("pin, fails", [
+    (-40e-6, False),
+    (40e-6,  False),
+    (-60e-6, True),
+    (60e-6,  True),
+    (-5.3e-3, True),
+])
+def test_start_pin_current_limit(pin, fails):
+    wave = start_wave(pin=pin)
+    if not fails:
+        start_of(wave)
+        return
+    current, instant = start_failure(wave, PIN_FAILURE)
+    assert current == pytest.approx(1e6 * pin, abs=0.01)
+    assert 50 <= instant <= 240
+
+
+@pytest.mark.parametrize("instant, peak, fails", [
+    (30 * NS,  -1e-3,  False),
+    (60 * NS,  -1e-3,  True),
+    (200 * NS, 0.2e-3, True),
+    (250 * NS, 2e-3,   False),
+])
+def test_start_window_before_the_first_clock_edge(instant, peak, fails):
+    wave = start_wave(spikes=[(instant, peak)])
+    if not fails:
+        start_of(wave)
+        return
+    current, when = start_failure(wave, PIN_FAILURE)
+    assert current == pytest.approx(1e6 * peak - 1.5, abs=0.01)
+    assert when == pytest.approx(1e9 * instant, abs=1e-3)
+
+
+@pytest.mark.parametrize("low, fails", [(1.745, False), (1.70, True)])
+def test_start_vout_stays_in_regulation(low, fails):
+    wave = start_wave(vout=lambda time: np.interp(time, [0, 200 * NS, 1 * US], [1.79, low, low]))
+    if not fails:
+        start_of(wave)
+        return
+    level, when = start_failure(wave, VOUT_FAILURE)
+    assert level == pytest.approx(low, abs=1e-6)
+    assert 200 <= when <= 240
+
+
+def test_start_needs_the_record_from_time_zero():
+    wave = start_wave()
+    late = wave["time"] > 100 * NS
+    with pytest.raises(MeasureError, match="does not cover the start check"):
+        measure.start_check(wave["time"][late], wave["vout"][late], wave["ipin"][late])
+
+
+@pytest.mark.parametrize("bench", ["heavy", "sustain", "function", "holdup"])
+def test_false_start_fails_the_bench(bench):
+    # The first 500 ns of the heavy bench at ss, 70 C and a 1.1 V kick rail
+    # that started from rt at -257 V
+    assert_fails(run("kazbo.measure", bench, CASES / "false_start.dat"),
+                 "false start", "VOUT pin carries -5087.77 uA at 50 ns")
+
+
+@pytest.mark.parametrize("bench", ["sustain", "light"])
+def test_start_check_needs_the_pin_current(tmp_path, bench):
+    wave = phase_train([FORWARD])
+    del wave["ipin"]
+    assert_fails(run("kazbo.measure", bench, write_wave(tmp_path / "no_pin.dat", wave)),
+                 "missing column ipin")
+
+
+def test_light_bench_with_the_forced_start_prints_its_figures(tmp_path):
+    wave = phase_train([(4e-3, 0.60, 0.20, 1.80)])
+    clean = printed(run("kazbo.measure", "light", write_wave(tmp_path / "clean.dat", wave)))
+    wave["ipin"] = wave["ipin"] + FORCED_A * np.exp(-wave["time"] / FORCED_TAU)
+    assert printed(run("kazbo.measure", "light", write_wave(tmp_path / "forced.dat", wave))) == clean
 
 
 # ------------------------------------------------------------------------------
