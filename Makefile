@@ -81,13 +81,21 @@ signoff: layout
 	done
 
 # ------------------------------------------------------------------------------
-# Block benches at the corner crossings, outside CI
+# Block and converter benches at the corner crossings, outside CI
 # ------------------------------------------------------------------------------
-CROSSINGS = benches/crossings/kazbo_crossings.toml
+# The converter benches run on the extracted core at the two hot crossings
+# with a 1.1 V kick rail.
+CROSSINGS           = benches/crossings/kazbo_crossings.toml
+CONVERTER_CROSSINGS = ss_hot ff_hot_low
 
-crossings:
+crossings: layout
 	for bench in zcd bias_start regcmp selector clkin; do \
 		signoff sim $(CROSSINGS) $$bench --samples 0 || exit 1; \
+	done
+	for bench in light heavy function; do \
+		for corner in $(CONVERTER_CROSSINGS); do \
+			signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
 	done
 
 # ------------------------------------------------------------------------------
