@@ -29,10 +29,12 @@ LOOK_AHEAD_S       = 100e-9
 # A bench that starts in regulation holds the VOUT pin at the control current
 # until the first rising clock edge at 250 ns. The window opens at 50 ns
 # because the light bench starts with the high side forced on, which the IP
-# must end within a few nanoseconds.
+# must end within a few nanoseconds. The pin current is averaged, because
+# the switch node's ring after that start reaches 24 uA through the switch
+# capacitance at ff_hot.
 START_OPEN_S       = 50e-9
 START_CLOSE_S      = 240e-9
-START_PIN_A        = 50e-6
+START_PIN_A        = 30e-6
 
 BENCH_FIGURES = {
     "light":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "duty_pct", "lx_max_v", "lx_min_v", "lx_over_ns"],
@@ -197,11 +199,10 @@ def start_check(time, vout, ipin, opening=START_OPEN_S, closing=START_CLOSE_S,
     if time[0] > opening + TIME_SLACK_S or time[-1] < closing - TIME_SLACK_S:
         raise MeasureError(f"the record, {time[0]:.6g} to {time[-1]:.6g} s, does not cover the start check "
                            f"from {1e9 * opening:.6g} to {1e9 * closing:.6g} ns")
-    times, current = clip(time, ipin, opening, closing)
-    worst = int(np.argmax(np.abs(current)))
-    if abs(current[worst]) > pin_limit:
-        raise MeasureError(f"false start: the VOUT pin carries {1e6 * current[worst]:.6g} uA at "
-                           f"{1e9 * times[worst]:.6g} ns, more than {1e6 * pin_limit:.6g} uA before the first clock edge")
+    current = time_mean(*clip(time, ipin, opening, closing))
+    if abs(current) > pin_limit:
+        raise MeasureError(f"false start: the VOUT pin carries {1e6 * current:.6g} uA on average from "
+                           f"{1e9 * opening:.6g} to {1e9 * closing:.6g} ns, more than {1e6 * pin_limit:.6g} uA")
     times, level_v = clip(time, vout, opening, closing)
     lowest = int(np.argmin(level_v))
     if level_v[lowest] < level:

@@ -395,19 +395,26 @@ def test_single_turn_off_prints_twice(tmp_path):
 # ------------------------------------------------------------------------------
 FORCED_A   = -14.7e-3
 FORCED_TAU = 3 * NS
+CONTROL_UA = -1.5
 
 
-def start_wave(pin=-1.5e-6, vout=None, stop=1 * US, spikes=()):
+def start_wave(pin=1e-6 * CONTROL_UA, vout=None, stop=1 * US, steps=(), ring=0.0):
     # The light bench's forced high side draws -14.7 mA at t = 0 and is over
-    # within 20 ns; after it the pin carries the control current 'pin', and
-    # each spike is a 10 ns triangle of (time, peak current).
-    corners = [instant + offset for instant, _ in spikes for offset in (-5 * NS, 0, 5 * NS)]
-    time = uneven_grid(0, stop, 3000, corners + list(np.linspace(0, 40 * NS, 200)), seed=3)
-    ipin = pin + FORCED_A * np.exp(-time / FORCED_TAU)
-    for instant, peak in spikes:
-        ipin += peak * np.clip(1 - np.abs(time - instant) / (5 * NS), 0, None)
+    # within 20 ns. After it the pin carries the control current 'pin', each
+    # step adds (from, to, current), and 'ring' is the amplitude of a 70 MHz
+    # ring through the switch capacitance.
+    edges = [instant + offset for begin, end, _ in steps for instant in (begin, end) for offset in (0, 0.01 * NS)]
+    time = uneven_grid(0, stop, 3000, edges + list(np.linspace(0, 40 * NS, 200)), seed=3)
+    ipin = pin + FORCED_A * np.exp(-time / FORCED_TAU) + ring * np.sin(2 * np.pi * RING_HZ * time)
+    for begin, end, current in steps:
+        ipin += current * np.interp(time, [begin, begin + 0.01 * NS, end, end + 0.01 * NS], [0, 1, 1, 0])
     level = np.full_like(time, 1.79) if vout is None else vout(time)
     return {"time": time, "vout": level, "ipin": ipin}
+
+
+def ring_mean(amplitude, opening=50 * NS, closing=240 * NS):
+    omega = 2 * np.pi * RING_HZ
+    return amplitude * (np.cos(omega * opening) - np.cos(omega * closing)) / (omega * (closing - opening))
 
 
 def start_of(wave):
@@ -423,47 +430,43 @@ def start_failure(wave, pattern):
     return [float(value) for value in found.groups()]
 
 
-PIN_FAILURE  = r"false start: the VOUT pin carries (\S+) uA at (\S+) ns, more than 50 uA"
+PIN_FAILURE  = r"false start: the VOUT pin carries (\S+) uA on average from 50 to 240 ns, more than 30 uA"
 VOUT_FAILURE = r"false start: vout is (\S+) V at (\S+) ns, below 1.74 V"
 
 
 def test_start_after_the_forced_high_side_passes():
-    wave = start_wave(spikes=[(240.5 * NS, -7e-6)])
+    wave = start_wave(ring=200e-6)
     assert np.min(wave["ipin"]) < -14e-3
     start_of(wave)
 
 
 @pytest.mark.parametrize("pin, fails", [
-    (-40e-6, False),
-    (40e-6,  False),
-    (-60e-6, True),
-    (60e-6,  True),
+    (-25e-6,  False),
+    (25e-6,   False),
+    (-40e-6,  True),
+    (40e-6,   True),
     (-5.3e-3, True),
 ])
 def test_start_pin_current_limit(pin, fails):
-    wave = start_wave(pin=pin)
+    wave = start_wave(pin=pin, ring=100e-6)
     if not fails:
         start_of(wave)
         return
-    current, instant = start_failure(wave, PIN_FAILURE)
-    assert current == pytest.approx(1e6 * pin, abs=0.01)
-    assert 50 <= instant <= 240
+    assert start_failure(wave, PIN_FAILURE) == [pytest.approx(1e6 * (pin + ring_mean(100e-6)), abs=0.05)]
 
 
-@pytest.mark.parametrize("instant, peak, fails", [
-    (30 * NS,  -1e-3,  False),
-    (60 * NS,  -1e-3,  True),
-    (200 * NS, 0.2e-3, True),
-    (250 * NS, 2e-3,   False),
+@pytest.mark.parametrize("begin, end, current, expected", [
+    (30 * NS,  45 * NS,  -2e-3,   None),
+    (120 * NS, 1 * US,   -100e-6, CONTROL_UA - 100 * 120 / 190),
+    (50 * NS,  145 * NS, 200e-6,  CONTROL_UA + 100),
+    (245 * NS, 1 * US,   -2e-3,   None),
 ])
-def test_start_window_before_the_first_clock_edge(instant, peak, fails):
-    wave = start_wave(spikes=[(instant, peak)])
-    if not fails:
+def test_start_window_before_the_first_clock_edge(begin, end, current, expected):
+    wave = start_wave(steps=[(begin, end, current)])
+    if expected is None:
         start_of(wave)
         return
-    current, when = start_failure(wave, PIN_FAILURE)
-    assert current == pytest.approx(1e6 * peak - 1.5, abs=0.01)
-    assert when == pytest.approx(1e9 * instant, abs=1e-3)
+    assert start_failure(wave, PIN_FAILURE) == [pytest.approx(expected, abs=0.05)]
 
 
 @pytest.mark.parametrize("low, fails", [(1.745, False), (1.70, True)])
@@ -487,9 +490,11 @@ def test_start_needs_the_record_from_time_zero():
 @pytest.mark.parametrize("bench", ["heavy", "sustain", "function", "holdup"])
 def test_false_start_fails_the_bench(bench):
     # The first 500 ns of the heavy bench at ss, 70 C and a 1.1 V kick rail
-    # that started from rt at -257 V
-    assert_fails(run("kazbo.measure", bench, CASES / "false_start.dat"),
-                 "false start", "VOUT pin carries -5087.77 uA at 50 ns")
+    # that started from rt at -257 V, every 25 ns
+    result = run("kazbo.measure", bench, CASES / "false_start.dat")
+    assert_fails(result, "false start", "on average from 50 to 240 ns")
+    current = float(re.search(r"carries (\S+) uA", result.stderr).group(1))
+    assert current == pytest.approx(-4990, abs=30)
 
 
 @pytest.mark.parametrize("bench", ["sustain", "light"])
