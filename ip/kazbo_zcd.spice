@@ -46,8 +46,9 @@ xgp  g     hs_gate vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 * A resistor from VOUT sets the sink current only while the switch is on,
 * so the detector draws nothing between phases and needs no bias line. The
 * current sets the detector's speed, not its trip. The resistor is
-* res_high_po: the xhigh_po model's resistance turns negative at large
-* voltage, which gave the kit's hsa mode a start with rt at -257 V.
+* res_high_po, whose model is linear. The xhigh_po model's resistance turns
+* negative above about 210 V across it, and the heavy bench at ss and 70 C
+* started there once, with rt at -257 V.
 xen  rt    hs_gate vout  vout sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ opens with the slices
 xrfa rt    rm      vss        sky130_fd_pr__res_high_po  w=0.35 l=65                                         $ half of 130 kohm, 7.6 uA at tt
 xrfb rm    vb      vss        sky130_fd_pr__res_high_po  w=0.35 l=65                                         $ second half, folded beside the first

@@ -30,8 +30,8 @@ LOOK_AHEAD_S       = 100e-9
 # until the first rising clock edge at 250 ns. The window opens at 50 ns
 # because the light bench starts with the high side forced on, which the IP
 # must end within a few nanoseconds. The pin current is averaged, because
-# the switch node's ring after that start reaches 24 uA through the switch
-# capacitance at ff_hot.
+# after that start the switch node rings and puts peaks of 24 uA on the pin
+# through the switch capacitance (light bench, ff_hot).
 START_OPEN_S       = 50e-9
 START_CLOSE_S      = 240e-9
 START_PIN_A        = 30e-6
