@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_measure.py             measurement figures on synthetic waveforms
 # ==============================================================================
+import re
 import struct
 import subprocess
 import sys
@@ -439,6 +440,132 @@ def test_switch_current_needs_the_netlist(tmp_path):
 
 def test_slice_probe_passes_on_the_slice():
     measure.check_slice_probe(NETLIST)
+
+
+# ------------------------------------------------------------------------------
+# Start of a bench that claims regulation
+# ------------------------------------------------------------------------------
+FORCED_A   = -14.7e-3
+FORCED_TAU = 3 * NS
+CONTROL_UA = -1.5
+
+
+def start_wave(pin=1e-6 * CONTROL_UA, vout=None, stop=1 * US, steps=(), ring=0.0):
+    # The light bench's forced high side draws -14.7 mA at t = 0 and is over
+    # within 20 ns. After it the pin carries the control current 'pin', each
+    # step adds (from, to, current), and 'ring' is the amplitude of a 70 MHz
+    # ring through the switch capacitance.
+    edges = [instant + offset for begin, end, _ in steps for instant in (begin, end) for offset in (0, 0.01 * NS)]
+    time = uneven_grid(0, stop, 3000, edges + list(np.linspace(0, 40 * NS, 200)), seed=3)
+    ipin = pin + FORCED_A * np.exp(-time / FORCED_TAU) + ring * np.sin(2 * np.pi * RING_HZ * time)
+    for begin, end, current in steps:
+        ipin += current * np.interp(time, [begin, begin + 0.01 * NS, end, end + 0.01 * NS], [0, 1, 1, 0])
+    level = np.full_like(time, 1.79) if vout is None else vout(time)
+    return {"time": time, "vout": level, "ipin": ipin}
+
+
+def ring_mean(amplitude, opening=50 * NS, closing=240 * NS):
+    omega = 2 * np.pi * RING_HZ
+    return amplitude * (np.cos(omega * opening) - np.cos(omega * closing)) / (omega * (closing - opening))
+
+
+def start_of(wave):
+    measure.start_check(wave["time"], wave["vout"], wave["ipin"])
+
+
+def start_failure(wave, pattern):
+    # The figures of the message, as numbers
+    with pytest.raises(MeasureError) as caught:
+        start_of(wave)
+    found = re.search(pattern, str(caught.value))
+    assert found, str(caught.value)
+    return [float(value) for value in found.groups()]
+
+
+PIN_FAILURE  = r"false start: the VOUT pin carries (\S+) uA on average from 50 to 240 ns, more than 30 uA"
+VOUT_FAILURE = r"false start: vout is (\S+) V at (\S+) ns, below 1.74 V"
+
+
+def test_start_after_the_forced_high_side_passes():
+    wave = start_wave(ring=200e-6)
+    assert np.min(wave["ipin"]) < -14e-3
+    start_of(wave)
+
+
+@pytest.mark.parametrize("pin, fails", [
+    (-25e-6,  False),
+    (25e-6,   False),
+    (-40e-6,  True),
+    (40e-6,   True),
+    (-5.3e-3, True),
+])
+def test_start_pin_current_limit(pin, fails):
+    wave = start_wave(pin=pin, ring=100e-6)
+    if not fails:
+        start_of(wave)
+        return
+    assert start_failure(wave, PIN_FAILURE) == [pytest.approx(1e6 * (pin + ring_mean(100e-6)), abs=0.05)]
+
+
+@pytest.mark.parametrize("begin, end, current, expected", [
+    (30 * NS,  45 * NS,  -2e-3,   None),
+    (120 * NS, 1 * US,   -100e-6, CONTROL_UA - 100 * 120 / 190),
+    (50 * NS,  145 * NS, 200e-6,  CONTROL_UA + 100),
+    (245 * NS, 1 * US,   -2e-3,   None),
+])
+def test_start_window_before_the_first_clock_edge(begin, end, current, expected):
+    wave = start_wave(steps=[(begin, end, current)])
+    if expected is None:
+        start_of(wave)
+        return
+    assert start_failure(wave, PIN_FAILURE) == [pytest.approx(expected, abs=0.05)]
+
+
+@pytest.mark.parametrize("low, fails", [(1.745, False), (1.70, True)])
+def test_start_vout_stays_in_regulation(low, fails):
+    wave = start_wave(vout=lambda time: np.interp(time, [0, 200 * NS, 1 * US], [1.79, low, low]))
+    if not fails:
+        start_of(wave)
+        return
+    level, when = start_failure(wave, VOUT_FAILURE)
+    assert level == pytest.approx(low, abs=1e-6)
+    assert 200 <= when <= 240
+
+
+def test_start_needs_the_record_from_time_zero():
+    wave = start_wave()
+    late = wave["time"] > 100 * NS
+    with pytest.raises(MeasureError, match="does not cover the start check"):
+        measure.start_check(wave["time"][late], wave["vout"][late], wave["ipin"][late])
+
+
+@pytest.mark.parametrize("bench", ["heavy", "sustain", "function", "holdup"])
+def test_false_start_fails_the_bench(tmp_path, bench):
+    # The first 500 ns of the heavy bench at ss, 70 C and a 1.1 V kick rail
+    # that started from rt at -257 V, every 25 ns. That run saved no switch
+    # current, so a column of zeros stands in for it. The start check does
+    # not read it.
+    wave = measure.read_waveform(CASES / "false_start.dat")
+    wave["isw"] = np.zeros_like(wave["time"])
+    result = run("kazbo.measure", bench, write_wave(tmp_path / "false_start.dat", wave), "--netlist", NETLIST)
+    assert_fails(result, "false start", "on average from 50 to 240 ns")
+    current = float(re.search(r"carries (\S+) uA", result.stderr).group(1))
+    assert current == pytest.approx(-4990, abs=30)
+
+
+@pytest.mark.parametrize("bench", ["sustain", "light"])
+def test_start_check_needs_the_pin_current(tmp_path, bench):
+    wave = phase_train([FORWARD])
+    del wave["ipin"]
+    assert_fails(run("kazbo.measure", bench, write_wave(tmp_path / "no_pin.dat", wave), "--netlist", NETLIST),
+                 "missing column ipin")
+
+
+def test_light_bench_with_the_forced_start_prints_its_figures(tmp_path):
+    wave = phase_train([(4e-3, 0.60, 0.20, 1.80)])
+    clean = printed(run("kazbo.measure", "light", write_wave(tmp_path / "clean.dat", wave), "--netlist", NETLIST))
+    wave["ipin"] = wave["ipin"] + FORCED_A * np.exp(-wave["time"] / FORCED_TAU)
+    assert printed(run("kazbo.measure", "light", write_wave(tmp_path / "forced.dat", wave), "--netlist", NETLIST)) == clean
 
 
 # ------------------------------------------------------------------------------
