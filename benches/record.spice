@@ -5,9 +5,9 @@
 .save v(vout) v(lx) i(lind) v(xdut.hs_gate) v(teg) i(vload) v(xdut.vddc) i(vpin)
 
 * Channel current of the high-side switch and of the detector's sense slice,
-* positive from LX to VOUT. The slice is device X8 of the extracted core,
+* positive from LX to VOUT. The slice is device X83 of the extracted core,
 * which kazbo.measure checks against the netlist of the run.
-.save @m.xdut.xhs.xsw.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.x8.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xhs.xsw.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.x83.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -20,7 +20,7 @@ let vteg = v(teg)
 let iload = i(vload)
 let vddc = v(xdut.vddc)
 let ipin = i(vpin)
-let isw = @m.xdut.xhs.xsw.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.x8.msky130_fd_pr__pfet_01v8[id]
+let isw = @m.xdut.xhs.xsw.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.x83.msky130_fd_pr__pfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -35,7 +35,7 @@ LOOK_AHEAD_S       = 100e-9
 # benches/record.spice adds the sense slice's current by the slice's device
 # name in the extracted core, which a new drawing can give to another device.
 SLICE_CELL         = "kazbo_core"
-SLICE_DEVICE       = "X8"
+SLICE_DEVICE       = "X83"
 
 # A bench that starts in regulation holds the VOUT pin at the control current
 # until the first rising clock edge at 250 ns. The window opens at 50 ns

@@ -424,8 +424,8 @@ def test_single_turn_off_prints_twice(tmp_path):
 # Slice probe
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("name, words", [
-    ("slice_netlist_moved.spice",  ["X8 of kazbo_core", "not the sense slice", "gate xph_clkb"]),
-    ("slice_netlist_missing.spice", ["no device X8 in kazbo_core"]),
+    ("slice_netlist_moved.spice",  ["X83 of kazbo_core", "not the sense slice", "gate xph_clkb"]),
+    ("slice_netlist_missing.spice", ["no device X83 in kazbo_core"]),
     ("absent.spice",               ["cannot read the netlist"]),
 ])
 def test_slice_probe_on_another_device_fails(tmp_path, name, words):
