@@ -343,8 +343,8 @@ def channel_end(time, isw, begin, end, threshold):
 
 
 def phases(time, lx, vout, il, isw, start, stop):
-    # Each phase in the window as (start, share at the channel's end), with a
-    # share of None where the body diode alone carried the current.
+    # Each phase in the window as (start, end, share at the channel's end),
+    # with a share of None where the body diode alone carried the current.
     for begin, limit in phase_spans(time, lx, vout):
         if not start <= begin <= stop:
             continue
@@ -353,16 +353,22 @@ def phases(time, lx, vout, il, isw, start, stop):
             raise MeasureError(f"no rise of the inductor current before the phase at {1e6 * begin:.6g} us")
         instant = channel_end(time, isw, begin, limit, CHANNEL_SHARE * peak)
         if instant is None:
-            yield begin, None
+            yield begin, limit, None
             continue
         if instant == limit:
             raise MeasureError(f"switch channel still conducts at {1e6 * limit:.6g} us, "
                                f"in the phase from {1e6 * begin:.6g} us")
-        yield begin, 100 * float(np.interp(instant, time, il)) / peak
+        yield begin, limit, 100 * float(np.interp(instant, time, il)) / peak
+
+
+def gate_on(time, hsg, vout, begin, end):
+    _, gate = clip(time, hsg, begin, end)
+    _, level = clip(time, vout, begin, end)
+    return bool(np.any(gate < level - GATE_OFFSET_V))
 
 
 def turn_off_shares(time, lx, vout, il, isw, start, stop):
-    shares = np.array([share for _, share in phases(time, lx, vout, il, isw, start, stop) if share is not None])
+    shares = np.array([share for _, _, share in phases(time, lx, vout, il, isw, start, stop) if share is not None])
     if not shares.size:
         raise MeasureError("no high-side turn-off in the window")
     return shares
@@ -373,8 +379,12 @@ def hs_off_pct(time, lx, vout, il, isw, start, stop):
     return float(np.min(shares)), float(np.max(shares))
 
 
-def diode_phases(time, lx, vout, il, isw, start, stop):
-    return sum(1 for _, share in phases(time, lx, vout, il, isw, start, stop) if share is None)
+def diode_phases(time, lx, vout, il, isw, hsg, start, stop):
+    # Phases that the high side's gate never turned on. With the gate held at
+    # VOUT the switch can still conduct with LX as its source, about 0.7 V up,
+    # so these phases may have a share as well.
+    return sum(1 for begin, end, _ in phases(time, lx, vout, il, isw, start, stop)
+               if not gate_on(time, hsg, vout, begin, end))
 
 
 def duty_pct(time, lx, vout, il, isw, start, stop, period=PERIOD_S):
@@ -469,7 +479,7 @@ FIGURE_COLUMNS = {
     "startup_us":     ["vout"],
     "recovery_us":    ["vout"],
     "hs_off_pct":     ["lx", "vout", "il", "isw"],
-    "diode_phases":   ["lx", "vout", "il", "isw"],
+    "diode_phases":   ["lx", "vout", "il", "isw", "hsg"],
     "duty_pct":       ["lx", "vout", "il", "isw"],
     "efficiency_pct": ["vteg", "il", "vout", "iload", "hsg"],
     "control_ua":     ["ivout"],
@@ -501,7 +511,7 @@ def figure(name, wave, part, start, stop, period, cout):
     if name == "hs_off_pct":
         return list(hs_off_pct(full, wave["lx"], wave["vout"], wave["il"], wave["isw"], start, stop))
     if name == "diode_phases":
-        return [diode_phases(full, wave["lx"], wave["vout"], wave["il"], wave["isw"], start, stop)]
+        return [diode_phases(full, wave["lx"], wave["vout"], wave["il"], wave["isw"], wave["hsg"], start, stop)]
     if name == "duty_pct":
         return [duty_pct(full, wave["lx"], wave["vout"], wave["il"], wave["isw"], start, stop, period)]
     if name == "efficiency_pct":

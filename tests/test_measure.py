@@ -280,7 +280,8 @@ def shares_of(wave, start=None, stop=None):
 
 def diodes_of(wave, start=None, stop=None):
     start, stop = measure.resolve_window(wave["time"], start, stop)
-    return measure.diode_phases(wave["time"], wave["lx"], wave["vout"], wave["il"], wave["isw"], start, stop)
+    return measure.diode_phases(wave["time"], wave["lx"], wave["vout"], wave["il"], wave["isw"], wave["hsg"],
+                                start, stop)
 
 
 REVERSE = (2e-3, 0.05, -0.50, 1.80)
@@ -361,6 +362,17 @@ def test_diode_phases_counted_apart(cycles, diodes, expected):
     wave = phase_train(cycles)
     assert diodes_of(wave) == diodes
     assert shares_of(wave) == pytest.approx(expected, abs=0.01)
+
+
+def test_held_off_gate_with_a_conducting_channel_counts_as_diode_phase():
+    # The gate stays at VOUT, but LX about 0.7 V above VOUT turns the channel
+    # on with LX as its source. The phase counts as diode-ended, and where its
+    # channel stops is still a share.
+    wave = phase_train([DIODE, FORWARD])
+    held = (wave["time"] > 0.7 * US) & (wave["time"] < 0.7 * US + FALL)
+    wave["isw"][held] = wave["il"][held]
+    assert diodes_of(wave) == 1
+    assert shares_of(wave) == pytest.approx((100 * measure.CHANNEL_SHARE, 20.0), abs=0.05)
 
 
 def test_diode_phases_alone_give_no_share():
