@@ -28,7 +28,7 @@ bvok       vok         0          v = v(vout) * v(wake)
 * ------------------------------------------------------------------------------
 * Comparator and stop receiver
 * ------------------------------------------------------------------------------
-xdut       vout        vref       vbn        vok        x_stop     0  kazbo_regcmp
+xdut       vout        vref       vbn        vok        x_stop     hs_ok      0  kazbo_regcmp
 cline      x_stop      0          10f
 xsink1     x_stop      vbn        sink1      0          sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink2     sink1       vbn        sink2      0          sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,7 +51,7 @@ xreplica3  replica3    0          0          sky130_fd_pr__res_xhigh_po w=0.69 l
 
 .control
 set num_threads=1
-save v(vout) v(x_stop) i(vvout) i(vdivider)
+save v(vout) v(x_stop) v(hs_ok) i(vvout) i(vdivider)
 
 * ------------------------------------------------------------------------------
 * Thresholds from a slow ramp up and down
@@ -114,5 +114,16 @@ repeat 39
 end
 print iq_max_ua
 print worst_vout
+
+* ------------------------------------------------------------------------------
+* Overload level from a slow ramp down and up
+* ------------------------------------------------------------------------------
+* VOUT moves at 1 mV/us, and the high side is allowed while hs_ok is high.
+alter @vvout[pwl] = [ 0 1.76 20u 1.76 330u 1.45 640u 1.76 ]
+tran 50n 640u 0 200n
+meas tran floor_fall_v find v(vout) when v(hs_ok)=0.8 fall=1 td=20u
+meas tran floor_rise_v find v(vout) when v(hs_ok)=0.8 rise=1 td=330u
+let floor_hysteresis_mv = (floor_rise_v - floor_fall_v) * 1000
+print floor_hysteresis_mv
 .endc
 .end

@@ -2,14 +2,15 @@
 * kazbo_regcmp.spice        regulation comparator with hysteresis
 * ==============================================================================
 
-.subckt kazbo_regcmp vout vref vbn vok x_stop vss
+.subckt kazbo_regcmp vout vref vbn vok x_stop hs_ok vss
 
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
 * 2.5 Mohm each, tap at one third of VOUT, wide for 0.3 % matching
 xr1  vout         upper_middle vss                       sky130_fd_pr__res_xhigh_po  w=0.69 l=791
-xr2  upper_middle tap          vss                       sky130_fd_pr__res_xhigh_po  w=0.69 l=791
+xr2a upper_middle floor_tap    vss                       sky130_fd_pr__res_xhigh_po  w=0.69 l=729
+xr2b floor_tap    tap          vss                       sky130_fd_pr__res_xhigh_po  w=0.69 l=62
 xr3  tap          vss          vss                       sky130_fd_pr__res_xhigh_po  w=0.69 l=791
 
 * speed-up, in the divider's ratio with the tap's capacitance
@@ -92,5 +93,45 @@ xn10 series       vok          vss          vss          sky130_fd_pr__nfet_01v8
 
 * beats the 20 nA sink at once
 xp10 x_stop       send_bar     vout         vout         sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* High-side hold-off below the overload level
+* ------------------------------------------------------------------------------
+* Below about 1.65 V the detector, gate and driver grow too slow for the
+* detector's offset, and the high side would turn off after the current has
+* reversed. The high side is held off there, so that its body diode ends
+* each phase. The tap 62 um above the regulation tap gives 1.67 V rising.
+
+* one tail unit, 100 nA
+xf1  floor_tail   tail_gate    vout         vout         sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* small gates, little load on the divider
+xf2  floor_left   floor_tap    floor_tail   vout         sky130_fd_pr__pfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf3  floor_right  vref         floor_tail   vout         sky130_fd_pr__pfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* mirror load, output on the right
+xf4  floor_left   floor_left   vss          vss          sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf5  floor_right  floor_left   vss          vss          sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hysteresis, a few nA from the diode side while VOUT is above
+xf6  floor_left   above        floor_hold   vss          sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf7  floor_hold   vbn          floor_stack  vss          sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf8  floor_stack  vbn          vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* long, slow input edge
+xf9  above_b      floor_right  vout         vout         sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf10 above_b      floor_right  vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* minimum inverter
+xf11 above        above_b      vout         vout         sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf12 above        above_b      vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* minimum and, with vok
+xf13 allow_b      above        vout         vout         sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf14 allow_b      vok          vout         vout         sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf15 allow_b      above        allow_series vss          sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf16 allow_series vok          vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf17 hs_ok        allow_b      vout         vout         sky130_fd_pr__pfet_01v8     w=1    l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf18 hs_ok        allow_b      vss          vss          sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 .ends kazbo_regcmp
