@@ -9,11 +9,11 @@ KAZBO sustain: 35 mV TEG, no load, no kick rail
 .include start.spice
 .include latch_vout.spice
 
-* A 2 ns step and a looser truncation tolerance halve the run time or better.
-* This bench reads VOUT alone, whose minimum moved by under 1 mV (README,
-* section 8). The light and heavy benches keep the defaults, which their turn-
-* off shares need.
-.options trtol=14
-.tran 2n 14u
+* This bench reads VOUT alone, so it runs with a 5 ns step limit and a
+* truncation tolerance of 40, which halve its run time against 2 ns and 14
+* (README, section 8). The light and heavy benches keep 1 ns and the
+* default, which their turn-off shares need.
+.options trtol=40
+.tran 5n 14u
 .include record.spice
 .end
