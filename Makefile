@@ -8,7 +8,7 @@ SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
 PLOT    = MPLCONFIGDIR=$${MPLCONFIGDIR:-$$(mktemp -d)} $(PYTHON) -m kazbo.plot
 
-.PHONY: deps test tables function signoff layout layout_png crossings logic flow oneshot oneshot_target plots sweep model_check
+.PHONY: deps test tables function signoff layout layout_png crossings overload_long logic flow oneshot oneshot_target plots sweep model_check
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -98,6 +98,14 @@ crossings: layout
 			signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 || exit 1; \
 		done; \
 	done
+
+# ------------------------------------------------------------------------------
+# Overload and the return to regulation at the three corners, outside CI
+# ------------------------------------------------------------------------------
+LONG = benches/long/kazbo_long.toml
+
+overload_long: layout
+	signoff sim $(LONG) overload_long --samples 0
 
 # ------------------------------------------------------------------------------
 # Benches that no row reads, by hand at one corner

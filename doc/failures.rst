@@ -196,3 +196,60 @@ because the extracted core loads it. Each of these is now measured by the
 model's block decks at the corner and drawn by the model at its event.
 The model bench then agreed within 0.8 points at the three corners
 (doc/model.rst).
+
+19. The turn-off figure read the control's own current
+-------------------------------------------------------
+
+The turn-off share took its instant from the last moment that the IP's VOUT
+pin carried more than 10 % of the cycle's peak. The pin also carries the
+high-side driver's and the arming inverter's current, about -1.4 mA at the
+gate's edge, so at ss_cold and ff_hot the figure landed on the switch node's
+ring at -21 to -23 % while the channel had stopped at a few percent. The
+share is now read from the channel current of the high-side switch and the
+detector's sense slice, which the converter benches save by device name.
+The light bench at tt read +8.1 to +9.0 % with a 1 ns step limit and
++8.1 to +9.2 % with 0.5 ns on commit 9e3b235.
+
+20. A redrawn core gave the sense slice another device number
+-------------------------------------------------------------
+
+The slice's current is saved as device X8 of the extracted core. Redrawing
+the detector's sink renumbered the devices, and X8 became the arming
+inverter's pfet, whose current would have been added to the switch's
+without an error. The measurement now reads the run's netlist and stops
+when the probed device is not a pfet on hs_gate with LX on a diffusion.
+The slice is X83 since commit 841186e.
+
+21. The detector's xhigh_po sink gave a false operating point
+--------------------------------------------------------------
+
+The heavy bench at ss, 70 C and a 1.1 V kick rail, under signoff's hsa
+compatibility mode, started from a solution with the sink's resistor node
+at -257 V and the reference diode at 19 V, both latches set, and 5.3 mA
+drawn from VOUT from t = 0. VOUT fell below ground within 0.4 us. The
+model of res_xhigh_po turns its resistance negative above about 210 V
+across it, which gives the operating point a second solution. The sink is
+now two 65 um halves of res_high_po at the same 7.6 uA, and every bench
+that claims a regulated start checks its VOUT pin and VOUT before the first
+clock edge.
+
+22. Overload made the converter return charge to the TEG
+--------------------------------------------------------
+
+With 20 uA at 50 mV, more than the input carries, VOUT fell and the
+detector, gate and driver slowed against their fixed offset, so the high
+side turned off later each cycle. Read at the channel, the share left the
+-30 % line at 1.45 V at tt, 1.575 V at ss_cold and 1.33 V at ff_hot, and
+reached -79, -93.5 and -74 % on the way down. A second comparator on the
+regulation divider now holds the high side off below about 1.646 V (1.673 V
+rising), so that its body diode ends each phase there.
+
+23. A held-off switch still conducts through its channel
+---------------------------------------------------------
+
+With its gate held at VOUT, the high-side switch conducts with LX as its
+source once LX stands about 0.7 V above VOUT, so the phases below the
+hold-off level showed channel current and were not counted as diode-ended.
+A phase now counts as diode-ended when the gate never turned the high side
+on, whatever the channel carried, and the share where that conduction stops
+is still read.

@@ -58,10 +58,10 @@ BENCH_FIGURES = {
     "idle":     ["control_ua"],
     "sustain":  ["vout_min_v"],
     "interrupt": ["vout_min_v", "vddc_min_v", "recovery_us"],
-    "overload": ["vout_min_v", "hs_off_pct", "diode_phases", "lx_max_v", "lx_over_ns"],
+    "overload": ["vout_min_v", "vddc_min_v", "hs_off_pct", "diode_phases", "lx_max_v", "lx_over_ns"],
     "oneshot":  ["zero_ns", "zero_mean_ns"],
 }
-STEADY_BENCHES = ["light", "heavy", "function", "holdup", "sustain", "interrupt"]
+STEADY_BENCHES = ["light", "heavy", "function", "holdup", "sustain", "interrupt", "overload"]
 
 
 class MeasureError(Exception):
