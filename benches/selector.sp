@@ -89,10 +89,29 @@ rkick_g   kick_g pin_g 10k
 vout_g    out_g 0  pwl(0 1.8 30u 1.8 90u 0.8)
 xcase_g   pin_g out_g vddc_g vbn clock fixture
 
-.save v(vddc_a) v(vddc_b) v(vddc_c) v(vddc_d) v(vddc_e) v(vddc_f) v(vddc_g)
+* VOUT droop to 1.1 V and back, kick rail removed
+vkick_h   kick_h 0 0
+rkick_h   kick_h pin_h 10k
+vout_h    out_h 0  pwl(0 1.8 30u 1.8 80u 1.1 110u 1.8)
+xcase_h   pin_h out_h vddc_h vbn clock fixture
+
+* VOUT droop to 1.1 V and back, kick pin open with 2 pF precharged to 1.8 V
+cpin_i    pin_i 0  2p
+vout_i    out_i 0  pwl(0 1.8 30u 1.8 80u 1.1 110u 1.8)
+xcase_i   pin_i out_i vddc_i vbn clock fixture
+.ic v(pin_i)=1.8
+
+* VOUT falls by 0.1 V/us through a 1.1 V kick rail
+vkick_j   kick_j 0 pwl(0 0 1u {1.1 + 0})
+rkick_j   kick_j pin_j 10k
+vout_j    out_j 0  pwl(0 1.8 30u 1.8 40u 0.8)
+xcase_j   pin_j out_j vddc_j vbn clock fixture
+
+.save v(vddc_a) v(vddc_b) v(vddc_c) v(vddc_d) v(vddc_e) v(vddc_f) v(vddc_g) v(vddc_h) v(vddc_i) v(vddc_j)
 .save v(pin_a)
-.save v(out_a) v(out_b) v(out_c) v(out_d) v(out_e) v(out_f) v(out_g)
+.save v(out_a) v(out_b) v(out_c) v(out_d) v(out_e) v(out_f) v(out_g) v(out_h) v(out_i) v(out_j) v(pin_i)
 .save v(xcase_f.xdut.gate_vout) v(xcase_g.xdut.gate_kick) v(xcase_d.xdut.gate_vout) v(xcase_e.xdut.gate_vout)
+.save v(xcase_h.xdut.gate_kick) v(xcase_i.xdut.gate_kick) v(xcase_j.xdut.gate_kick) v(xcase_j.x_vok)
 
 .control
 set num_threads=1
@@ -105,7 +124,7 @@ tran 2n 120u
 * A figure that cannot be measured is reported and the deck exits with 1.
 let failures = 0
 
-foreach case a b c d e f g
+foreach case a b c d e f g h i j
   let reached = -1
   meas tran initial find v(vddc_$case) at=0
   if initial ge 1.0
@@ -168,6 +187,29 @@ if return lt 0
 else
   meas tran vout_at_return find v(out_g) at=$&return
   echo "vout_return_v = $&vout_at_return"
+end
+
+* A kick rail that is absent must never get the control back.
+foreach case h i
+  meas tran kick_gate min v(xcase_$case.xdut.gate_kick) from=30u to=120u
+  echo "case $case"
+  echo "kick_gate_min_v = $&kick_gate"
+end
+
+let release = -1
+let handback = -1
+meas tran release when v(xcase_j.x_vok)=0.9 fall=1 from=30u
+if release gt 0
+  meas tran handback when v(xcase_j.xdut.gate_kick)=0.4 fall=1 from=$&release
+end
+if handback lt 0
+  echo "no return to the kick rail in the falling case"
+  let failures = failures + 1
+else
+  let handback_ns = (handback - release) * 1e9
+  meas tran vout_at_handback find v(out_j) at=$&handback
+  echo "handback_ns = $&handback_ns"
+  echo "vout_handback_v = $&vout_at_handback"
 end
 
 if failures gt 0

@@ -9,24 +9,29 @@
 * ------------------------------------------------------------------------------
 
 * well pair, carries well current only
-xwell_kick  nw    vout     vkick  nw   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xwell_vout  nw    vkick    vout   nw   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xwell_kick  nw    vout     vkick  nw   sky130_fd_pr__pfet_01v8     w=1.2  l=0.18 ad=0.35  as=0.35  pd=2.98  ps=2.98
+xwell_vout  nw    vkick    vout   nw   sky130_fd_pr__pfet_01v8     w=1.2  l=0.18 ad=0.35  as=0.35  pd=2.98  ps=2.98
 
-* 0.7 kohm at ss 0 C and 1.0 V
-xkick_hold  vddc  gate_kick vkick nw   sky130_fd_pr__pfet_01v8     w=40   l=0.15 ad=11.6  as=11.6  pd=80.58 ps=80.58
-xvout_hold  vddc  gate_vout vout  nw   sky130_fd_pr__pfet_01v8     w=40   l=0.15 ad=11.6  as=11.6  pd=80.58 ps=80.58
+* 0.7 kohm at ss 0 C and 1.0 V, long enough that the off hold leaks a few nA
+* into an open kick pin at ff and 70 C
+xkick_hold  vddc  gate_kick vkick nw   sky130_fd_pr__pfet_01v8     w=48   l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xvout_hold  vddc  gate_vout vout  nw   sky130_fd_pr__pfet_01v8     w=48   l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * ------------------------------------------------------------------------------
 * x_vok receiver
 * ------------------------------------------------------------------------------
 
-* 20 nA line sink
-xvok_sink   x_vok vbn      vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=12   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xvok_input  vok_b x_vok    vok_en vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-* enable, open until the bias runs
-xvok_enable vok_en vbn     vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-* 20 nA pull-up
-xvok_pullup vok_b vbp      vddc   vddc sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+* 30 nA line sink, the receiver's only static current
+xvok_sink   x_vok vbn      vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=3    ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* The receiver is an inverter on the line. Its long pull-up stays off while the
+* line is at VOUT, even with VDDC 0.6 V above it on a 1.95 V kick rail, and
+* lifts vok_b within nanoseconds once the line falls.
+xvok_pullup vok_b x_vok    vddc   vddc sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.12  as=0.12  pd=1.42  ps=1.42
+* small gate, light line
+xvok_input  vok_b x_vok    vok_en vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+* enable, open until the bias runs, 400 nA against the pull-up's leakage
+xvok_enable vok_en vbn     vss    vss  sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * The receiver must read "not ok" while the bias is still off, so a wide off
 * device leaks vok_b up and a capacitor to VDDC lifts it during a VDDC ramp.
@@ -38,6 +43,26 @@ xok_p       ok    vok_b    vddc   vddc sky130_fd_pr__pfet_01v8     w=0.42 l=1   
 xok_n       ok    vok_b    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnok_p      not_ok ok      vddc   vddc sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnok_n      not_ok ok      vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* Kick rail presence
+* ------------------------------------------------------------------------------
+
+* A kick rail holds the pin up against the test sink and drops 2 mV across its
+* 10 kohm, while an open pin of 2 pF falls below the sense threshold within
+* about 13 us. A test against VDDC could not tell, since the kick hold ties
+* the pin to VDDC once it conducts.
+* 200 nA test sink
+xkick_test  vkick vbn      vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xkick_sense kick_b vkick   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+* 20 nA pull-up
+xkick_pull  kick_b vbp     vddc   vddc sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+* off device, leaks kick_b up while the bias is off
+xkick_keep  kick_b vddc    vddc   vddc sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* long gate, slow input edge
+xkok_p      kick_ok kick_b vddc   vddc sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xkok_n      kick_ok kick_b vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * VDDC power-on reset
@@ -57,12 +82,14 @@ xpor_n      por    por_ok  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   
 * Hand-over latch, reset dominant
 * ------------------------------------------------------------------------------
 
-* q = nor(por, not_ok, q_b)
+* q = nor(por, not_ok and kick_ok, q_b)
 xq_p1       q_1   por      vddc   vddc sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 xq_p2       q_2   not_ok   q_1    vddc sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+xq_p2k      q_2   kick_ok  q_1    vddc sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 xq_p3       q     q_b      q_2    vddc sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 xq_n1       q     por      vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-xq_n2       q     not_ok   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xq_n2       q     not_ok   q_n2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xq_n2k      q_n2  kick_ok  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 xq_n3       q     q_b      vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * q_b = nor(ok, q)

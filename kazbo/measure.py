@@ -36,6 +36,7 @@ BENCH_FIGURES = {
     "idle":     ["control_ua"],
     "sustain":  ["vout_min_v"],
     "interrupt": ["vout_min_v", "vddc_min_v", "recovery_us"],
+    "recover":  ["vout_min_v", "vddc_min_v", "recovery_us"],
     "oneshot":  ["zero_ns", "zero_mean_ns"],
 }
 
@@ -227,6 +228,15 @@ def reach_us(time, vout, level=STARTUP_LEVEL_V):
     return 1e6 * (reached - time[0])
 
 
+def recovery_us(time, vout, release, stop, level=STARTUP_LEVEL_V):
+    if release is None:
+        raise MeasureError("recovery needs the load's release time (--release)")
+    if not time[0] <= release < stop:
+        raise MeasureError(f"release at {1e6 * release:.6g} us lies outside "
+                           f"{1e6 * time[0]:.6g} to {1e6 * stop:.6g} us")
+    return reach_us(*clip(time, vout, release, stop), level)
+
+
 # ------------------------------------------------------------------------------
 # Control rail and control current
 # ------------------------------------------------------------------------------
@@ -405,7 +415,7 @@ FIGURE_COLUMNS = {
 }
 
 
-def figure(name, wave, part, start, stop, period, cout):
+def figure(name, wave, part, start, stop, period, cout, release):
     full = wave["time"]
     if name == "vout_mean_v":
         return [vout_mean_v(part["time"], part["vout"])]
@@ -424,7 +434,7 @@ def figure(name, wave, part, start, stop, period, cout):
     if name == "startup_us":
         return [reach_us(full, wave["vout"])]
     if name == "recovery_us":
-        return [reach_us(part["time"], part["vout"])]
+        return [recovery_us(full, wave["vout"], release, stop)]
     if name == "hs_off_pct":
         return list(hs_off_pct(full, wave["hsg"], wave["vout"], wave["il"], wave["ipin"], start, stop, period))
     if name == "duty_pct":
@@ -442,13 +452,13 @@ def figure(name, wave, part, start, stop, period, cout):
     raise MeasureError(f"unknown figure {name}")
 
 
-def measure(bench, wave, start=None, stop=None, period=PERIOD_S, cout=COUT_F):
+def measure(bench, wave, start=None, stop=None, period=PERIOD_S, cout=COUT_F, release=None):
     names = BENCH_FIGURES[bench]
     require(wave, sorted({column for name in names for column in FIGURE_COLUMNS[name]}), f"bench {bench}")
     start, stop = resolve_window(wave["time"], start, stop)
     part = window(wave, start, stop)
     return [(name, value) for name in names
-            for value in figure(name, wave, part, start, stop, period, cout)]
+            for value in figure(name, wave, part, start, stop, period, cout, release)]
 
 
 # ------------------------------------------------------------------------------
@@ -462,13 +472,14 @@ def main(arguments=None):
     parser.add_argument("--to", dest="stop", type=float)
     parser.add_argument("--period", type=float, default=PERIOD_S)
     parser.add_argument("--cout", type=float, default=COUT_F)
+    parser.add_argument("--release", type=float)
     options = parser.parse_args(arguments)
 
     try:
         if not (0 < options.period < np.inf and 0 < options.cout < np.inf):
             raise MeasureError("period and cout must be positive and finite")
         results = measure(options.bench, read_waveform(options.file),
-                          options.start, options.stop, options.period, options.cout)
+                          options.start, options.stop, options.period, options.cout, options.release)
     except MeasureError as error:
         print(f"kazbo.measure: {options.bench}: {error}", file=sys.stderr)
         return 1

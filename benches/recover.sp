@@ -1,0 +1,18 @@
+KAZBO recovery: 75 mV TEG, 10 uA load, no kick rail, a load pulse pulls VOUT to 1.1 V
+* ==============================================================================
+* recover.sp                droop and recovery without a kick rail
+* ==============================================================================
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.param teg=0.075 iload=10u kick=0 kick_off=1
+.include env.spice
+.include start.spice
+.include latch_vout.spice
+
+* extra load pulse, released at 5.1 us
+iextra vout 0 pwl(0 0 2u 0 2.1u 250u 5u 250u 5.1u 0)
+
+.options trtol=14
+.tran 2n 60u
+.include record.spice
+.end
