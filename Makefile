@@ -7,7 +7,8 @@ PYTHON ?= python3
 SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
 
-.PHONY: deps test tables function signoff layout layout_png crossings logic flow oneshot oneshot_target plots sweep model_check
+.PHONY: deps test tables function signoff layout layout_png crossings logic flow oneshot oneshot_target plots sweep model_check \
+        recover_open
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -91,6 +92,14 @@ crossings:
 	done
 
 # ------------------------------------------------------------------------------
+# Recovery with the kick pin open at tt and ss_cold, outside CI
+# ------------------------------------------------------------------------------
+recover_open: layout
+	for corner in tt ss_cold; do \
+		$(SIM) recover_open --corner $$corner --samples 0 || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
 # Benches that no row reads, by hand at one corner
 # ------------------------------------------------------------------------------
 # make startup_weak SECTION=ff TEMP=70 VDD=1.95 runs the deck on the kit's ff
@@ -100,7 +109,7 @@ TEMP    ?= 27
 VDD     ?= 1.8
 HAND     = zcd regcmp selector clkin startup_weak interrupt
 MEASURE_startup_weak = startup
-MEASURE_interrupt    = interrupt --from 16e-6
+MEASURE_interrupt    = interrupt --release 16e-6
 KIT_LIB  = sky130A/libs.tech/combined/sky130.lib.spice
 
 # The deck's .lib line is rewritten from PDK_ROOT, and a deck whose line does

@@ -9,10 +9,13 @@ KAZBO recovery: 75 mV TEG, 10 uA load, no kick rail, a load pulse pulls VOUT to 
 .include start.spice
 .include latch_vout.spice
 
-* extra load pulse, released at 5.1 us
-iextra vout 0 pwl(0 0 2u 0 2.1u 250u 5u 250u 5.1u 0)
+* extra load pulse, released at 5 us
+iextra vout 0 pwl(0 0 2u 0 2.1u 250u 4.9u 250u 5u 0)
 
+* Recovery takes about 50 us, and the run ends 75 us after the release, so a
+* slower recovery reads as a failure. This bench reads VOUT and VDDC alone,
+* so it takes the hold-up bench's step limit and truncation tolerance.
 .options trtol=14
-.tran 2n 60u
+.tran 2n 80u
 .include record.spice
 .end

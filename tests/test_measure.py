@@ -157,6 +157,40 @@ def test_recovery_never_reached():
         measure.reach_us(time, 0.8 + 0.9 * time / time[-1])
 
 
+RELEASE_CORNERS = [(0, 1.78), (2 * US, 1.78), (5 * US, 1.10), (6 * US, 1.12), (36 * US, 1.76), (60 * US, 1.78)]
+
+
+def test_recovery_from_the_release():
+    time = uneven_grid(0, 60 * US, 800, [corner[0] for corner in RELEASE_CORNERS])
+    vout = ramp(time, RELEASE_CORNERS)
+    expected = 1.0 + 30.0 * (1.74 - 1.12) / (1.76 - 1.12)
+    assert measure.recovery_us(time, vout, 5 * US, 60 * US) == pytest.approx(expected, abs=1e-6)
+
+
+def test_recovery_release_after_the_return_reads_zero():
+    time = uneven_grid(0, 60 * US, 800, [corner[0] for corner in RELEASE_CORNERS])
+    vout = ramp(time, RELEASE_CORNERS)
+    assert measure.recovery_us(time, vout, 50 * US, 60 * US) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("release, words", [
+    (None,       "needs the load's release"),
+    (-1 * US,    "lies outside"),
+    (60 * US,    "lies outside"),
+])
+def test_recovery_without_a_valid_release_fails(release, words):
+    time = uneven_grid(0, 60 * US, 400)
+    with pytest.raises(MeasureError, match=words):
+        measure.recovery_us(time, ramp(time, RELEASE_CORNERS), release, 60 * US)
+
+
+def test_recovery_stops_at_the_window_end():
+    time = uneven_grid(0, 60 * US, 800, [corner[0] for corner in RELEASE_CORNERS])
+    vout = ramp(time, RELEASE_CORNERS)
+    with pytest.raises(MeasureError, match="never reaches 1.74 V after 5 us"):
+        measure.recovery_us(time, vout, 5 * US, 30 * US)
+
+
 VDDC_CORNERS = [(0, 0.0), (2 * US, 0.6), (3 * US, 0.4), (5 * US, 1.1),
                 (20 * US, 1.1), (22 * US, 0.97), (24 * US, 1.1), (60 * US, 1.1)]
 
@@ -617,6 +651,44 @@ def test_startup_bench_ignores_the_window(tmp_path):
         ("lx_max_v",   pytest.approx(0.1, abs=1e-5)),
         ("lx_min_v",   pytest.approx(-0.3, abs=1e-5)),
     ]
+
+
+def recover_wave():
+    vddc_corners = [(0, 1.78), (2 * US, 1.78), (5 * US, 1.04), (6 * US, 1.09), (60 * US, 1.78)]
+    time = uneven_grid(0, 60 * US, 900, [corner[0] for corner in RELEASE_CORNERS + vddc_corners])
+    return {"time": time, "vout": ramp(time, RELEASE_CORNERS), "vddc": ramp(time, vddc_corners)}
+
+
+def test_recover_bench_reads_the_whole_run(tmp_path):
+    path = write_wave(tmp_path / "recover.dat", recover_wave())
+    assert printed(run("kazbo.measure", "recover", path, "--release", 5e-6)) == [
+        ("vout_min_v",  pytest.approx(1.10, abs=1e-6)),
+        ("vddc_min_v",  pytest.approx(1.04, abs=1e-6)),
+        ("recovery_us", pytest.approx(1.0 + 30.0 * 0.62 / 0.64, abs=1e-4)),
+    ]
+
+
+@pytest.mark.parametrize("arguments, words", [
+    ([],                         ["needs the load's release"]),
+    (["--release", 70e-6],       ["release at 70 us", "outside"]),
+])
+def test_recover_bench_needs_its_release(tmp_path, arguments, words):
+    path = write_wave(tmp_path / "recover.dat", recover_wave())
+    assert_fails(run("kazbo.measure", "recover", path, *arguments), *words)
+
+
+def test_recover_bench_without_return_fails(tmp_path):
+    wave = recover_wave()
+    wave["vout"] = np.minimum(wave["vout"], 1.5)
+    path = write_wave(tmp_path / "recover.dat", wave)
+    assert_fails(run("kazbo.measure", "recover", path, "--release", 5e-6), "never reaches 1.74")
+
+
+def test_recover_bench_needs_vddc(tmp_path):
+    wave = recover_wave()
+    del wave["vddc"]
+    path = write_wave(tmp_path / "recover.dat", wave)
+    assert_fails(run("kazbo.measure", "recover", path, "--release", 5e-6), "missing column vddc")
 
 
 def test_idle_bench_prints_microamperes(tmp_path):

@@ -1,0 +1,26 @@
+KAZBO recovery, kick pin open: 75 mV TEG, 10 uA load, a load pulse pulls VOUT to 1.1 V
+* ==============================================================================
+* recover_open.sp           droop and recovery with the kick pin open
+* ==============================================================================
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.param teg=0.075 iload=10u kick=0 kick_off=1
+.include env.spice
+.include start.spice
+.include latch_vout.spice
+
+* open pin, 2 pF precharged to VDDC
+* The source returns the kick rail's 10 kohm current, which leaves the pin open.
+bopen  vkick kick_src i = v(kick_src, vkick) / 10k
+cpin   vkick 0 2p
+.ic v(vkick)=1.79
+
+* The test sink drains the pin below its sense threshold in about 13 us, so
+* the pulse starts at 25 us. It is released at 28 us.
+iextra vout 0 pwl(0 0 25u 0 25.1u 250u 27.9u 250u 28u 0)
+
+* The run ends 75 us after the release, as in the recovery bench.
+.options trtol=14
+.tran 2n 103u
+.include record.spice
+.end
