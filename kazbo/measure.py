@@ -45,6 +45,10 @@ class MeasureError(Exception):
     pass
 
 
+class NotReached(MeasureError):
+    pass
+
+
 # ------------------------------------------------------------------------------
 # Waveform file
 # ------------------------------------------------------------------------------
@@ -224,7 +228,7 @@ def lx_over_ns(time, lx, level=RATING_V):
 def reach_us(time, vout, level=STARTUP_LEVEL_V):
     reached = first_reach(time, vout, level)
     if reached is None:
-        raise MeasureError(f"vout never reaches {level} V after {1e6 * time[0]:.6g} us")
+        raise NotReached(f"vout never reaches {level} V after {1e6 * time[0]:.6g} us")
     return 1e6 * (reached - time[0])
 
 
@@ -434,7 +438,13 @@ def figure(name, wave, part, start, stop, period, cout, release):
     if name == "startup_us":
         return [reach_us(full, wave["vout"])]
     if name == "recovery_us":
-        return [recovery_us(full, wave["vout"], release, stop)]
+        # A VOUT that never returns prints as a failed figure, so that the
+        # bench's other rows are still judged.
+        try:
+            return [recovery_us(full, wave["vout"], release, stop)]
+        except NotReached as error:
+            print(f"kazbo.measure: recovery_us: {error}", file=sys.stderr)
+            return [None]
     if name == "hs_off_pct":
         return list(hs_off_pct(full, wave["hsg"], wave["vout"], wave["il"], wave["ipin"], start, stop, period))
     if name == "duty_pct":
@@ -485,7 +495,7 @@ def main(arguments=None):
         return 1
 
     for name, value in results:
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = failed" if value is None else f"{name} = {value:.6g}")
     return 0
 
 

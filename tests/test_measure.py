@@ -187,7 +187,7 @@ def test_recovery_without_a_valid_release_fails(release, words):
 def test_recovery_stops_at_the_window_end():
     time = uneven_grid(0, 60 * US, 800, [corner[0] for corner in RELEASE_CORNERS])
     vout = ramp(time, RELEASE_CORNERS)
-    with pytest.raises(MeasureError, match="never reaches 1.74 V after 5 us"):
+    with pytest.raises(measure.NotReached, match="never reaches 1.74 V after 5 us"):
         measure.recovery_us(time, vout, 5 * US, 30 * US)
 
 
@@ -677,11 +677,15 @@ def test_recover_bench_needs_its_release(tmp_path, arguments, words):
     assert_fails(run("kazbo.measure", "recover", path, *arguments), *words)
 
 
-def test_recover_bench_without_return_fails(tmp_path):
+def test_recover_bench_without_return_prints_a_failed_figure(tmp_path):
     wave = recover_wave()
     wave["vout"] = np.minimum(wave["vout"], 1.5)
+    wave["vddc"] = np.minimum(wave["vddc"], 1.3)
     path = write_wave(tmp_path / "recover.dat", wave)
-    assert_fails(run("kazbo.measure", "recover", path, "--release", 5e-6), "never reaches 1.74")
+    result = run("kazbo.measure", "recover", path, "--release", 5e-6)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["vout_min_v = 1.1", "vddc_min_v = 1.04", "recovery_us = failed"]
+    assert "never reaches 1.74 V after 5 us" in result.stderr
 
 
 def test_recover_bench_needs_vddc(tmp_path):
