@@ -20,9 +20,8 @@ xclock_n    clock   clock_b vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 * x_stop receiver
 * ------------------------------------------------------------------------------
 
-* The line sink is 40 nA, twice the usual, so that a released line falls
-* through about 10 fF of wire within half a clock period. It stays within the
-* 50 nA that a receiver may draw while stop is asserted.
+* 20 nA line sink. With the pull-up, the receiver draws 40 nA while stop is
+* asserted, inside the 50 nA that a receiver may draw.
 xstop_sink  x_stop  vbn     vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
 * small gate, light line
 xstop_input stop_b  x_stop  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
