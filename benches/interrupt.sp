@@ -15,6 +15,10 @@ KAZBO TEG interruption: 75 mV TEG pauses with the kick rail present
 
 iextra vout 0 pwl(0 0 5u 0 5.1u 90u 15u 90u 15.1u 0)
 
-.tran 1n 100u
+* VOUT is back at 1.74 V near 73 us at tt, and the run ends at 85 us. This
+* bench reads VOUT and VDDC alone, so it takes the hold-up bench's step limit
+* and truncation tolerance.
+.options trtol=14
+.tran 2n 85u
 .include record.spice
 .end
