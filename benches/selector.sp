@@ -112,6 +112,7 @@ xcase_j   pin_j out_j vddc_j vbn clock fixture
 .save v(out_a) v(out_b) v(out_c) v(out_d) v(out_e) v(out_f) v(out_g) v(out_h) v(out_i) v(out_j) v(pin_i)
 .save v(xcase_f.xdut.gate_vout) v(xcase_g.xdut.gate_kick) v(xcase_d.xdut.gate_vout) v(xcase_e.xdut.gate_vout)
 .save v(xcase_h.xdut.gate_kick) v(xcase_i.xdut.gate_kick) v(xcase_j.xdut.gate_kick) v(xcase_j.x_vok)
+.save v(xcase_i.xdut.kick_ok)
 
 .control
 set num_threads=1
@@ -194,6 +195,17 @@ foreach case h i
   meas tran kick_gate min v(xcase_$case.xdut.gate_kick) from=30u to=120u
   echo "case $case"
   echo "kick_gate_min_v = $&kick_gate"
+end
+
+* The bias and with it the test sink start at 2 us.
+let absent = -1
+meas tran absent when v(xcase_i.xdut.kick_ok)=0.9 fall=1
+if absent lt 0
+  echo "the open pin never reads absent"
+  let failures = failures + 1
+else
+  let pin_absent_us = absent * 1e6
+  echo "pin_absent_us = $&pin_absent_us"
 end
 
 let release = -1

@@ -24,9 +24,10 @@ xvout_hold  vddc  gate_vout vout  nw   sky130_fd_pr__pfet_01v8     w=48   l=0.18
 * 30 nA line sink, the receiver's only static current
 xvok_sink   x_vok vbn      vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=3    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* The receiver is an inverter on the line. Its pull-up conducts a few nA at
-* most while the line is at VOUT, even with VDDC 0.6 V above it on a 1.95 V
-* kick rail, and lifts vok_b within nanoseconds once the line falls.
+* The receiver is an inverter on the line. Its pull-up lifts vok_b within
+* nanoseconds once the line falls. With the line at VOUT and VDDC up to 0.6 V
+* above it on a 1.95 V kick rail, the pull-up sits below its threshold and the
+* enable holds vok_b low against it.
 xvok_pullup vok_b x_vok    vddc   vddc sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
 * small gate, light line
 xvok_input  vok_b x_vok    vok_en vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
