@@ -15,7 +15,7 @@ bopen  vkick kick_src i = v(kick_src, vkick) / 10k
 cpin   vkick 0 2p
 .ic v(vkick)=1.79
 
-* The test sink drains the pin below its sense threshold in about 13 us, so
+* The test sink drains the pin below its sense threshold in about 16 us, so
 * the pulse starts at 25 us. It is released at 28 us.
 iextra vout 0 pwl(0 0 25u 0 25.1u 250u 27.9u 250u 28u 0)
 

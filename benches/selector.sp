@@ -191,11 +191,12 @@ else
 end
 
 * A kick rail that is absent must never get the control back.
-foreach case h i
-  meas tran kick_gate min v(xcase_$case.xdut.gate_kick) from=30u to=120u
-  echo "case $case"
-  echo "kick_gate_min_v = $&kick_gate"
-end
+meas tran kick_gate_h min v(xcase_h.xdut.gate_kick) from=30u to=120u
+meas tran kick_gate_i min v(xcase_i.xdut.gate_kick) from=30u to=120u
+echo "case h"
+echo "kick_gate_min_v = $&kick_gate_h"
+echo "case i"
+echo "kick_gate_min_v = $&kick_gate_i"
 
 * The bias and with it the test sink start at 2 us.
 let absent = -1
