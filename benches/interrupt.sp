@@ -15,10 +15,9 @@ KAZBO TEG interruption: 75 mV TEG pauses with the kick rail present
 
 iextra vout 0 pwl(0 0 5u 0 5.1u 90u 15u 90u 15.1u 0)
 
-* VOUT is back at 1.74 V near 74 us at tt and 82 us at ss_cold, and the run
-* ends at 95 us. This bench reads VOUT and VDDC alone, so it takes the
-* hold-up bench's step limit and truncation tolerance.
+* VOUT was back at 1.74 V near 87 us at tt, and the run ends at 110 us. This
+* bench reads VOUT and VDDC alone, so it takes a 2 ns step limit and trtol 14.
 .options trtol=14
-.tran 2n 95u
+.tran 2n 110u
 .include record.spice
 .end

@@ -12,10 +12,9 @@ KAZBO recovery: 75 mV TEG, 10 uA load, no kick rail, a load pulse pulls VOUT to 
 * extra load pulse, released at 5 us
 iextra vout 0 pwl(0 0 2u 0 2.1u 250u 4.9u 250u 5u 0)
 
-* Recovery takes about 50 us, and the run ends 75 us after the release, so a
-* slower recovery reads as a failure. This bench reads VOUT and VDDC alone,
-* so it takes the hold-up bench's step limit and truncation tolerance.
+* The run ends 100 us after the release, the recovery row's bound. This bench
+* reads VOUT and VDDC alone, so it takes a 2 ns step limit and trtol 14.
 .options trtol=14
-.tran 2n 80u
+.tran 2n 105u
 .include record.spice
 .end

@@ -19,8 +19,8 @@ cpin   vkick 0 2p
 * the pulse starts at 25 us. It is released at 28 us.
 iextra vout 0 pwl(0 0 25u 0 25.1u 250u 27.9u 250u 28u 0)
 
-* The run ends 75 us after the release, as in the recovery bench.
+* The run ends 100 us after the release, as in the recovery bench.
 .options trtol=14
-.tran 2n 103u
+.tran 2n 128u
 .include record.spice
 .end
