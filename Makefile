@@ -8,7 +8,8 @@ SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
 PLOT    = MPLCONFIGDIR=$${MPLCONFIGDIR:-$$(mktemp -d)} $(PYTHON) -m kazbo.plot
 
-.PHONY: deps test tables function signoff layout layout_png crossings overload_long logic flow oneshot oneshot_target plots sweep model_check
+.PHONY: deps test tables function signoff layout layout_png crossings overload_long recover_open logic flow \
+        oneshot oneshot_target plots sweep model_check
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -108,6 +109,14 @@ overload_long: layout
 	signoff sim $(LONG) overload_long --samples 0
 
 # ------------------------------------------------------------------------------
+# Recovery with the kick pin open at tt and ss_cold, outside CI
+# ------------------------------------------------------------------------------
+recover_open: layout
+	for corner in tt ss_cold; do \
+		$(SIM) recover_open --corner $$corner --samples 0 || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
 # Benches that no row reads, by hand at one corner
 # ------------------------------------------------------------------------------
 # make startup_weak SECTION=ff TEMP=70 VDD=1.95 runs the deck on the kit's ff
@@ -117,7 +126,7 @@ TEMP    ?= 27
 VDD     ?= 1.8
 HAND     = zcd regcmp selector clkin startup_weak interrupt
 MEASURE_startup_weak = startup
-MEASURE_interrupt    = interrupt --from 16e-6
+MEASURE_interrupt    = interrupt --release 16e-6
 KIT_LIB  = sky130A/libs.tech/combined/sky130.lib.spice
 
 # The deck's .lib line is rewritten from PDK_ROOT, and a deck whose line does

@@ -58,13 +58,18 @@ BENCH_FIGURES = {
     "idle":     ["control_ua"],
     "sustain":  ["vout_min_v"],
     "interrupt": ["vout_min_v", "vddc_min_v", "recovery_us"],
+    "recover":  ["vout_min_v", "vddc_min_v", "recovery_us"],
     "overload": ["vout_min_v", "vddc_min_v", "hs_off_pct", "diode_phases", "lx_max_v", "lx_over_ns"],
     "oneshot":  ["zero_ns", "zero_mean_ns"],
 }
-STEADY_BENCHES = ["light", "heavy", "function", "holdup", "sustain", "interrupt", "overload"]
+STEADY_BENCHES = ["light", "heavy", "function", "holdup", "sustain", "interrupt", "recover", "overload"]
 
 
 class MeasureError(Exception):
+    pass
+
+
+class NotReached(MeasureError):
     pass
 
 
@@ -266,8 +271,17 @@ def lx_over_ns(time, lx, level=RATING_V):
 def reach_us(time, vout, level=STARTUP_LEVEL_V):
     reached = first_reach(time, vout, level)
     if reached is None:
-        raise MeasureError(f"vout never reaches {level} V after {1e6 * time[0]:.6g} us")
+        raise NotReached(f"vout never reaches {level} V after {1e6 * time[0]:.6g} us")
     return 1e6 * (reached - time[0])
+
+
+def recovery_us(time, vout, release, stop, level=STARTUP_LEVEL_V):
+    if release is None:
+        raise MeasureError("recovery needs the load's release time (--release)")
+    if not time[0] <= release < stop:
+        raise MeasureError(f"release at {1e6 * release:.6g} us lies outside "
+                           f"{1e6 * time[0]:.6g} to {1e6 * stop:.6g} us")
+    return reach_us(*clip(time, vout, release, stop), level)
 
 
 # ------------------------------------------------------------------------------
@@ -489,7 +503,7 @@ FIGURE_COLUMNS = {
 }
 
 
-def figure(name, wave, part, start, stop, period, cout):
+def figure(name, wave, part, start, stop, period, cout, release):
     full = wave["time"]
     if name == "vout_mean_v":
         return [vout_mean_v(part["time"], part["vout"])]
@@ -508,7 +522,13 @@ def figure(name, wave, part, start, stop, period, cout):
     if name == "startup_us":
         return [reach_us(full, wave["vout"])]
     if name == "recovery_us":
-        return [reach_us(part["time"], part["vout"])]
+        # A VOUT that never returns prints as a failed figure, so that the
+        # bench's other rows are still judged.
+        try:
+            return [recovery_us(full, wave["vout"], release, stop)]
+        except NotReached as error:
+            print(f"kazbo.measure: recovery_us: {error}", file=sys.stderr)
+            return [None]
     if name == "hs_off_pct":
         return list(hs_off_pct(full, wave["lx"], wave["vout"], wave["il"], wave["isw"], start, stop))
     if name == "diode_phases":
@@ -528,7 +548,7 @@ def figure(name, wave, part, start, stop, period, cout):
     raise MeasureError(f"unknown figure {name}")
 
 
-def measure(bench, wave, start=None, stop=None, period=PERIOD_S, cout=COUT_F):
+def measure(bench, wave, start=None, stop=None, period=PERIOD_S, cout=COUT_F, release=None):
     names = BENCH_FIGURES[bench]
     columns = {column for name in names for column in FIGURE_COLUMNS[name]}
     if bench in STEADY_BENCHES:
@@ -539,7 +559,7 @@ def measure(bench, wave, start=None, stop=None, period=PERIOD_S, cout=COUT_F):
     start, stop = resolve_window(wave["time"], start, stop)
     part = window(wave, start, stop)
     return [(name, value) for name in names
-            for value in figure(name, wave, part, start, stop, period, cout)]
+            for value in figure(name, wave, part, start, stop, period, cout, release)]
 
 
 # ------------------------------------------------------------------------------
@@ -553,6 +573,7 @@ def main(arguments=None):
     parser.add_argument("--to", dest="stop", type=float)
     parser.add_argument("--period", type=float, default=PERIOD_S)
     parser.add_argument("--cout", type=float, default=COUT_F)
+    parser.add_argument("--release", type=float)
     parser.add_argument("--netlist")
     options = parser.parse_args(arguments)
 
@@ -564,13 +585,13 @@ def main(arguments=None):
         if not (0 < options.period < np.inf and 0 < options.cout < np.inf):
             raise MeasureError("period and cout must be positive and finite")
         results = measure(options.bench, read_waveform(options.file),
-                          options.start, options.stop, options.period, options.cout)
+                          options.start, options.stop, options.period, options.cout, options.release)
     except MeasureError as error:
         print(f"kazbo.measure: {options.bench}: {error}", file=sys.stderr)
         return 1
 
     for name, value in results:
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = failed" if value is None else f"{name} = {value:.6g}")
     return 0
 
 
