@@ -16,8 +16,8 @@ KAZBO TEG interruption: 75 mV TEG pauses with the kick rail present
 iextra vout 0 pwl(0 0 5u 0 5.1u 90u 15u 90u 15.1u 0)
 
 * VOUT was back at 1.74 V near 87 us at tt, and the run ends at 110 us. This
-* bench reads VOUT and VDDC alone, so it takes a 2 ns step limit and trtol 14.
-.options trtol=14
-.tran 2n 110u
+* bench reads VOUT and VDDC alone, so it takes a 5 ns step limit and trtol 40.
+.options trtol=40
+.tran 5n 110u
 .include record.spice
 .end

@@ -13,8 +13,8 @@ KAZBO recovery: 75 mV TEG, 10 uA load, no kick rail, a load pulse pulls VOUT to 
 iextra vout 0 pwl(0 0 2u 0 2.1u 250u 4.9u 250u 5u 0)
 
 * The run ends 100 us after the release, the recovery row's bound. This bench
-* reads VOUT and VDDC alone, so it takes a 2 ns step limit and trtol 14.
-.options trtol=14
-.tran 2n 105u
+* reads VOUT and VDDC alone, so it takes a 5 ns step limit and trtol 40.
+.options trtol=40
+.tran 5n 105u
 .include record.spice
 .end

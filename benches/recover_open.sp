@@ -20,7 +20,7 @@ cpin   vkick 0 2p
 iextra vout 0 pwl(0 0 25u 0 25.1u 250u 27.9u 250u 28u 0)
 
 * The run ends 100 us after the release, as in the recovery bench.
-.options trtol=14
-.tran 2n 128u
+.options trtol=40
+.tran 5n 128u
 .include record.spice
 .end
