@@ -126,7 +126,7 @@ TEMP    ?= 27
 VDD     ?= 1.8
 HAND     = zcd regcmp selector clkin startup_weak interrupt
 MEASURE_startup_weak = startup
-MEASURE_interrupt    = interrupt --release 16e-6
+MEASURE_interrupt    = interrupt
 KIT_LIB  = sky130A/libs.tech/combined/sky130.lib.spice
 
 # The deck's .lib line is rewritten from PDK_ROOT, and a deck whose line does

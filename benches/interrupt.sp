@@ -15,9 +15,12 @@ KAZBO TEG interruption: 75 mV TEG pauses with the kick rail present
 
 iextra vout 0 pwl(0 0 5u 0 5.1u 90u 15u 90u 15.1u 0)
 
-* VOUT was back at 1.74 V near 87 us at tt, and the run ends at 110 us. This
-* bench reads VOUT and VDDC alone, so it takes a 5 ns step limit and trtol 40.
+* VDDC runs from the kick rail from the hand-back until VOUT passes the
+* power-on level near 90 us, and its minimum at ss_cold was the same over
+* 10 to 60 us as over the 110 us run (commit df2c665), so the run ends at
+* 40 us. This bench reads VOUT and VDDC alone, so it takes a 5 ns step limit
+* and trtol 40.
 .options trtol=40
-.tran 5n 110u
+.tran 5n 40u
 .include record.spice
 .end

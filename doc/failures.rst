@@ -253,3 +253,30 @@ hold-off level showed channel current and were not counted as diode-ended.
 A phase now counts as diode-ended when the gate never turned the high side
 on, whatever the channel carried, and the share where that conduction stops
 is still read.
+
+24. The selector handed the control to an absent kick rail
+----------------------------------------------------------
+
+With no kick rail, a load pulse that pulled VOUT below the power-on level
+reset the hand-over latch, which turned the kick hold on and the VOUT hold
+off. VDDC then hung on the VOUT hold as a diode, fell to 0.39 V, switching
+stopped and VOUT never came back (recovery bench at tt, commit 1f1083b).
+The latch is now reset by not_ok only while kick_ok shows a kick rail that
+holds its pin up against a 200 nA test sink, so an open or grounded pin
+keeps the control on VOUT. The holds are drawn at L = 0.18, because 0.7 uA
+of leakage at ff_hot would otherwise hold an open pin up against the sink.
+
+25. A long pull-up slowed the hand-back
+----------------------------------------
+
+The first kick-present receiver used a pull-up 4 um long, whose gate loaded
+the x_vok line, so the hand-back came 0.64 us after vok fell. A 1 um pull-up
+brought it to 0.43 us at tt.
+
+26. A recovery that never came aborted the bench
+------------------------------------------------
+
+A VOUT that never returned to 1.74 V raised an error in the recovery time,
+which stopped the whole measurement, so the planted selector fault showed
+as a crash rather than as a failed row. The recovery time now prints as a
+failed figure beside the others, and the VDDC row is still judged.

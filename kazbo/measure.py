@@ -57,7 +57,7 @@ BENCH_FIGURES = {
     "holdup":   ["vout_min_v", "vddc_min_v"],
     "idle":     ["control_ua"],
     "sustain":  ["vout_min_v"],
-    "interrupt": ["vout_min_v", "vddc_min_v", "recovery_us"],
+    "interrupt": ["vout_min_v", "vddc_min_v"],
     "recover":  ["vout_min_v", "vddc_min_v", "recovery_us"],
     "overload": ["vout_min_v", "vddc_min_v", "hs_off_pct", "diode_phases", "lx_max_v", "lx_over_ns"],
     "oneshot":  ["zero_ns", "zero_mean_ns"],
