@@ -429,6 +429,29 @@ efficiency 59.7 %.
 
 .. image:: heavy_tt.png
 
+6.4 Droop, overload and recovery
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without a kick rail the control stays on VOUT through any droop, down to its
+floor of about 1.0 V, and the converter climbs back when the droop ends.
+The output can therefore lose about 0.8 nC from regulation on its 1 nF and
+still return. The return was shown from 1.1 V (0.7 nC), and the floor itself
+was not searched. A load beyond what the input carries has no resting point
+above the floor (at 50 mV the IP carries about 5 uA at tt), so an overload
+must end before VOUT reaches it. Below 1.646 V (1.673 V rising) the high
+side is held off and its body diode ends each phase, so an overload never
+returns charge to the TEG. With a kick rail present, the control moves to
+the kick rail once VOUT falls below the power-on level.
+
+The table gives the runs, each with the extracted core. The recovery bench
+pulls VOUT to about 1.1 V with a 250 uA pulse at 75 mV and 10 uA. The
+overload bench loads 20 uA at 50 mV until VOUT falls to 1.1 V, then 1 uA.
+The interrupt bench pauses the TEG with a kick rail at the corner's supply.
+The CI runs are those of section 5. The return after the overload comes
+from ``make overload_long`` (``doc/modes.rst``).
+
+@@MODES_TABLE@@
+
 7. Switch node above the device rating
 --------------------------------------
 

@@ -8,8 +8,12 @@ Design review
 The plan was reviewed before design work, and a second review of the plan
 added two cases about the hand-over between the kick rail and VOUT. The table
 below lists each fault with its failing case, severity, fix and the test or
-run that covers it. Cases S1 and S2 come from the second review, and R10 to
-R15 from the review of the first transistor-level converter.
+run that covers it. Cases S1 and S2 come from the second review, R10 to R15
+from the review of the first transistor-level converter, R16 to R19 and R22
+from the review of the corners-and-layout release, and P1 to P3 from the
+review of the plan for the modes and recovery work. The figures of the last
+group come from the CI run named in the README, section 2, unless a row
+names another run.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +210,91 @@ R15 from the review of the first transistor-level converter.
        include, and one function serves both times.
      - the decks and the Makefile's kit check; pytest cases of the
        measurement.
+   * - R16
+     - 75 mV, 10 uA, no kick rail, a load pulse that pulls VOUT to about
+       1.1 V. The hand-over latch returned the control to the absent kick
+       rail, VDDC fell to 0.39 V, switching stopped and VOUT never came
+       back.
+     - high
+     - The latch returns the control to the kick side only while kick_ok
+       shows a kick rail that holds its pin up against a 200 nA test sink.
+       Otherwise the VOUT hold stays on and the control runs from VOUT
+       down to its floor. The kick and VOUT holds are drawn at L = 0.18.
+     - recovery bench at every corner with the pin at 0 V through 10 kohm,
+       and with the pin open (2 pF precharged) at ff_hot, rows recover_time
+       and recover_vddc of the project's own; ``make recover_open`` at tt
+       and ss_cold (doc/modes.rst); planted fault selector_kick_present.
+   * - R17
+     - The interrupt bench at tt with a 1.1 V kick rail. The hand-back came
+       3.8 us after vok fell, and VDDC followed VOUT down to 0.834 V, while
+       the figure was read only from 16 us on.
+     - high
+     - The x_vok receiver is a CMOS inverter enabled from the bias, with a
+       30 nA line sink and a 1 um pull-up, so the hand-back comes 0.43 us
+       after vok falls (a probe deck at tt, commit b780ea6). The x_stop
+       sink's comment gives its real 20 nA.
+     - interrupt bench at every corner, vddc_min_v over the whole run, row
+       interrupt_vddc of the project's own.
+   * - R18
+     - The heavy bench at ss, 70 C and a 1.1 V kick rail started from a
+       false operating point of the detector's xhigh_po sink (rt at -257 V),
+       drew 5.3 mA from VOUT and collapsed.
+     - high
+     - The sink is two 65 um halves of res_high_po. Every bench that claims
+       a regulated start fails when the VOUT pin carries more than 30 uA on
+       average from 50 to 240 ns or VOUT leaves regulation there. No run
+       showed a node above 1.95 V in its initial solution, so the bias keeps
+       its res_xhigh_po resistor.
+     - the start check with its pytest cases on the recorded false start;
+       the light, heavy and function benches at ss_hot and ff_hot_low by
+       ``make crossings`` (doc/crossings.rst).
+   * - R19
+     - 50 mV with 20 uA. As VOUT fell, the detector, gate and driver slowed
+       and the turn-off share fell to -58 % at 1.34 V, returning charge to
+       the TEG.
+     - high
+     - A second comparator on the regulation divider holds the high side
+       off below 1.646 V, rising again at 1.673 V, so the body diode ends
+       each phase there. The level sits below every dip of regulation and
+       above the 1.575 V where the share left the window at ss_cold.
+     - overload bench at every corner (hs_off_overload, overload_depth,
+       overload_vddc), hold-off rows hold_off_falling and hold_off_rising of
+       the regulation comparator bench; the return to 1.74 V by ``make
+       overload_long`` (doc/modes.rst).
+   * - R22
+     - The turn-off share read the VOUT pin, which also carries the driver's
+       and the arming inverter's current, and landed on the switch node's
+       ring (-21 to -23 % at ss_cold and ff_hot).
+     - medium
+     - The share is read from the channel current of the high-side switch
+       and the detector's sense slice, saved by the bench. A phase whose
+       gate never turned the high side on is counted as diode_phases. The
+       detector bench reads its delay from the ramp's own current.
+     - hs_off rows; pytest cases with a control spike after the edge, a
+       diode-ended phase and a held-off gate over a conducting channel.
+   * - P1
+     - A kick-present test against VDDC reads its own drop once the kick
+       hold conducts, and an open pin charged by leakage reads present.
+     - high
+     - The test loads the pin with 200 nA and reads its level, so a rail
+       through 10 kohm drops 2 mV while an open pin drains in about 16 us.
+     - recovery benches with the pin at 0 V and open; selector bench cases
+       with the rail removed, the pin open and a 1.1 V rail crossed at
+       0.1 V/us.
+   * - P2
+     - An overload beyond what the input carries has no resting point above
+       the control's floor.
+     - high
+     - The promise is the return from any overload that ends above the
+       floor. The overload bench holds its load until VOUT reaches 1.1 V,
+       then releases it.
+     - overload bench; ``make overload_long`` for the return time.
+   * - P3
+     - A turn-off figure found from gate edges never sees a phase that the
+       body diode ends, so a hold-off would pass by construction.
+     - high
+     - Phases are found from the switch node's rise after each low-side
+       phase. The diode-ended ones are counted, and the share of every phase
+       whose channel conducted is read.
+     - diode_phases printed by the light, heavy and overload benches; pytest
+       cases of diode-ended phases.

@@ -49,10 +49,11 @@ xnok_n      not_ok ok      vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 * Kick rail presence
 * ------------------------------------------------------------------------------
 
-* A kick rail holds the pin up against the test sink and drops 2 mV across its
-* 10 kohm, while an open pin of 2 pF falls below the sense threshold about
-* 16 us after the bias starts (selector bench, tt). A test against VDDC could not tell, since the kick hold ties
-* the pin to VDDC once it conducts.
+* A kick rail holds the pin up against the test sink and drops 2 mV across
+* its 10 kohm, while an open pin of 2 pF falls below the sense threshold
+* about 16 us after the bias starts (selector bench, tt). A test against
+* VDDC could not tell, since the kick hold ties the pin to VDDC once it
+* conducts.
 * 200 nA test sink
 xkick_test  vkick vbn      vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
 xkick_sense kick_b vkick   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42

@@ -33,6 +33,11 @@ cls    ls_in     0        20f
 cvbn   vbn       0        50f
 .ic v(vbn)=0.544
 
+* The clock is held low, so the burst latch holds whatever state the
+* operating point gives it. At ff_hot that was its balance point, where it
+* drew 44 uA from VOUT and spoiled the charge figures, so it starts cleared.
+.ic v(xclk.burst)=0 v(xclk.slave)=1.74
+
 .control
 set num_threads=1
 save v(vout) v(xreg.stop) v(xclk.stop) i(vvout)

@@ -116,9 +116,12 @@ ring after each turn-off.
 
 ## 4. Use
 
-Two commands from a fresh clone set up and run the project. The first runs
-the main job, the function bench at tt, and draws VOUT, LX and the inductor
-current into `doc/function_tt.png`. The second runs the measurement tests.
+Two commands from a fresh clone set up and run the project. The first
+installs the Python packages, draws the core, runs the main job, the
+function bench at tt on the extracted core, and draws VOUT, LX and the
+inductor current into `doc/function_tt.png`. The second runs the
+measurement tests. CI runs both on its clean clone before it builds
+anything else.
 
 ```
 make function
@@ -133,8 +136,12 @@ everything that failed is on the pending list `signoff/pending`, which CI
 prints.
 
 `make crossings` runs each block's shortest bench at the corner crossings
-beyond the locked corners, outside CI, and `doc/crossings.rst` records the
-result. Other targets run a bench that no row reads, by hand: `make zcd`
+beyond the locked corners, and the light, heavy and function benches at ss
+with 70 C and at ff with 70 C and a 1.1 V kick rail, outside CI.
+`doc/crossings.rst` records the result. `make overload_long` runs the
+overload bench on to VOUT's return at 1.74 V at the three corners, and
+`make recover_open` the recovery with the kick pin open at tt and ss_cold,
+both outside CI and recorded in `doc/modes.rst`. Other targets run a bench that no row reads, by hand: `make zcd`
 (trip point and delay), `make regcmp` (decision time and hysteresis),
 `make selector`, `make clkin`, and the two cases of the second design review,
 `make startup_weak` (start-up at 50 mV from a 1.1 V kick rail) and
@@ -265,31 +272,51 @@ bench of its own). The done latch is reset only after the armed latch, so
 the end of the window cannot reopen the high side.
 
 The selector feeds VDDC from the kick rail through a hold switch until the
-VOUT power-on detector (kazbo_vok) sees VOUT above 1.38 V (tt). The hand-over latch
-then moves VDDC to VOUT, and returns it to the kick rail if VOUT falls below
-1.30 V or VDDC falls below its own power-on level.
+VOUT power-on detector (kazbo_vok) sees VOUT above 1.38 V (tt). The hand-over
+latch then moves VDDC to VOUT. It returns VDDC to the kick rail when VOUT
+falls below 1.30 V only while a kick rail is present, and always when VDDC
+falls below its own power-on level. A 200 nA sink from the bias loads the
+VKICK pin, so a rail through its 10 kohm reads present while a pin at 0 V or
+left open reads absent. Without a kick rail the control therefore stays on
+VOUT through a droop, down to its floor of about 1.0 V, and the converter
+climbs back when the droop ends (doc/modes.rst).
+
+A second comparator on the regulation divider holds the high side off below
+1.646 V of VOUT (1.673 V rising). Below that level the detector and the gate
+are too slow for the detector's offset, and the high side would turn off
+after the current had reversed. The body diode ends each phase there, as it
+does during start-up below the power-on level.
 
 ## 7. Measurement
 
-The converter benches pass the IP's VOUT pin current through a 0 V source
-(vpin) and write it with the other waveforms. `kazbo/measure.py` reads the
+The converter benches save the channel current of the high-side switch and
+of the detector's sense slice (device X83 of the extracted core, which the
+measurement checks against the run's netlist), and the IP's VOUT pin
+current through a 0 V source (vpin). `kazbo/measure.py` reads the
 steady-state benches from 3 us on, and the idle bench from 4 us.
 
-The turn-off share is the inductor current at the instant the last path
-from LX to VOUT stops conducting, over that cycle's peak. A path counts as
-conducting while the pin carries more than 10 % of the peak, and the search
-ends 100 ns after the high-side gate's edge or at the next turn-on. A
-reverse current through a second path and a forward current through the
-body diode both last beyond the gate's edge, so the share can differ widely
-from the current at that edge. Because the body diode carries any current
-left at an early edge down to zero, a phase that ends within 10 % of zero
-reads the edge of that band.
+A phase starts where LX rises through half of VOUT after the low side has
+held it below for at least 100 ns, and ends at the low side's next turn-on.
+The turn-off share is the inductor current at the last instant of the phase
+at which the channel carries more than 2 % of the cycle's peak, over that
+peak. The channel's current falls from there to nanoamperes within tens of
+picoseconds, so the share is within 2 points of where the channel stops. A
+phase whose gate never turned the high side on is counted as diode_phases.
+Its share is still read where the channel conducted, because a switch held
+at VOUT conducts with LX as its source once LX stands about 0.7 V higher.
+The pin current is not used for the share, because it also carries the
+driver's and the arming inverter's current (design review R22).
+
+Every bench that starts in regulation fails when the VOUT pin carries more
+than 30 uA on average from 50 to 240 ns, before the first rising clock edge,
+or when VOUT leaves 1.74 V there. That catches a false initial solution
+(design review R18).
 
 The light bench also prints duty_pct, the share of clock periods in the
-window that hold a high-side phase. A gate that turns on again while the pin
-still conducts continues the same phase. The light and heavy benches print
-lx_max_v and lx_over_ns, the longest single stay of LX above the 1.95 V
-rating of the 1.8 V devices.
+window that hold a phase. The light and heavy benches print lx_max_v and
+lx_over_ns, the longest single stay of LX above the 1.95 V rating of the
+1.8 V devices. The recovery benches print the time from the load's release
+to VOUT back at 1.74 V, or `failed` where it never returns.
 
 ## 8. Simulation cost
 
