@@ -14,6 +14,6 @@ KAZBO overload: 50 mV TEG, 20 uA down to 1.1 V, then 1 uA, no kick rail
 .include latch_vout.spice
 .include overload_load.spice
 
-.tran 1n 60u
+.tran 1n 58u
 .include record.spice
 .end

@@ -73,3 +73,32 @@ The return is slowest at ff_hot, where the control's leakage leaves about
 allows 180 us. While the high side is held off, LX stands near VOUT plus
 0.7 V for about 10 ns a cycle, three to five times as long as in
 regulation (design review R4).
+
+3. Recovery with the kick pin open
+----------------------------------
+
+The open-pin recovery bench leaves 2 pF on the VKICK pin, precharged to
+1.79 V, with no rail. The test sink drains the pin below its sense
+threshold about 16 us after the bias starts, and a 250 uA pulse from 25 to
+28 us pulls VOUT to about 1.1 V at 75 mV and 10 uA. CI runs it at ff_hot,
+where the off kick hold leaks most. ``make recover_open`` ran it at tt and
+ss_cold on commit 56b17d4, with a 5 ns step limit and trtol 40.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - lowest VOUT, V
+     - 1.104
+     - 1.123
+   * - VDDC minimum, V
+     - 1.075
+     - 1.098
+   * - return to 1.74 V after the release, us
+     - 53.8
+     - 54.8
+
+Both meet the rows that CI holds at ff_hot (a return within 100 us and VDDC
+at least 1.0 V).

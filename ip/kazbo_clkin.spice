@@ -40,14 +40,17 @@ xgo_n       go      stop    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 * x_hs_on receiver
 * ------------------------------------------------------------------------------
 
-* The line sink is a full 100 nA unit because the line must fall within the
-* 0.45 us between a high-side phase and the next rising edge. It conducts only
-* while the high side does, so it draws no static current.
-xhs_sink    x_hs_on vbn     vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The low side waits for this receiver, so the line and hs_b must settle
+* well within the 0.45 us between a high-side phase and the next rising
+* edge. With a 100 nA sink and a 20 nA pull-up they took up to 0.4 us more
+* at ff_hot, and a late low side cut the peak to a quarter. The 400 nA sink
+* and the 100 nA pull-up conduct only while the line is high, so they draw
+* no static current.
+xhs_sink    x_hs_on vbn     vss    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 * small gate, light line
 xhs_input   hs_b    x_hs_on vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 20 nA pull-up
-xhs_pull    hs_b    vbp     vddc   vddc sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 100 nA pull-up, which conducts only while the line is high
+xhs_pull    hs_b    vbp     vddc   vddc sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 * off device, leaks hs_b up while the bias is off
 xhs_keep    hs_b    vddc    vddc   vddc sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * snaps hs_b high once hs_on starts to fall

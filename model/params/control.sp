@@ -2,10 +2,9 @@ KAZBO model parameter: control current from VOUT with switching held off
 * ==============================================================================
 * control.sp                control current, short idle run
 * ==============================================================================
-* The idle bench's circuit, started with VDDC and VOUT at the held level, so
-* the first clock period holds no charging current and the second one can be
-* read. Charge is read from integ(), because meas integ misread uneven
-* steps in the switch deck, and averages are taken the same way.
+* The idle bench's circuit, started with VDDC and VOUT at the held level.
+* Charge is read from integ(), because meas integ misread uneven steps in
+* the switch deck, and averages are taken the same way.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include ../../ip/kazbo_top.spice
@@ -39,10 +38,12 @@ xdut  lx vout vkick vref clk 0 kazbo_top
 .control
 set num_threads=1
 save i(vhold)
-tran 2n 2.2u 0 10n
+* At ff_hot the start still settles in the second period (-1.0 uA read from
+* 1.2 to 2.2 us, 4.5 uA after it, commit 56b17d4), so the fourth is read.
+tran 2n 4.2u 0 10n
 let charge = integ(i(vhold))
-meas tran charge_start find charge at=1.2u
-meas tran charge_end find charge at=2.2u
+meas tran charge_start find charge at=3.2u
+meas tran charge_end find charge at=4.2u
 let control_ua = -(charge_end - charge_start) / 1u * 1e6
 print control_ua
 .endc

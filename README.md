@@ -322,8 +322,8 @@ to VOUT back at 1.74 V, or `failed` where it never returns.
 
 After every turn-off LX rings near 70 MHz, so the converter benches run with
 gear integration and a 1 ns step limit, and the steady-state benches start
-in regulation. The 1 ns limit sets the step almost everywhere: a 35 us run
-at tt holds about 37,800 time points. Reading the models takes 3 s of a run,
+in regulation. The ring keeps the step near 1 ns almost everywhere: a
+35 us run at tt holds about 37,800 time points. Reading the models takes 3 s of a run,
 and saving eight vectors instead of every node made no difference in time.
 
 The light, function and sustain benches end at 14 us and the heavy bench at
@@ -338,10 +338,15 @@ load. A heavy window ending at 14 us lost the largest ripple at tt (68.6 mV
 to 51.1 mV) and left one seed with a single burst end, too few for the
 efficiency figure, so the heavy bench keeps 16 us.
 
-The start-up bench ends at 45 us, past the 30 to 35 us that start-up takes
+The start-up bench ends at 45 us, past the 33 to 37 us that start-up takes
 at the three corners, so a slower start-up reads as a failure. The hold-up
 bench removes the kick rail at 2 us and runs to 103 us, since its row asks
-for 100 us after the removal.
+for 100 us after the removal. The recovery benches end 100 us after the
+load's release, the bound of their row. The interrupt bench ends at 40 us,
+because VDDC at ss_cold sat at the same minimum from 10 to 60 us of a
+110 us run (commit df2c665). The overload bench ends at 58 us, after the
+release at 1.1 V, which came at 51.7 to 55.5 us, and its return to 1.74 V
+runs outside CI by `make overload_long`.
 
 The settings below were tried one at a time on the light and heavy benches
 at tt, on an earlier detector, by `ngspice -b` on the deck that `signoff
@@ -367,37 +372,51 @@ limit stays at 1 ns. A reltol of 1e-4, which kept a latch of the schematic
 core from flipping at a clock edge (doc/failures.rst, entry 16), took more
 than twice the time of a run at the default and is not used.
 
-The hold-up, start-up, function and sustain benches read VOUT alone, so
-they run with a 2 ns step limit and a truncation tolerance (trtol) of 14
-instead of 7. The table gives the trials, made by `ngspice -b` at tt on the
-decks that the CI run of d73a149 wrote (without signoff's own ngspice
-settings, so their figures differ slightly from CI's). At a 2 ns limit
-alone the hold-up run rejected more than a fifth of its time points, which
-the looser tolerance removes.
+The turn-off share read at the switch's channel was tried again at tt, on
+the signoff decks of commit 9e3b235 (light and heavy) with the step limit
+and tolerance set as in the table. The 1 ns runs are the reference.
 
-| Setting | Bench | CPU s | Figure |
+| Setting | Light, turn-off share | Heavy, turn-off share | CPU s, light and heavy | Used |
+|---|---|---|---|---|
+| 1 ns step limit | +8.1 to +9.0 % | +6.6 to +7.3 % | about 100 each | yes |
+| 0.5 ns step limit | +8.1 to +9.2 % | +6.1 to +7.7 % | 191 and 219 | no |
+| 2 ns step limit | -3.5 to +9.6 % | +0.4 to +0.5 % | 92 and 92 | no |
+| 2 ns, trtol 14 | -3.1 to -2.2 % | not run | 65 | no |
+| 5 ns, with breakpoints every 1 ns from 745 to 945 ns of each period | +6.3 to +7.1 % | +5.7 to +6.1 % | 103 and 114 | no |
+| the same with gear order 4 | +6.3 to +7.0 % | +5.7 to +6.0 % | 93 and 106 | no |
+
+At 0.5 ns the shares agree with 1 ns within 0.5 points, and at 2 ns one
+phase of the light bench moves by 11 points. The step is set by the switch
+node's ring rather than by the limit, so a finer schedule only around the
+turn-off saves nothing. The light and heavy benches, and the overload bench
+that reads the same share, keep 1 ns and the default tolerance.
+
+The benches that read VOUT and VDDC alone (hold-up, start-up, function,
+sustain, recovery, open-pin recovery and interrupt) run with a 5 ns step
+limit and a truncation tolerance (trtol) of 40. The table gives the trials
+at the signoff decks of commits 1f1083b to df2c665. The CPU times were
+taken while other runs shared the machine.
+
+| Setting | Bench, corner | CPU s | Figures |
 |---|---|---|---|
-| 1 ns step limit | hold-up | 559 | vout_min_v 1.7829 |
-| 2 ns step limit | hold-up | 452 | vout_min_v 1.7832 |
-| 5 ns step limit | hold-up | 453 | vout_min_v 1.7832 |
-| 2 ns, trtol 14 | hold-up | 286 | vout_min_v 1.7828 |
-| 2 ns, trtol 14 | start-up | 108 | startup_us 31.763 (31.762 at 1 ns) |
-| 1 ns step limit | light | 99 | hs_off_pct -0.3 to +1.7 |
-| 0.5 ns step limit | light | 163 | hs_off_pct -22.1 to +1.7 |
-| 1 ns, trtol 14 | light | 86 | hs_off_pct +1.6 to +14.0 |
-| 2 ns, trtol 14 | light | 56 | hs_off_pct +1.3 to +17.3 |
-| 0.5 ns step limit | heavy | 165 | hs_off_pct +6.0 to +7.1, efficiency 59.67 |
-| 2 ns, trtol 14 | heavy | 61 | hs_off_pct +12.4 to +17.6, efficiency 60.27 |
+| 2 ns, trtol 14 | hold-up, tt | 286 (commit d73a149) | vout_min_v 1.7754 (commit 36a71ba) |
+| 5 ns, trtol 40 | hold-up, tt | 136 | vout_min_v 1.7841 |
+| 2 ns, trtol 14 | hold-up, ss_cold | not timed | vout_min_v 1.7837 (commit 36a71ba) |
+| 5 ns, trtol 40 | hold-up, ss_cold | 144 | vout_min_v 1.7831 |
+| 2 ns, trtol 14 | start-up, tt | 108 (commit d73a149) | startup_us 33.77 (commit 97b1ad4) |
+| 5 ns, trtol 40 | start-up, tt | 60 | startup_us 33.754 |
+| 5 ns, trtol 40 | function, tt | 30 | vout_mean_v 1.7812, against 1.7781 at 2 ns |
+| 1 ns step limit | recovery, tt | 539 | recovery_us 62.8, vddc_min_v 1.039 |
+| 2 ns, trtol 14 | recovery, tt | about 300 | recovery_us 61.8, vddc_min_v 1.060 (commit 8049156) |
+| 5 ns, trtol 40 | recovery, tt | 156 | recovery_us 54.8, vddc_min_v 1.062 |
 
-The looser tolerance moves the turn-off shares by up to 16 points, so the
-light and heavy benches keep the defaults. At 0.5 ns the heavy bench agreed
-with the 1 ns run of CI (+6.4 to +7.1 %, 59.69 %). The light bench at 0.5 ns
-showed one phase at -22 %, a phase of the kind that some of the 20 seeds
-show at 1 ns too, so that bench's most negative share depends on where the
-steps fall. Against the CI run of d73a149, the CI run of section 2 moved
-the hold-up minimum by 1.3 to 2.1 mV, the function bench's mean by 0.04 to
-1.7 mV, the sustain minimum by 0.7 mV and the start-up time by 0.001 us or
-less.
+VOUT's minimum and mean moved by at most 9 mV and the start-up time by
+0.02 us. The recovery bench is the exception: against the 1 ns run, the
+looser settings read the return 1 to 8 us sooner and VDDC's minimum 21 to
+23 mV higher, because the dips that the low side's gate draws from VDDC
+last a few nanoseconds. The rows of that bench still hold at 1 ns (62.8 us
+against 100 us, 1.039 V against 1.0 V), and the recovery and VDDC rows are
+read with that bias in mind.
 
 The CI run of section 2 took 20.7 minutes of wall time on the 8 cores of
 this machine and 133.9 CPU-minutes (7,961 s of user and 70 s of system
