@@ -74,7 +74,8 @@ The blocks are listed in the table below.
    * - regcmp
      - VOUT
      - regulation comparator, PMOS input pair with cross-coupled hysteresis
-       behind a res_xhigh_po divider
+       behind a res_xhigh_po divider, and the comparator on a second tap that
+       holds the high side off below 1.646 V
    * - vok
      - VOUT
      - VOUT power-on detector
@@ -86,7 +87,9 @@ The blocks are listed in the table below.
      - beta-multiplier bias with start-up
    * - selector
      - VDDC
-     - cross-coupled PMOS selector and hand-over latch for the control rail VDDC
+     - cross-coupled PMOS selector and hand-over latch for the control rail
+       VDDC, which returns the control to the kick side only while a kick
+       rail holds its pin up against a 200 nA test sink
 
 3. Pins
 -------
@@ -155,19 +158,16 @@ The corner's kick rail applies where a bench has one. The mismatch rows run
 5. Electrical characteristics
 -----------------------------
 
-The table gives every row of the specification and the detector rows of
-the project's own, from the CI run of commit a56a748 (``.ci/run`` on a clean
-clone with an empty HOME), which runs ``signoff run`` on
-``signoff/kazbo.toml`` and ``signoff/kazbo_core.toml``. The source column
-says what was simulated. "Extracted core" is a transistor run of the whole
-converter with the core extracted from its layout and the other blocks as
-schematics. "Schematic" is a block bench on schematics. A range gives the
-least and greatest value that the bench printed, and the mismatch rows are
-20 fixed seeds at tt. No figure is trimmed. That run met every row and
-ended SIGNOFF FAIL only because the message of one planted fault's check
-was hidden from signoff, which commit 10207bc mended (README, section 8).
-The CI run of commit 53d5231 printed the same figures and ended SIGNOFF
-PASS for both configurations.
+The table gives every row of the specification and the rows of the
+project's own, marked "own", from the CI run of commit 47a58b4 (``.ci/run``
+on a clean clone with an empty HOME), which runs ``signoff run`` on
+``signoff/kazbo.toml`` and ``signoff/kazbo_core.toml`` and ended SIGNOFF
+PASS for both. The source column says what was simulated. "Extracted core"
+is a transistor run of the whole converter with the core extracted from its
+layout and the other blocks as schematics. "Schematic" is a block bench on
+schematics. A range gives the least and greatest value that the bench
+printed, and the mismatch rows are 20 fixed seeds at tt. The current where
+the high side stops is read at the switch's channel. No figure is trimmed.
 
 .. list-table::
    :header-rows: 1
@@ -182,110 +182,110 @@ PASS for both configurations.
    * - VOUT mean, 50 mV, 1 uA (V)
      - 1.74 to 1.86
      - 1.790
-     - 1.791
-     - 1.772
+     - 1.789
+     - 1.777
      - extracted core
    * - VOUT mean, 100 mV, 20 uA (V)
      - 1.74 to 1.86
-     - 1.771
+     - 1.767
      - 1.774
      - 1.770
      - extracted core
    * - ripple, 50 mV, 1 uA (mV)
      - at most 100
-     - 24.8
-     - 22.3
-     - 17.9
+     - 16.2
+     - 25.5
+     - 23.3
      - extracted core
    * - ripple, 100 mV, 20 uA (mV)
      - at most 100
-     - 67.1
-     - 46.0
-     - 68.6
+     - 51.7
+     - 45.7
+     - 65.2
      - extracted core
    * - current where the high side stops, 50 mV (% of peak)
      - -30 to +40
-     - -0.2 to +1.1
-     - -21.3 to -12.3
-     - -22.4 to +12.6
+     - +8.5 to +11.5
+     - -4.8 to -3.9
+     - -2.6 to -1.9
      - extracted core
    * - current where the high side stops, 100 mV (% of peak)
      - -30 to +40
-     - +6.4 to +7.1
-     - -1.6 to -1.1
-     - +11.4 to +15.9
+     - +5.8 to +8.1
+     - -0.7 to -0.5
+     - +0.4 to +0.5
      - extracted core
    * - the same, 50 mV, 20 seeds (% of peak)
      - -30 to +40
-     - -25.0 to +7.8
+     - -0.5 to +12.9
      - \-
      - \-
      - extracted core
    * - the same, 100 mV, 20 seeds (% of peak)
      - -30 to +40
-     - +2.0 to +16.8
+     - +0.3 to +8.3
      - \-
      - \-
      - extracted core
    * - start-up from a 1.1 V kick rail, 100 mV, 1 uA (us)
      - at most 100
-     - 31.8
-     - 34.8
-     - 29.8
+     - 33.8
+     - 36.8
+     - 32.8
      - extracted core
    * - VOUT minimum for 100 us after the kick rail goes, 50 mV, 1 uA (V)
      - at least 1.70
      - 1.782
-     - 1.782
      - 1.783
+     - 1.784
      - extracted core
    * - control current from VOUT, switching held off (uA)
      - at most 4
-     - 1.69
+     - 1.78
      - \-
      - \-
      - extracted core
    * - efficiency, 100 mV, 20 uA (%)
      - at least 40
-     - 59.7
-     - 61.4
-     - 51.4
+     - 59.4
+     - 61.5
+     - 53.2
      - extracted core
    * - efficiency goal, 100 mV, 20 uA (%)
      - at least 55 (stretch)
-     - 59.7
-     - 61.4
-     - 51.4, missed
+     - 59.4
+     - 61.5
+     - 53.2
      - extracted core
    * - VOUT minimum at 35 mV, no load, no kick rail (V)
      - at least 1.70 (stretch)
-     - 1.764
+     - 1.772
      - \-
      - \-
      - extracted core
    * - VOUT mean, 75 mV, 10 uA, corner's kick rail (V)
      - 1.74 to 1.86
      - 1.781
-     - 1.784
+     - 1.783
      - 1.777
      - extracted core
    * - bias settling after a control rail ramp (us)
      - at most 20
      - 0.00 to 2.12
      - 0.00 to 3.88
-     - 0.00 to 1.58
+     - 0.00 to 1.57
      - schematic
    * - detector noise, input-referred, .noise estimate (uV rms)
-     - none
-     - 690
-     - 668
-     - 726
+     - none (stretch)
+     - 689
+     - 659
+     - 734
      - schematic
    * - model against transistors, efficiency at 100 mV, 20 uA (points)
      - at most 5
-     - 0.51
-     - 0.72
-     - 0.17
+     - 0.55
+     - 0.06
+     - 0.18
      - model and extracted core
    * - phase logic, self-checking bench failures
      - 0
@@ -301,40 +301,102 @@ PASS for both configurations.
      - logic, Icarus
    * - own: detector trip current (uA)
      - 1000 to 2100
-     - 1457
-     - 1254
-     - 1731
+     - 1460
+     - 1273
+     - 1709
      - schematic
    * - own: LX - VOUT at the trip (mV)
      - 40 to 85
-     - 58.6
-     - 54.6
-     - 64.1
+     - 58.7
+     - 55.4
+     - 63.4
      - schematic
    * - own: detector delay on a 0.175 mA/ns ramp (ns)
      - 2 to 7
-     - 3.83
-     - 4.11
-     - 3.72
+     - 3.37
+     - 3.66
+     - 3.07
      - schematic
    * - own: detector trip current, 20 seeds (uA)
      - 1000 to 2100
-     - 1293 to 1687
+     - 1172 to 1613
      - \-
      - \-
      - schematic
+   * - own: VOUT below which the high side is held off (V)
+     - 1.60 to 1.70
+     - 1.646
+     - 1.646
+     - 1.646
+     - schematic
+   * - own: VOUT above which it is allowed again (V)
+     - 1.60 to 1.70
+     - 1.673
+     - 1.673
+     - 1.673
+     - schematic
+   * - own: return to 1.74 V after a droop to 1.1 V, 75 mV, 10 uA, no kick rail (us)
+     - at most 100
+     - 54.8
+     - 56.8
+     - 58.8
+     - extracted core
+   * - own: VDDC minimum in that droop (V)
+     - at least 1.0
+     - 1.062
+     - 1.073
+     - 1.069
+     - extracted core
+   * - own: the same return with the kick pin open (us)
+     - at most 100
+     - \-
+     - \-
+     - 58.8
+     - extracted core
+   * - own: VDDC minimum with the kick pin open (V)
+     - at least 1.0
+     - \-
+     - \-
+     - 1.062
+     - extracted core
+   * - own: VDDC minimum, TEG paused, kick rail present (V)
+     - at least 1.0
+     - 1.134
+     - 1.056
+     - 1.109
+     - extracted core
+   * - own: current where the high side stops, 50 mV, 20 uA down to 1.1 V (% of peak)
+     - -30 to +40
+     - -3.3 to +8.0
+     - -21.5 to -0.8
+     - -2.5 to +11.8
+     - extracted core
+   * - own: lowest VOUT of that overload run (V)
+     - at most 1.15
+     - 1.100
+     - 1.100
+     - 1.100
+     - extracted core
+   * - own: VDDC minimum in that overload run (V)
+     - at least 1.0
+     - 1.071
+     - 1.076
+     - 1.068
+     - extracted core
    * - drawn core alone: current where the high side stops, 50 mV (% of peak)
      - -30 to +40
-     - -0.2 to +1.1
-     - -21.3 to -12.3
-     - -22.4 to +12.6
+     - +8.5 to +11.5
+     - -4.8 to -3.9
+     - -2.6 to -1.9
      - extracted core
 
 Every row is met. The efficiency goal is a stretch that is missed at
-ff_hot. The same runs printed a light-load duty (the share of clock cycles
-with a high-side phase) of 73, 55 and 100 % at tt, ss_cold and ff_hot, and
-VDDC stayed at or above 1.000 V in start-up and 1.683 V in the function
-bench. The flow rows of the phase logic are given in section 10.
+ff_hot, and the 35 mV stretch row is read on a bench that cannot fail
+(section 12). The same runs printed a light-load duty (the share of clock
+cycles with a phase) of 64, 64 and 100 % at tt, ss_cold and ff_hot. VDDC
+stayed at or above 1.000 V in start-up at tt and ss_cold, dipped to
+0.991 V at ff_hot, and stayed at or above 1.703 V in the function bench.
+The flow rows of the phase logic are given in section 10.
 
 6. Typical characteristics
 --------------------------
@@ -415,7 +477,9 @@ The three plots come from ``make plots`` on commit ccfde1a, transistor runs
 at tt with the extracted core (``doc/plots.rst``), made before the start-up
 bench took its 2 ns step. Start-up from a 1.1 V kick rail at 100 mV and
 1 uA reaches 1.74 V at 31.8 us, with the body diode carrying every phase
-until the VOUT domain wakes near 1.39 V.
+until the VOUT domain wakes near 1.39 V. The plots were not drawn again
+after the hold-off. The body diode now carries every phase up to 1.673 V,
+and start-up took 33.8 us at tt in the CI run of section 5.
 
 .. image:: startup_tt.png
 
@@ -450,7 +514,60 @@ The interrupt bench pauses the TEG with a kick rail at the corner's supply.
 The CI runs are those of section 5. The return after the overload comes
 from ``make overload_long`` (``doc/modes.rst``).
 
-@@MODES_TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 27
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+   * - recovery: return to 1.74 V after the pulse (us)
+     - 54.8
+     - 56.8
+     - 58.8
+     - CI
+   * - recovery: VDDC minimum (V)
+     - 1.062
+     - 1.073
+     - 1.069
+     - CI
+   * - recovery, kick pin open: return (us)
+     - 53.8
+     - 54.8
+     - 58.8
+     - make recover_open, CI at ff_hot
+   * - recovery, kick pin open: VDDC minimum (V)
+     - 1.075
+     - 1.098
+     - 1.062
+     - make recover_open, CI at ff_hot
+   * - interrupt: VDDC minimum (V)
+     - 1.134
+     - 1.056
+     - 1.109
+     - CI
+   * - high side held off below / allowed above (V)
+     - 1.646 / 1.673
+     - 1.646 / 1.673
+     - 1.646 / 1.673
+     - CI, comparator bench
+   * - overload: current where the high side stops (% of peak)
+     - -3.3 to +8.0
+     - -21.5 to -0.8
+     - -2.5 to +11.8
+     - CI
+   * - overload: VDDC minimum (V)
+     - 1.071
+     - 1.076
+     - 1.068
+     - CI
+   * - overload: return to 1.74 V after the release (us)
+     - 113.3
+     - 112.3
+     - 149.1
+     - make overload_long
 
 7. Switch node above the device rating
 --------------------------------------
@@ -474,28 +591,38 @@ section 5.
    * - light, 50 mV, 1 uA: lx_max_v (V)
      - 2.61
      - 2.67
-     - 2.50
+     - 2.51
    * - light: lx_over_ns (ns)
-     - 1.7
+     - 2.2
      - 1.8
-     - 2.8
+     - 2.9
    * - heavy, 100 mV, 20 uA: lx_max_v (V)
-     - 2.65
+     - 2.63
      - 2.69
      - 2.57
    * - heavy: lx_over_ns (ns)
-     - 2.8
+     - 3.0
      - 2.0
-     - 4.4
+     - 4.0
    * - start-up, 1.1 V kick rail: lx_max_v (V)
      - 2.67
-     - 2.71
+     - 2.70
+     - 2.58
+   * - overload, high side held off: lx_max_v (V)
      - 2.59
+     - 2.65
+     - 2.50
+   * - overload: lx_over_ns (ns)
+     - 10.3
+     - 10.3
+     - 10.2
 
-LX thus stands up to 0.76 V above the rating for at most 4.4 ns in a cycle
-of 1 us, the longest at ff_hot and 100 mV, where the channel's drop keeps
-LX above 1.95 V for most of the high-side phase. This is the open part of
-design review case R4.
+LX thus stands up to 0.75 V above the rating for at most 4.0 ns in a cycle
+of 1 us in regulation, the longest at ff_hot and 100 mV, where the
+channel's drop keeps LX above 1.95 V for most of the high-side phase. Below
+the hold-off level the body diode carries the whole phase, and LX stays
+above the rating for about 10 ns a cycle. This is the open part of design
+review case R4.
 
 8. Detector noise
 -----------------
@@ -504,7 +631,7 @@ ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the detector's noise is an estimate from a .noise analysis
 at its operating point in the high-side phase (``benches/zcd_noise.sp``),
 referred to its input and integrated over the bench's band. The CI run of
-section 5 gave 690, 668 and 726 uV rms at tt, ss_cold and ff_hot. It is labelled an
+section 5 gave 689, 659 and 734 uV rms at tt, ss_cold and ff_hot. It is labelled an
 estimate and has no limit.
 
 9. Drawn core
@@ -525,13 +652,13 @@ in the CI run of section 5.
    * - Magic and KLayout DRC, kit rules (antenna and density rules not run)
      - no violation
    * - netgen LVS against the core's schematics
-     - match, 100 devices and 8 ports
+     - match, 101 devices and 8 ports
    * - size
-     - 133.2 x 50.7 um, 6753 um2
+     - 133.2 x 51.6 um, 6879 um2
    * - wiring capacitance (Magic, capacitance only)
-     - 570.1 fF
-   * - light bench on the extracted core, turn-off share
-     - -0.2 to +1.1 % (tt), -21.3 to -12.3 % (ss_cold), -22.4 to +12.6 % (ff_hot)
+     - 579.2 fF
+   * - light bench on the extracted core, turn-off share at the channel
+     - +8.5 to +11.5 % (tt), -4.8 to -3.9 % (ss_cold), -2.6 to -1.9 % (ff_hot)
    * - planted fault, a via2 left out of every NMOS stub
      - caught by LVS
    * - verdict
@@ -643,9 +770,10 @@ bench's transistor deck at 100 mV and 20 uA, and compares the efficiencies
 read by the same window rule.
 
 The table gives the figures of the model bench in the CI run of section 5.
-The current at the gate's turn-off edge compares the two runs directly,
-because the model's VOUT pin current has no capacitive spikes after the
-edge and its hs_off_pct reads the 10 % band's edge.
+The current at the gate's turn-off edge compares the two runs directly.
+In the transistor run at ff_hot the channel goes on conducting after the
+gate's edge, with LX as its source, until the current is near zero (+0.4
+to +0.5 % at the channel), which the model does not draw.
 
 .. list-table::
    :header-rows: 1
@@ -655,33 +783,33 @@ edge and its hs_off_pct reads the 10 % band's edge.
      - ss_cold
      - ff_hot
    * - efficiency, model (%)
-     - 60.20
-     - 60.65
-     - 51.26
+     - 59.99
+     - 61.55
+     - 52.98
    * - efficiency, transistors (%)
-     - 59.69
-     - 61.37
-     - 51.43
+     - 59.44
+     - 61.50
+     - 53.16
    * - difference (points, limit 5)
-     - 0.51
-     - 0.72
-     - 0.17
+     - 0.55
+     - 0.06
+     - 0.18
    * - current at the gate's edge, model (% of peak)
-     - +4.5 to +5.0
-     - -3.3 to -2.8
-     - +14.0 to +14.5
+     - +4.3 to +4.7
+     - -2.7 to -2.2
+     - +12.3 to +12.7
    * - current at the gate's edge, transistors (% of peak)
-     - +6.6 to +7.2
-     - -1.5 to -1.0
-     - +14.6 to +17.2
+     - +5.7 to +8.0
+     - -0.8 to -0.6
+     - +13.8 to +15.1
    * - duty, model and transistors (%)
      - 53.8, 53.8
      - 53.8, 53.8
-     - 69.2, 53.8
+     - 61.5, 53.8
    * - CPU time of the whole bench (s)
-     - 126
-     - 144
-     - 123
+     - 213
+     - 204
+     - 200
 
 A planted circuit fault that draws the high-side switch with 4 of its 16
 fingers moves the model's current at the turn-off edge at 50 mV and 1 uA
@@ -694,16 +822,31 @@ the specification's window, and ``make model_check`` catches it.
 The items below are measured and written down but not closed. None of them
 gates a row of the specification.
 
-* LX passes the 1.95 V rating once a cycle (section 7, design review R4).
+* LX passes the 1.95 V rating once a cycle, and for about 10 ns a cycle
+  while the high side is held off (section 7, design review R4).
 * The efficiency goal of 55 % is missed at ff_hot (section 5), where the
   control current and the faster driver edges cost more.
 * At ff_hot the light bench switches on every clock cycle, because the
-  control takes about 4.5 uA from VOUT there (idle bench, run by hand), so
-  at 50 mV and 1 uA VOUT is set by the power balance.
-* The regulation comparator decides at 3 mV of overdrive in 122 ns at tt
-  and 142 ns at ss and 0 C, past the 100 ns aimed for (design review R6).
-  The ripple rows bound the effect.
+  control takes more current there, so at 50 mV and 1 uA VOUT is set by the
+  power balance.
+* The regulation comparator decides at 3 mV of overdrive past the 100 ns
+  aimed for at most corners and crossings (design review R6). The ripple
+  rows bound the effect.
 * At 35 mV the high-side phase is shorter than the detector's blanking, so
-  the trip can act only after the current has reversed. The transistor run
-  at tt with no load holds VOUT (the stretch row of section 5), and the
-  model at 1 uA holds it at no corner (``doc/model_sweep.rst``).
+  the trip can act only after the current has reversed. The model at 1 uA
+  holds VOUT at no corner (``doc/model_sweep.rst``). The 35 mV bench starts
+  at 1.79 V and reads 11 us, so a converter that delivers nothing would
+  still pass it (design review R20), and its stretch row is printed, not
+  claimed.
+* VDDC dipped to 0.991 V during start-up at ff_hot, 9 mV under the plan's
+  floor of 1.0 V (section 5). No row reads it.
+* The benches that read VOUT and VDDC alone run with a 5 ns step limit and
+  trtol 40. Against a 1 ns run at tt, the recovery bench read VDDC's
+  minimum 23 mV high and the return 8 us early (README, section 8).
+* The return after an overload (110 to 150 us) and the open-pin recovery at
+  tt and ss_cold run outside CI (``doc/modes.rst``).
+* The floor below which the converter no longer climbs back without a kick
+  rail was not searched. The return was shown from 1.1 V.
+* The low side's on-time still waits for the x_hs_on receiver. Its block
+  bench with 20 seeds at ss_cold, and the 20-seed light and heavy runs at
+  ss_cold and ff_hot (design review R23), are not built.

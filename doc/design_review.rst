@@ -9,11 +9,11 @@ The plan was reviewed before design work, and a second review of the plan
 added two cases about the hand-over between the kick rail and VOUT. The table
 below lists each fault with its failing case, severity, fix and the test or
 run that covers it. Cases S1 and S2 come from the second review, R10 to R15
-from the review of the first transistor-level converter, R16 to R19 and R22
-from the review of the corners-and-layout release, and P1 to P3 from the
-review of the plan for the modes and recovery work. The figures of the last
-group come from the CI run named in the README, section 2, unless a row
-names another run.
+from the review of the first transistor-level converter, R16 to R19, R22
+and part of R23 from the review of the corners-and-layout release, and P1
+to P3 from the review of the plan for the modes and recovery work. The
+figures of the last group come from the CI run named in the README,
+section 2, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -63,11 +63,13 @@ names another run.
        the detector's sense source joins LX only once the high side
        conducts. The body diode still conducts for about 0.5 ns before the
        high side takes over. In the CI run of the README, LX peaked at 2.50
-       to 2.71 V over the light, heavy and start-up benches at the three
-       corners, 0.55 to 0.76 V over the devices' 1.95 V rating, once a
-       cycle, and stayed above the rating for at most 4.4 ns a cycle (heavy
-       bench at ff_hot, where the channel's drop at 4.4 mA holds LX above
-       1.95 V). The datasheet states both. This part stays open.
+       to 2.70 V over the light, heavy and start-up benches at the three
+       corners, up to 0.75 V over the devices' 1.95 V rating, once a
+       cycle, and stayed above the rating for at most 4.0 ns a cycle in
+       regulation (heavy bench at ff_hot). Below the overload hold-off the
+       body diode carries the whole phase and LX stays above the rating for
+       about 10.3 ns a cycle (overload bench). The datasheet states both.
+       This part stays open.
      - lx_max_v, lx_min_v and lx_over_ns of the light and heavy benches,
        lx_max_v of the startup bench; pytest cases of lx_over_ns.
    * - R5
@@ -149,8 +151,9 @@ names another run.
        a current through the switch. The reference sink is 4/5 of the sense
        sink, which puts the turn-off near zero at 50 mV. In the CI run of
        the README the detector bench (detector schematic) read trips of
-       1254, 1457 and 1731 uA and delays of 4.11, 3.83 and 3.72 ns at
-       ss_cold, tt and ff_hot.
+       1273, 1460 and 1709 uA and delays of 3.66, 3.37 and 3.07 ns at
+       ss_cold, tt and ff_hot, the delay now read from the ramp's own
+       current (R22).
      - detector bench at every corner with the rows zcd_trip, zcd_trip_mv
        and zcd_delay of the project's own; hs_off rows.
    * - R11
@@ -162,19 +165,19 @@ names another run.
        on its own gate, so they conduct exactly while it does. The park
        switch has a high-threshold inverter, so it opens before they close
        and closes after they open. The light bench prints duty_pct.
-     - hs_off rows read at the VOUT pin; duty_pct of the light bench (73,
-       55 and 100 % at tt, ss_cold and ff_hot in the CI run of the README).
-       At ff_hot the control takes 4.5 uA from VOUT (idle bench, by hand),
-       so at 50 mV and 1 uA the converter switches on every cycle and VOUT
-       is set by the power balance (1.772 V). That part stays open.
+     - hs_off rows, now read at the channel (R22); duty_pct of the light
+       bench (64, 64 and 100 % at tt, ss_cold and ff_hot in the CI run of
+       the README). At ff_hot the converter still switches on every cycle
+       at 50 mV and 1 uA, and the power balance sets VOUT (1.777 V). That
+       part stays open.
    * - R12
      - hs_off_pct read the inductor current at the main gate's edge, so a
        path that kept conducting after it was missed.
      - high
-     - The share is read where the current at the IP's VOUT pin, through a
-       0 V source in the testbench, last exceeds 10 % of the cycle's peak.
-     - hs_off rows; pytest cases with a reverse tail, a forward tail after
-       an early gate edge and clean edges.
+     - The share was read where the current at the IP's VOUT pin last
+       exceeded 10 % of the cycle's peak, and is now read at the switch's
+       channel (R22).
+     - hs_off rows; pytest cases of the channel figure.
    * - R13
      - hs_off_light spread over -32.8 to +18.5 % over 20 seeds, ten times
        what the input pair gives, with the sinks, the reference stack and
@@ -184,7 +187,7 @@ names another run.
        bias current (612 to 1589 uA) when the offset was a sink current
        through switch slices. The offset is now a density ratio, which the
        sink current does not set. In the CI run of the README the 20 seeds
-       read 1293 to 1687 uA.
+       read 1172 to 1613 uA.
      - zcd_trip_mismatch (20 seeds of the detector bench);
        hs_off_light_mismatch and hs_off_heavy_mismatch.
    * - R14
@@ -195,11 +198,10 @@ names another run.
        start-up ends at 45 us and the detector bench is shorter. The light
        and heavy benches keep a 1 ns step limit and the default truncation
        tolerance, because a looser one moved the turn-off share by up to 16
-       points. The hold-up, start-up, function and sustain benches, which
-       read VOUT alone, take a 2 ns limit and a trtol of 14, which halved
-       their run time and moved their figures by 2.1 mV or less. With the
-       model, the flow and every planted fault in, CI took 141.8
-       CPU-minutes and 23.2 minutes on 8 cores (commit 53d5231).
+       points. The benches that read VOUT and VDDC alone take a 5 ns limit
+       and a trtol of 40. With the model, the flow, every planted fault and
+       the modes and recovery benches in, CI took 142.9 CPU-minutes and
+       22.9 minutes on 8 cores (commit 47a58b4).
      - CI's wall and CPU time in the README; the trials of step and
        tolerance in its section 8.
    * - R15
@@ -272,6 +274,17 @@ names another run.
        detector bench reads its delay from the ramp's own current.
      - hs_off rows; pytest cases with a control spike after the edge, a
        diode-ended phase and a held-off gate over a conducting channel.
+   * - R23
+     - The low side waits for the x_hs_on receiver, whose nanoamp sink and
+       pull-up delayed it at ss_cold with mismatch. The same delay cut one
+       heavy phase at ff_hot to a quarter of its peak, with a turn-off at
+       -44 % (CI run of commit 56b17d4).
+     - high
+     - The receiver's line sink is 400 nA and its pull-up 100 nA, both only
+       while the line is high. The block bench of the clock receivers with
+       20 seeds at ss_cold and the 20-seed light and heavy runs at ss_cold
+       and ff_hot are not built yet.
+     - hs_off_heavy row at ff_hot; hs_off mismatch rows at tt.
    * - P1
      - A kick-present test against VDDC reads its own drop once the kick
        hold conducts, and an open pin charged by leakage reads present.

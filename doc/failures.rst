@@ -280,3 +280,40 @@ A VOUT that never returned to 1.74 V raised an error in the recovery time,
 which stopped the whole measurement, so the planted selector fault showed
 as a crash rather than as a failed row. The recovery time now prints as a
 failed figure beside the others, and the VDDC row is still judged.
+
+27. A late low side cut the peak to a quarter
+---------------------------------------------
+
+In the heavy bench at ff_hot of the CI run of commit 56b17d4, one phase that
+followed a phase in the previous period peaked at 1.18 mA instead of
+4.4 mA, and its high side turned off at -44 % of that peak. The low side
+waits for the x_hs_on receiver, whose 100 nA line sink and 20 nA pull-up
+took about 0.4 us more than the 0.45 us between the phases, so the low side
+started 0.38 us late. The detector's offset is set for a full peak and
+tripped after the smaller current had reversed. The sink is now 400 nA and
+the pull-up 100 nA, both conducting only while the line is high, and the
+same run read +0.4 to +0.5 % (commit 47a58b4).
+
+28. An xhigh_po divider resistor left its range in the operating point
+----------------------------------------------------------------------
+
+One mismatch seed of the heavy bench at tt (seed 17) stopped with an error
+from the body of a divider resistor while ngspice searched the operating
+point, which voided the run. The benches that start in regulation now
+start the divider's taps at their share of VOUT.
+
+29. A parameter deck left the burst latch at its balance point
+--------------------------------------------------------------
+
+The regulation parameter deck of the model holds the clock low, so the burst
+latch keeps what the operating point gives it. At ff_hot that was its
+balance point, where it drew 44 uA from VOUT and turned the stop assertion
+charge negative, so the model bench failed. The deck now starts the latch
+cleared, and the charge read 0.58 pC.
+
+30. A parameter deck read the control current inside the start's settling
+-------------------------------------------------------------------------
+
+The control parameter deck read its second microsecond, which at ff_hot
+still held the start's settling (-1.0 uA, against 4.5 uA after it), so the
+model bench failed. The deck now reads its fourth microsecond.

@@ -36,64 +36,79 @@ about 1.38 V, and from VOUT after that.
 
 ## 2. Results
 
-The table below gives every row of the specification and the detector rows
-of the project's own, from the CI run of commit a56a748 (`.ci/run` on a
-clean clone with an empty HOME, made on 2026-12-21), which runs `signoff
+The table below gives every row of the specification and the rows of the
+project's own, marked "own", from the CI run of commit 47a58b4 (`.ci/run` on
+a clean clone with an empty HOME, made on 2026-12-21), which runs `signoff
 run` on `signoff/kazbo.toml` and `signoff/kazbo_core.toml`. The datasheet,
 `doc/datasheet.rst`, gives the same figures with the curves. Every converter
 row simulates the core (detector, set-reset gate and high-side driver)
 extracted from its layout, capacitance only. The other blocks, and the
-detector in its own bench, are schematics with junction areas and
-estimated wire loads. signoff's row lines call every figure of
-`kazbo.toml` "on the schematic", because that configuration is of kind
-models; the netlist that it simulated holds the extracted core. The
+detector and the comparator in their own benches, are schematics with
+junction areas and estimated wire loads. signoff's row lines call every
+figure of `kazbo.toml` "on the schematic", because that configuration is of
+kind models; the netlist that it simulated holds the extracted core. The
 corners are tt (1.8 V kick rail, 27 C), ss_cold (ss, 1.1 V, 0 C, resistors
 and capacitors high) and ff_hot (ff, 1.95 V, 70 C, low). A range gives the
 least and greatest value that the bench printed. The mismatch rows are 20
-fixed seeds at tt.
+fixed seeds at tt. The turn-off current is read at the high-side switch's
+channel (section 7).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| VOUT mean, 50 mV, 1 uA | 1.74 to 1.86 V | 1.790 | 1.791 | 1.772 | met |
-| VOUT mean, 100 mV, 20 uA | 1.74 to 1.86 V | 1.771 | 1.774 | 1.770 | met |
-| ripple, 50 mV, 1 uA, mV | at most 100 | 24.8 | 22.3 | 17.9 | met |
-| ripple, 100 mV, 20 uA, mV | at most 100 | 67.1 | 46.0 | 68.6 | met |
-| turn-off current, 50 mV, % | -30 to +40 | -0.2 to +1.1 | -21.3 to -12.3 | -22.4 to +12.6 | met |
-| turn-off current, 100 mV, % | -30 to +40 | +6.4 to +7.1 | -1.6 to -1.1 | +11.4 to +15.9 | met |
-| turn-off current, 50 mV, 20 seeds, % | -30 to +40 | -25.0 to +7.8 | - | - | met |
-| turn-off current, 100 mV, 20 seeds, % | -30 to +40 | +2.0 to +16.8 | - | - | met |
-| start-up from a 1.1 V kick rail, us | at most 100 | 31.8 | 34.8 | 29.8 | met |
-| VOUT minimum after the kick rail goes | at least 1.70 V | 1.782 | 1.782 | 1.783 | met |
-| control current, switching off, uA | at most 4 | 1.69 | - | - | met |
-| efficiency, 100 mV, 20 uA, % | at least 40 | 59.7 | 61.4 | 51.4 | met |
-| stretch: efficiency, 100 mV, 20 uA, % | at least 55 | 59.7 | 61.4 | 51.4 | missed at ff_hot (stretch) |
+| VOUT mean, 50 mV, 1 uA | 1.74 to 1.86 V | 1.790 | 1.789 | 1.777 | met |
+| VOUT mean, 100 mV, 20 uA | 1.74 to 1.86 V | 1.767 | 1.774 | 1.770 | met |
+| ripple, 50 mV, 1 uA, mV | at most 100 | 16.2 | 25.5 | 23.3 | met |
+| ripple, 100 mV, 20 uA, mV | at most 100 | 51.7 | 45.7 | 65.2 | met |
+| turn-off current, 50 mV, % | -30 to +40 | +8.5 to +11.5 | -4.8 to -3.9 | -2.6 to -1.9 | met |
+| turn-off current, 100 mV, % | -30 to +40 | +5.8 to +8.1 | -0.7 to -0.5 | +0.4 to +0.5 | met |
+| turn-off current, 50 mV, 20 seeds, % | -30 to +40 | -0.5 to +12.9 | - | - | met |
+| turn-off current, 100 mV, 20 seeds, % | -30 to +40 | +0.3 to +8.3 | - | - | met |
+| start-up from a 1.1 V kick rail, us | at most 100 | 33.8 | 36.8 | 32.8 | met |
+| VOUT minimum after the kick rail goes, V | at least 1.70 | 1.782 | 1.783 | 1.784 | met |
+| control current, switching off, uA | at most 4 | 1.78 | - | - | met |
+| efficiency, 100 mV, 20 uA, % | at least 40 | 59.4 | 61.5 | 53.2 | met |
+| stretch: efficiency, 100 mV, 20 uA, % | at least 55 | 59.4 | 61.5 | 53.2 | missed at ff_hot (stretch) |
 | VOUT mean, 75 mV, 10 uA, tt alone | 1.74 to 1.86 V | 1.781 | - | - | met |
-| VOUT mean, 75 mV, 10 uA | 1.74 to 1.86 V | 1.781 | 1.784 | 1.777 | met |
+| VOUT mean, 75 mV, 10 uA | 1.74 to 1.86 V | 1.781 | 1.783 | 1.777 | met |
 | bias settling after a rail ramp, us | at most 20 | 0.00 to 2.12 | 0.00 to 3.88 | 0.00 to 1.57 | met |
-| stretch: VOUT minimum at 35 mV, no load | at least 1.70 V | 1.764 | - | - | met (stretch) |
-| detector input noise, .noise estimate, uV rms | none (stretch) | 690 | 668 | 726 | estimate |
-| model against transistors, efficiency, points | at most 5 | 0.51 | 0.72 | 0.17 | met (model and extracted core) |
+| stretch: VOUT minimum at 35 mV, no load | at least 1.70 V | 1.772 | - | - | met (stretch); the bench cannot fail (design review R20) |
+| detector input noise, .noise estimate, uV rms | none (stretch) | 689 | 659 | 734 | estimate |
+| model against transistors, efficiency, points | at most 5 | 0.55 | 0.06 | 0.18 | met (model and extracted core) |
 | phase logic, self-checking bench failures | 0 | 0 | - | - | met (Icarus) |
 | phase logic, outputs unknown after reset | 0 | 0 | - | - | met (Icarus) |
 | phase logic, worst setup slack, slow corner, 5 % derate, ns | at least 0 | 0.111 | - | - | met (routed, sky130hd) |
 | phase logic, worst hold slack, fast corner, 5 % derate, ns | at least 0 | 996.88 | - | - | met (routed, sky130hd) |
 | phase logic, detailed-route violations | 0 | 0 | - | - | met |
-| own: detector trip, uA | 1000 to 2100 | 1457 | 1254 | 1731 | met |
-| own: LX - VOUT at the trip, mV | 40 to 85 | 58.6 | 54.6 | 64.1 | met |
-| own: detector delay, ns | 2 to 7 | 3.83 | 4.11 | 3.72 | met |
-| own: detector trip, 20 seeds, uA | 1000 to 2100 | 1293 to 1687 | - | - | met |
-| drawn core: turn-off current, 50 mV, extracted, % | -30 to +40 | -0.2 to +1.1 | -21.3 to -12.3 | -22.4 to +12.6 | met |
+| own: detector trip, uA | 1000 to 2100 | 1460 | 1273 | 1709 | met |
+| own: LX - VOUT at the trip, mV | 40 to 85 | 58.7 | 55.4 | 63.4 | met |
+| own: detector delay, ns | 2 to 7 | 3.37 | 3.66 | 3.07 | met |
+| own: detector trip, 20 seeds, uA | 1000 to 2100 | 1172 to 1613 | - | - | met |
+| own: return to 1.74 V after a droop to 1.1 V, no kick rail, us | at most 100 | 54.8 | 56.8 | 58.8 | met |
+| own: VDDC minimum in that droop, V | at least 1.0 | 1.062 | 1.073 | 1.069 | met |
+| own: the same return with the kick pin open, us | at most 100 | - | - | 58.8 | met |
+| own: VDDC minimum with the kick pin open, V | at least 1.0 | - | - | 1.062 | met |
+| own: VDDC minimum, TEG paused with a kick rail, V | at least 1.0 | 1.134 | 1.056 | 1.109 | met |
+| own: high side held off below, V | 1.60 to 1.70 | 1.646 | 1.646 | 1.646 | met |
+| own: high side allowed again above, V | 1.60 to 1.70 | 1.673 | 1.673 | 1.673 | met |
+| own: turn-off current, overload at 50 mV down to 1.1 V, % | -30 to +40 | -3.3 to +8.0 | -21.5 to -0.8 | -2.5 to +11.8 | met |
+| own: lowest VOUT of the overload run, V | at most 1.15 | 1.100 | 1.100 | 1.100 | met |
+| own: VDDC minimum in the overload run, V | at least 1.0 | 1.071 | 1.076 | 1.068 | met |
+| drawn core: turn-off current, 50 mV, extracted, % | -30 to +40 | +8.5 to +11.5 | -4.8 to -3.9 | -2.6 to -1.9 | met |
 
 The same run printed, beside the rows, a light-load duty (duty_pct, the
-share of clock cycles with a high-side phase) of 73, 55 and 100 % at tt,
-ss_cold and ff_hot. At ff_hot the control takes more current (4.5 uA from
-VOUT in the idle bench, run by hand, against 1.7 uA at tt), so at 50 mV and
-1 uA the converter switches on every cycle and the power balance sets VOUT.
-LX peaked at 2.50 to 2.71 V over the light, heavy and start-up benches,
-above the 1.95 V rating of the 1.8 V devices (design review R4), and
-stayed above that rating for at most 4.4 ns a cycle (lx_over_ns, heavy
-bench at ff_hot). The control rail stayed at or above 1.000 V during
-start-up and 1.683 V in the function bench.
+share of clock cycles with a phase) of 64, 64 and 100 % at tt, ss_cold and
+ff_hot, and no phase whose gate stayed off in the light and heavy
+benches. The overload bench counted 47, 47 and 49 phases whose gate the
+hold-off kept off. LX peaked at 2.50 to 2.70 V over the light, heavy and
+start-up benches, above the 1.95 V rating of the 1.8 V devices (design
+review R4), and stayed above that rating for at most 4.0 ns a cycle in
+regulation (heavy bench at ff_hot) and 10.3 ns a cycle while the high side
+was held off (overload bench). The control rail stayed at or above
+1.000 V during start-up at tt and ss_cold, dipped to 0.991 V at ff_hot, and
+stayed at or above 1.703 V in the function bench. The overload's return
+to 1.74 V and the open-pin recovery at tt and ss_cold ran outside CI and
+are in `doc/modes.rst`, and the converter at the corner crossings in
+`doc/crossings.rst`.
 
 The function bench at tt in the CI run of commit 97b1888, from 4 to 14 us,
 before it took a 2 ns step, is drawn below:
@@ -232,7 +247,7 @@ builds before `signoff run`, and `make layout_png` redraws its picture in
 | Folder     | Contents                                                                       |
 |------------|--------------------------------------------------------------------------------|
 | `ip/`      | one hand-written SPICE subcircuit for each block, and kazbo_top                |
-| `benches/` | ngspice decks, the shared testbench parts and start states, the sizer's sweeps, the crossing configuration, the reference one-shot |
+| `benches/` | ngspice decks, the shared testbench parts and start states, the sizer's sweeps, the crossing configuration and that of the runs too long for CI, the reference one-shot |
 | `kazbo/`   | measurement of the converter waveforms, the plot, the sizer and its tables     |
 | `tests/`   | pytest cases on synthetic waveforms and tables, inputs in `tests/cases/`, planted faults in `tests/faults/`, the logic's benches in `tests/logic/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list                 |
@@ -240,7 +255,7 @@ builds before `signoff run`, and `make layout_png` redraws its picture in
 | `model/`   | real-number model, its parameter decks and the sweep configuration             |
 | `rtl/`     | the phase logic in SystemVerilog                                               |
 | `flow/`    | the stock OpenROAD flow script for the phase logic, its settings and constraints |
-| `doc/`     | datasheet, design review table, design failures, corner crossings, model, plots |
+| `doc/`     | datasheet, design review table, design failures, corner crossings, modes and recovery, model, plots |
 
 ## 6. Operation
 
@@ -418,23 +433,20 @@ last a few nanoseconds. The rows of that bench still hold at 1 ns (62.8 us
 against 100 us, 1.039 V against 1.0 V), and the recovery and VDDC rows are
 read with that bias in mind.
 
-The CI run of section 2 took 20.7 minutes of wall time on the 8 cores of
-this machine and 133.9 CPU-minutes (7,961 s of user and 70 s of system
-time, from `/usr/bin/time -v` around `.ci/run`). Summed over their runs,
-while they shared the cores, the heavy bench took 45.2 minutes, the light
-bench 42.7, hold-up 16.4, start-up 7.1, the model bench 6.6, function 2.6,
-the flow 2.0, the detector bench 1.9 and everything else 2.3, and the
-drawn core's light runs, the planted faults, the tests, the tables and the
-layout the rest. Every row and check passed in that run except one planted
-fault, hs_switch_fingers: its check failed as it should, but its message
-came out ahead of its figures, so signoff did not see the words that it
-looks for, and the run ended SIGNOFF FAIL. The check now prints its figures
-first (commit 10207bc). The CI run of commit 53d5231, on a clean clone with
-an empty HOME, printed the same figures for every row, ended SIGNOFF PASS
-for both configurations and exited 0. It took 23.2 minutes of wall time and
-141.8 CPU-minutes (8,435 s of user and 71 s of system time). On a 2-core
-machine that CPU time would take about 71 minutes, inside CI's 120, but
-this was not measured.
+The CI run of section 2 took 22.9 minutes of wall time on the 8 cores of
+this machine and 142.9 CPU-minutes (8,502 s of user and 72 s of system
+time, from `/usr/bin/time -v` around `.ci/run`), with every bench of the
+modes and recovery work in it, and ended SIGNOFF PASS for both
+configurations. An earlier run of the same benches (commit ffe5caf), on the
+idle machine, took 146.1 CPU-minutes with the model bench stopping early at
+ff_hot, and one (commit 56b17d4) that shared the machine with the corner
+crossings took 158.0. The new benches were paid for by the 5 ns step limit
+and trtol 40 of the benches that read VOUT and VDDC alone, which took the
+hold-up bench from about 290 to 140 CPU-seconds a corner, by ending the
+interrupt bench at 40 us, and by keeping the overload's return outside
+CI. The budget of 150 CPU-minutes therefore holds with about 5 % to spare.
+On a 2-core machine the same CPU time would take about 72 minutes, inside
+CI's 120, but this was not measured.
 
 ## 9. Layout
 
@@ -455,8 +467,9 @@ centroids of the two sense units and the four reference units coincide. The
 dummies have every terminal on VOUT, so LVS drops them. Every unit has the
 same stubs to the same tracks, and the sense and reference slices sit at
 the two ends of the row. The backstop MIM capacitor (5 x 5 um) sits at the
-end of the set-reset gate's NMOS row, and the detector's 18 um sink
-resistor in the detector's NMOS row. The trip path (blanking, trip, done
+end of the set-reset gate's NMOS row, and the detector's sink resistor,
+two 65 um halves of res_high_po folded in one area and joined on li, in
+the detector's NMOS row. The trip path (blanking, trip, done
 latch, high side on) and the detector's gain stages stand next to the
 spines. The blanking stages must stay beside the trip NAND, because their
 long stages drive blank. On an earlier placement that left 28 fF on blank
@@ -476,9 +489,9 @@ The table gives the checks of `signoff/kazbo_core.toml` in the same CI run.
 | Magic DRC, full rules | no error |
 | KLayout DRC, kit deck | no error |
 | netgen LVS against ip/kazbo_core.spice | match |
-| size | 133.2 x 50.7 um, 6753 um2 |
-| wiring capacitance (Magic, capacitance only) | 570.1 fF |
+| size | 133.2 x 51.6 um, 6879 um2 |
+| wiring capacitance (Magic, capacitance only) | 579.2 fF |
 | planted fault (a via2 left out of every NMOS stub) | caught by LVS |
-| light bench on the extracted core, turn-off share | -0.2 to +1.1 % (tt), -21.3 to -12.3 % (ss_cold), -22.4 to +12.6 % (ff_hot) |
+| light bench on the extracted core, turn-off share at the channel | +8.5 to +11.5 % (tt), -4.8 to -3.9 % (ss_cold), -2.6 to -1.9 % (ff_hot) |
 
 ![layout of kazbo_core](doc/kazbo_core_layout.png)
