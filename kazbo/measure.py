@@ -30,6 +30,8 @@ CHANNEL_SHARE      = 0.02
 # nanoseconds only.
 LOW_SIDE_MIN_S     = 100e-9
 PEAK_SEARCH_S      = 50e-9
+
+# zero of the inductor current after a turn-on
 LOOK_AHEAD_S       = 100e-9
 
 # benches/record.spice adds the sense slice's current by the slice's device
