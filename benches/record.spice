@@ -4,6 +4,10 @@
 * Each converter deck gives its own .tran line and includes this file last.
 .save v(vout) v(lx) i(lind) v(xdut.hs_gate) v(teg) i(vload) v(xdut.vddc) i(vpin)
 
+* kick pin and the selector's kick hold gate, low while the kick side
+* carries the control
+.save v(vkick) v(xdut.xsel.gate_kick)
+
 * Channel current of the high-side switch and of the detector's sense slice,
 * positive from LX to VOUT. The slice is device X83 of the extracted core,
 * which kazbo.measure checks against the netlist of the run.
@@ -20,9 +24,11 @@ let vteg = v(teg)
 let iload = i(vload)
 let vddc = v(xdut.vddc)
 let ipin = i(vpin)
+let vkick = v(vkick)
+let gkick = v(xdut.xsel.gate_kick)
 let isw = @m.xdut.xhs.xsw.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.x83.msky130_fd_pr__pfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata wave.txt vout lx il hsg vteg iload vddc ipin isw
+wrdata wave.txt vout lx il hsg vteg iload vddc ipin isw vkick gkick
 .endc

@@ -49,22 +49,35 @@ START_OPEN_S       = 50e-9
 START_CLOSE_S      = 240e-9
 START_PIN_A        = 30e-6
 
+# The selector's kick hold is on while its gate is below this share of VDDC
+# and off above the upper one. Below the lower VDDC level its logic has no
+# defined state and is not read.
+KICK_ON_SHARE      = 0.3
+KICK_OFF_SHARE     = 0.7
+SELECTOR_VDDC_V    = 0.6
+
+# VOUT above the power-on detector's rising level at every corner
+HANDOVER_V         = 1.40
+
 BENCH_FIGURES = {
     "light":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "diode_phases", "duty_pct", "lx_max_v", "lx_min_v",
                  "lx_over_ns"],
     "heavy":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "diode_phases", "efficiency_pct", "lx_max_v",
                  "lx_min_v", "lx_over_ns"],
     "function": ["vout_mean_v", "vddc_min_v"],
-    "startup":  ["startup_us", "vddc_min_v", "lx_max_v", "lx_min_v"],
-    "holdup":   ["vout_min_v", "vddc_min_v"],
+    "startup":  ["startup_us", "vddc_min_v", "lx_max_v", "lx_min_v", "lx_over_ns", "swaps"],
+    "holdup":   ["vout_min_v", "vddc_min_v", "swaps"],
     "idle":     ["control_ua"],
     "sustain":  ["vout_min_v"],
-    "interrupt": ["vout_min_v", "vddc_min_v"],
-    "recover":  ["vout_min_v", "vddc_min_v", "recovery_us"],
-    "overload": ["vout_min_v", "vddc_min_v", "hs_off_pct", "diode_phases", "lx_max_v", "lx_over_ns"],
+    "interrupt": ["vout_min_v", "vddc_min_v", "swaps", "vout_end_v"],
+    "recover":  ["vout_min_v", "vddc_min_v", "recovery_us", "swaps"],
+    "overload": ["vout_min_v", "vddc_min_v", "hs_off_pct", "diode_phases", "lx_max_v", "lx_over_ns", "swaps"],
+    "kick_lost": ["vout_min_v", "vddc_min_v", "swaps", "vout_end_v"],
     "oneshot":  ["zero_ns", "zero_mean_ns"],
 }
-STEADY_BENCHES = ["light", "heavy", "function", "holdup", "sustain", "interrupt", "recover", "overload"]
+STEADY_BENCHES = ["light", "heavy", "function", "holdup", "sustain", "interrupt", "recover", "overload",
+                  "kick_lost"]
+
 
 
 class MeasureError(Exception):
@@ -309,6 +322,51 @@ def control_ua(time, ivout):
 
 
 # ------------------------------------------------------------------------------
+# Selector state
+# ------------------------------------------------------------------------------
+def selector_states(gkick, vddc):
+    # 1 where the kick side carries the control, 0 where VOUT does, and -1
+    # before the first defined state. Between the two shares the last state
+    # holds.
+    states = np.full(len(gkick), -1)
+    state = -1
+    for index, (gate, rail) in enumerate(zip(gkick, vddc)):
+        if rail >= SELECTOR_VDDC_V:
+            if gate < KICK_ON_SHARE * rail:
+                state = 1
+            elif gate > KICK_OFF_SHARE * rail:
+                state = 0
+        states[index] = state
+    return states
+
+
+def selector_swaps(gkick, vddc):
+    states = selector_states(gkick, vddc)
+    defined = states[states >= 0]
+    steps = np.diff(defined)
+    return int(np.sum(steps > 0)), int(np.sum(steps < 0))
+
+
+def kick_carries(time, gkick, vddc, instant):
+    states = selector_states(gkick, vddc)
+    index = int(np.searchsorted(time, instant, side="right")) - 1
+    if index < 0 or states[index] < 0:
+        raise MeasureError(f"the selector has no defined state at {1e6 * instant:.6g} us")
+    return bool(states[index] == 1)
+
+
+def vout_end_v(time, vout, vkick, gkick, vddc):
+    # VOUT at the end of a run whose control must be back on VOUT, with VOUT
+    # above the kick pin or past the hand-over level
+    if kick_carries(time, gkick, vddc, time[-1]):
+        raise NotReached(f"the kick side still carries the control at the end, {1e6 * time[-1]:.6g} us")
+    if vout[-1] <= vkick[-1] and vout[-1] < HANDOVER_V:
+        raise NotReached(f"vout ends at {vout[-1]:.6g} V, below the kick pin at {vkick[-1]:.6g} V "
+                         f"and below the hand-over level, {HANDOVER_V} V")
+    return float(vout[-1])
+
+
+# ------------------------------------------------------------------------------
 # High-side phases and turn-off
 # ------------------------------------------------------------------------------
 def turn_offs(time, hsg, vout):
@@ -500,6 +558,8 @@ FIGURE_COLUMNS = {
     "duty_pct":       ["lx", "vout", "il", "isw"],
     "efficiency_pct": ["vteg", "il", "vout", "iload", "hsg"],
     "control_ua":     ["ivout"],
+    "swaps":          ["gkick", "vddc"],
+    "vout_end_v":     ["vout", "vkick", "gkick", "vddc"],
     "zero_ns":        ["hsg", "vout", "il"],
     "zero_mean_ns":   ["hsg", "vout", "il"],
 }
@@ -542,6 +602,15 @@ def figure(name, wave, part, start, stop, period, cout, release):
                                start, stop, period, cout)]
     if name == "control_ua":
         return [control_ua(part["time"], part["ivout"])]
+    if name == "swaps":
+        # The larger count of the two ways
+        return [max(selector_swaps(wave["gkick"], wave["vddc"]))]
+    if name == "vout_end_v":
+        try:
+            return [vout_end_v(full, wave["vout"], wave["vkick"], wave["gkick"], wave["vddc"])]
+        except NotReached as error:
+            print(f"kazbo.measure: vout_end_v: {error}", file=sys.stderr)
+            return [None]
     if name == "zero_ns":
         spans = zero_spans_ns(full, wave["hsg"], wave["vout"], wave["il"], start, stop)
         return [float(np.min(spans)), float(np.max(spans))]
@@ -550,7 +619,7 @@ def figure(name, wave, part, start, stop, period, cout, release):
     raise MeasureError(f"unknown figure {name}")
 
 
-def measure(bench, wave, start=None, stop=None, period=PERIOD_S, cout=COUT_F, release=None):
+def measure(bench, wave, start=None, stop=None, period=PERIOD_S, cout=COUT_F, release=None, removal=None):
     names = BENCH_FIGURES[bench]
     columns = {column for name in names for column in FIGURE_COLUMNS[name]}
     if bench in STEADY_BENCHES:
@@ -558,6 +627,10 @@ def measure(bench, wave, start=None, stop=None, period=PERIOD_S, cout=COUT_F, re
     require(wave, sorted(columns), f"bench {bench}")
     if bench in STEADY_BENCHES:
         start_check(wave["time"], wave["vout"], wave["ipin"])
+    if removal is not None and not kick_carries(wave["time"], wave["gkick"], wave["vddc"], removal):
+        raise MeasureError(f"the kick side does not carry the control when the kick rail goes, "
+                           f"{1e6 * removal:.6g} us, so the run shows no loss of the kick rail")
+
     start, stop = resolve_window(wave["time"], start, stop)
     part = window(wave, start, stop)
     return [(name, value) for name in names
@@ -576,6 +649,7 @@ def main(arguments=None):
     parser.add_argument("--period", type=float, default=PERIOD_S)
     parser.add_argument("--cout", type=float, default=COUT_F)
     parser.add_argument("--release", type=float)
+    parser.add_argument("--removal", type=float)
     parser.add_argument("--netlist")
     options = parser.parse_args(arguments)
 
@@ -586,8 +660,10 @@ def main(arguments=None):
             check_slice_probe(options.netlist)
         if not (0 < options.period < np.inf and 0 < options.cout < np.inf):
             raise MeasureError("period and cout must be positive and finite")
-        results = measure(options.bench, read_waveform(options.file),
-                          options.start, options.stop, options.period, options.cout, options.release)
+        if options.bench == "kick_lost" and options.removal is None:
+            raise MeasureError("the kick-lost bench needs the time the kick rail starts to go (--removal)")
+        results = measure(options.bench, read_waveform(options.file), options.start, options.stop,
+                          options.period, options.cout, options.release, options.removal)
     except MeasureError as error:
         print(f"kazbo.measure: {options.bench}: {error}", file=sys.stderr)
         return 1

@@ -593,6 +593,7 @@ def test_false_start_fails_the_bench(tmp_path, bench):
     # not read it.
     wave = measure.read_waveform(CASES / "false_start.dat")
     wave["isw"] = np.zeros_like(wave["time"])
+    wave["gkick"] = np.full_like(wave["time"], 1.8)
     result = run("kazbo.measure", bench, write_wave(tmp_path / "false_start.dat", wave), "--netlist", NETLIST)
     assert_fails(result, "false start", "on average from 50 to 240 ns")
     current = float(re.search(r"carries (\S+) uA", result.stderr).group(1))
@@ -840,6 +841,7 @@ def test_startup_bench_ignores_the_window(tmp_path):
         "vout": ramp(time, STARTUP_CORNERS),
         "vddc": ramp(time, [(0, 0.0), (5 * US, 1.05), (100 * US, 1.05)]),
         "lx":   ramp(time, lx_corners),
+        "gkick": ramp(time, [(0, 0.0), (30 * US, 0.0), (30.1 * US, 1.05), (100 * US, 1.05)]),
     }
     path = write_wave(tmp_path / "startup.dat", wave)
     assert printed(run("kazbo.measure", "startup", path, "--from", 60e-6)) == [
@@ -847,14 +849,17 @@ def test_startup_bench_ignores_the_window(tmp_path):
         ("vddc_min_v", pytest.approx(1.05, abs=1e-5)),
         ("lx_max_v",   pytest.approx(0.1, abs=1e-5)),
         ("lx_min_v",   pytest.approx(-0.3, abs=1e-5)),
+        ("lx_over_ns", pytest.approx(0.0, abs=1e-9)),
+        ("swaps",      1),
     ]
 
 
 def recover_wave():
     vddc_corners = [(0, 1.78), (2 * US, 1.78), (5 * US, 1.04), (6 * US, 1.09), (60 * US, 1.78)]
     time = uneven_grid(0, 60 * US, 900, [corner[0] for corner in RELEASE_CORNERS + vddc_corners])
-    return {"time": time, "vout": ramp(time, RELEASE_CORNERS), "vddc": ramp(time, vddc_corners),
-            "ipin": np.zeros_like(time)}
+    vddc = ramp(time, vddc_corners)
+    return {"time": time, "vout": ramp(time, RELEASE_CORNERS), "vddc": vddc, "ipin": np.zeros_like(time),
+            "gkick": vddc.copy()}
 
 
 def test_recover_bench_reads_the_whole_run(tmp_path):
@@ -863,6 +868,7 @@ def test_recover_bench_reads_the_whole_run(tmp_path):
         ("vout_min_v",  pytest.approx(1.10, abs=1e-6)),
         ("vddc_min_v",  pytest.approx(1.04, abs=1e-6)),
         ("recovery_us", pytest.approx(1.0 + 30.0 * 0.62 / 0.64, abs=1e-4)),
+        ("swaps",       0),
     ]
 
 
@@ -883,7 +889,7 @@ def test_recover_bench_without_return_prints_a_failed_figure(tmp_path):
     path = write_wave(tmp_path / "recover.dat", wave)
     result = run("kazbo.measure", "recover", path, "--release", 5e-6)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["vout_min_v = 1.1", "vddc_min_v = 1.04", "recovery_us = failed"]
+    assert result.stdout.splitlines() == ["vout_min_v = 1.1", "vddc_min_v = 1.04", "recovery_us = failed", "swaps = 0"]
     assert "never reaches 1.74 V after 5 us" in result.stderr
 
 
@@ -936,7 +942,7 @@ def test_window_outside_data_fails(tmp_path, arguments, words):
 def test_missing_figure_fails(tmp_path):
     time = uneven_grid(0, 20 * US, 300)
     wave = {"time": time, "vout": np.full_like(time, 1.5), "vddc": np.full_like(time, 1.1),
-            "lx": np.zeros_like(time)}
+            "lx": np.zeros_like(time), "gkick": np.full_like(time, 1.1)}
     assert_fails(run("kazbo.measure", "startup", write_wave(tmp_path / "low.dat", wave)),
                  "never reaches 1.74")
 
@@ -1024,3 +1030,72 @@ def test_lx_over_rating_counts_a_stay_open_at_either_end():
 def test_lx_under_rating_is_zero():
     time, lx = lx_pulses([4 * NS], peak=1.9)
     assert measure.lx_over_ns(time, lx) == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Selector moves and the kick-lost bench
+# ------------------------------------------------------------------------------
+def kick_lost_wave(give_back=16 * US, toggles=0, end_vout=1.45):
+    # Regulation, a droop to 1.24 V from 5 us, the kick side carrying from
+    # 6 us, the rail ramping down from 14 us and the control back on VOUT
+    vout_corners = [(0, 1.79), (5 * US, 1.79), (12 * US, 1.24), (40 * US, end_vout)]
+    vddc_corners = [(0, 1.79), (5 * US, 1.79), (6 * US, 1.3), (14 * US, 1.75), (16 * US, 1.25),
+                    (40 * US, end_vout)]
+    time = uneven_grid(0, 40 * US, 1500, [corner[0] for corner in vout_corners + vddc_corners])
+    vddc = ramp(time, vddc_corners)
+    on_kick = (time > 6 * US) & (time < give_back)
+    for number in range(toggles):
+        begin = give_back + (2 * number + 1) * US
+        on_kick |= (time > begin) & (time < begin + US)
+    return {"time": time, "vout": ramp(time, vout_corners), "vddc": vddc,
+            "ipin": np.zeros_like(time), "gkick": np.where(on_kick, 0.0, vddc),
+            "vkick": ramp(time, [(0, 1.79), (14 * US, 1.79), (15 * US, 0.0), (40 * US, 0.0)])}
+
+
+def test_kick_lost_bench_prints_its_figures(tmp_path):
+    path = write_wave(tmp_path / "kick_lost.dat", kick_lost_wave())
+    assert printed(run("kazbo.measure", "kick_lost", path, "--removal", 14e-6)) == [
+        ("vout_min_v", pytest.approx(1.24, abs=1e-6)),
+        ("vddc_min_v", pytest.approx(1.25, abs=1e-6)),
+        ("swaps",      1),
+        ("vout_end_v", pytest.approx(1.45, abs=1e-6)),
+    ]
+
+
+def test_selector_toggling_counts_every_move(tmp_path):
+    path = write_wave(tmp_path / "kick_lost.dat", kick_lost_wave(toggles=2))
+    assert dict(printed(run("kazbo.measure", "kick_lost", path, "--removal", 14e-6)))["swaps"] == 3
+
+
+def test_kick_lost_bench_needs_the_kick_side_carrying_at_the_removal(tmp_path):
+    path = write_wave(tmp_path / "kick_lost.dat", kick_lost_wave(give_back=13 * US))
+    assert_fails(run("kazbo.measure", "kick_lost", path, "--removal", 14e-6),
+                 "does not carry the control when the kick rail goes")
+
+
+def test_kick_lost_bench_needs_its_removal_time(tmp_path):
+    path = write_wave(tmp_path / "kick_lost.dat", kick_lost_wave())
+    assert_fails(run("kazbo.measure", "kick_lost", path), "--removal")
+
+
+def test_control_left_on_the_kick_side_fails_the_end_figure(tmp_path):
+    path = write_wave(tmp_path / "kick_lost.dat", kick_lost_wave(give_back=41 * US))
+    result = run("kazbo.measure", "kick_lost", path, "--removal", 14e-6)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == "vout_end_v = failed"
+    assert "still carries the control at the end" in result.stderr
+
+
+def test_vout_below_the_hand_over_level_fails_the_end_figure(tmp_path):
+    wave = kick_lost_wave(end_vout=1.30)
+    wave["vkick"] = np.full_like(wave["time"], 1.8)
+    result = run("kazbo.measure", "kick_lost", write_wave(tmp_path / "kick_lost.dat", wave), "--removal", 14e-6)
+    assert result.stdout.splitlines()[-1] == "vout_end_v = failed"
+    assert "below the kick pin" in result.stderr
+
+
+def test_selector_state_is_not_read_below_its_rail():
+    gate = np.array([0.0, 0.0, 0.0, 0.9, 0.9, 0.1])
+    rail = np.array([0.2, 0.5, 0.9, 0.9, 1.2, 1.2])
+    assert list(measure.selector_states(gate, rail)) == [-1, -1, 1, 0, 0, 1]
+    assert measure.selector_swaps(gate, rail) == (1, 1)
