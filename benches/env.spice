@@ -18,6 +18,7 @@
 .include ../ip/kazbo_phase.spice
 .include ../ip/kazbo_vok.spice
 .include ../ip/kazbo_regcmp.spice
+.include switch_pnp.spice
 
 * LX rings near 70 MHz after every turn-off. Gear damps the integration
 * error of that ring, where the trapezoidal rule gave false turn-off shares.
@@ -56,5 +57,6 @@ rkick kick_src vkick 10k
 * ------------------------------------------------------------------------------
 * Converter, its VOUT pin current through vpin (positive out of the IP)
 * ------------------------------------------------------------------------------
-xdut  lx vout_pin vkick vref clk 0 kazbo_top
+xdut  lx vout_pin vkick vref clk 0 kazbo_top drain_junction=0
+xpnp  lx vout_pin 0 kazbo_switch_pnp
 vpin  vout_pin vout 0

@@ -1,12 +1,15 @@
 * ==============================================================================
 * kazbo_hs_switch.spice     high-side switch and conduction replica
 * ==============================================================================
-.subckt kazbo_hs_switch lx vout hs_gate x_hs_on vss
+.subckt kazbo_hs_switch lx vout hs_gate x_hs_on vss drain_junction=1
 
 * ------------------------------------------------------------------------------
 * Switch, n-well on VOUT
 * ------------------------------------------------------------------------------
-xsw  lx      hs_gate vout vout sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40 ohm at tt, the detector's signal
+* The drain is also the emitter of a vertical PNP into the substrate, which
+* a deck models beside this cell with drain_junction=0, so that the drawn
+* switch still matches this netlist and its junction is not counted twice.
+xsw  lx      hs_gate vout vout sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=16 ad={1.45*drain_junction} as=1.45 pd={10.58*drain_junction} ps=10.58 $ 40 ohm at tt, the detector's signal
 
 * ------------------------------------------------------------------------------
 * Replica for the low-side interlock

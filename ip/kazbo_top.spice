@@ -1,7 +1,7 @@
 * ==============================================================================
 * kazbo_top.spice           KAZBO thermoelectric boost converter
 * ==============================================================================
-.subckt kazbo_top lx vout vkick vref clk vss
+.subckt kazbo_top lx vout vkick vref clk vss drain_junction=1
 
 * ------------------------------------------------------------------------------
 * Control rail and bias
@@ -18,7 +18,7 @@ xls   lx ls_in vddc vss kazbo_ls_stage
 * ------------------------------------------------------------------------------
 * VOUT domain
 * ------------------------------------------------------------------------------
-xhs   lx vout hs_gate x_hs_on vss kazbo_hs_switch
+xhs   lx vout hs_gate x_hs_on vss kazbo_hs_switch drain_junction={drain_junction}
 xcore lx vout clk x_burst vbn hs_gate hs_ok vss kazbo_core
 xvok  vout vref vbn vok x_vok vss kazbo_vok
 xreg  vout vref vbn vok x_stop hs_ok vss kazbo_regcmp
