@@ -16,6 +16,7 @@ KAZBO idle: VOUT held at 1.85 V, no kick rail, clock running
 .include ../ip/kazbo_zcd.spice
 .include ../ip/kazbo_phase.spice
 .include ../ip/kazbo_regcmp.spice
+.include switch_pnp.spice
 
 * ------------------------------------------------------------------------------
 * VOUT held above the regulation threshold
@@ -38,7 +39,8 @@ rref  ref_src vref 10k
 vkick kick_src 0   0
 rkick kick_src vkick 10k
 
-xdut  lx vout vkick vref clk 0 kazbo_top
+xdut  lx vout vkick vref clk 0 kazbo_top drain_junction=0
+xpnp  lx vout 0 kazbo_switch_pnp
 .include start.spice
 .include latch_vout.spice
 

@@ -8,6 +8,7 @@ KAZBO model parameter: control current from VOUT with switching held off
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include ../../ip/kazbo_top.spice
+.include ../../benches/switch_pnp.spice
 .param teg=0.05
 
 * ------------------------------------------------------------------------------
@@ -31,7 +32,8 @@ rref  ref_src vref 10k
 vkick kick_src 0   0
 rkick kick_src vkick 10k
 
-xdut  lx vout vkick vref clk 0 kazbo_top
+xdut  lx vout vkick vref clk 0 kazbo_top drain_junction=0
+xpnp  lx vout 0 kazbo_switch_pnp
 .ic v(xdut.vddc)=1.85 v(teg)={teg} v(xdut.vbn)=0.544
 .include ../../benches/latch_vout.spice
 

@@ -16,6 +16,7 @@ KAZBO model parameters: high-side phase timing in the converter
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include ../../ip/kazbo_top.spice
+.include ../../benches/switch_pnp.spice
 .param held=1.75
 
 * ------------------------------------------------------------------------------
@@ -35,7 +36,8 @@ rkick kick_src vkick 10k
 * ------------------------------------------------------------------------------
 ilx   0 lx pwl(0 0 20n 0 56n 4.4m 62.5n 4.4m 87.64n 0 100n 0 100.3n -1m 122.5n -1m 122.8n 4.4m 123n 4.4m 173.29n 0 180n 0 180.3n -1m 202.5n -1m 202.8n 3m 440n 3m)
 
-xdut  lx vout vkick vref clk 0 kazbo_top
+xdut  lx vout vkick vref clk 0 kazbo_top drain_junction=0
+xpnp  lx vout 0 kazbo_switch_pnp
 .ic v(xdut.vddc)={held} v(xdut.vbn)=0.544
 .include ../../benches/latch_vout.spice
 .options trtol=1
