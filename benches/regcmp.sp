@@ -17,18 +17,20 @@ cvbn       vbn         0          1p
 cvbp       vbp         vddc       1p
 
 * ------------------------------------------------------------------------------
-* Reference, output rail and wake signal
+* Reference, output rail, wake signal and clock
 * ------------------------------------------------------------------------------
 vref_ideal reference   0          0.6
 rref       reference   vref       10k
 vvout      vout        0          pwl(0 1.72 30u 1.72 430u 1.88 830u 1.72)
 vwake      wake        0          pwl(0 1 1 1)
 bvok       vok         0          v = v(vout) * v(wake)
+vclk       clk_src     0          pulse(0 1.8 250n 2n 2n 498n 1u)
+rclk       clk_src     clk        1k
 
 * ------------------------------------------------------------------------------
 * Comparator and stop receiver
 * ------------------------------------------------------------------------------
-xdut       vout        vref       vbn        vok        x_stop     hs_ok      0  kazbo_regcmp
+xdut       vout        vref       vbn        vok        clk        x_stop     hs_ok      0  kazbo_regcmp
 cline      x_stop      0          10f
 xsink1     x_stop      vbn        sink1      0          sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink2     sink1       vbn        sink2      0          sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -119,6 +121,7 @@ print worst_vout
 * Overload level from a slow ramp down and up
 * ------------------------------------------------------------------------------
 * VOUT moves at 1 mV/us, and the high side is allowed while hs_ok is high.
+* hs_ok follows only while the clock is high, so a level reads up to 1 mV late.
 alter @vvout[pwl] = [ 0 1.76 20u 1.76 330u 1.45 640u 1.76 ]
 tran 50n 640u 0 200n
 meas tran floor_fall_v find v(vout) when v(hs_ok)=0.8 fall=1 td=20u

@@ -2,7 +2,7 @@
 * kazbo_regcmp.spice        regulation comparator with hysteresis
 * ==============================================================================
 
-.subckt kazbo_regcmp vout vref vbn vok x_stop hs_ok vss
+.subckt kazbo_regcmp vout vref vbn vok clk x_stop hs_ok vss
 
 * ------------------------------------------------------------------------------
 * Divider
@@ -126,12 +126,44 @@ xf10 above_b      floor_right  vss          vss          sky130_fd_pr__nfet_01v8
 xf11 above        above_b      vout         vout         sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xf12 above        above_b      vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* minimum and, with vok
+* minimum nand, with vok
 xf13 allow_b      above        vout         vout         sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xf14 allow_b      vok          vout         vout         sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xf15 allow_b      above        allow_series vss          sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xf16 allow_series vok          vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xf17 hs_ok        allow_b      vout         vout         sky130_fd_pr__pfet_01v8     w=1    l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xf18 hs_ok        allow_b      vss          vss          sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* minimum inverter
+xf17 allow        allow_b      vout         vout         sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf18 allow        allow_b      vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Hold-off latch, written while the clock is high
+* ------------------------------------------------------------------------------
+* The phase window opens as the clock falls, so a release that came during a
+* high-side phase would open it mid-phase. The latch passes the decision
+* only while the clock is high, when no high-side phase runs. The clock is
+* at 1.8 V levels and drives NMOS gates only.
+
+* Write stacks, 10x the keepers. The clock's device sits at the latch node,
+* because with the decision's device there a change while the clock is low
+* shares the node's charge with the stack and glitches hs_ok.
+xl1  shut         clk          shut_series  vss          sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xl2  shut_series  allow        vss          vss          sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xl3  open         clk          open_series  vss          sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xl4  open_series  allow_b      vss          vss          sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* weak keepers
+xl5  open         shut         vout         vout         sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xl6  open         shut         vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xl7  shut         open         vout         vout         sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xl8  shut         open         vss          vss          sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Shut while vok is low, whatever the clock. VOUT rising from 0 then starts
+* the latch shut, and the high side waits for a write above the level.
+xl9  shut         vok          vout         vout         sky130_fd_pr__pfet_01v8     w=2    l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5x the keeper xl8
+
+* output to the phase window
+xl10 hs_ok        shut         vout         vout         sky130_fd_pr__pfet_01v8     w=1    l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl11 hs_ok        shut         vss          vss          sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 .ends kazbo_regcmp

@@ -21,7 +21,7 @@ xls   lx ls_in vddc vss kazbo_ls_stage
 xhs   lx vout hs_gate x_hs_on vss kazbo_hs_switch drain_junction={drain_junction}
 xcore lx vout clk x_burst vbn hs_gate hs_ok vss kazbo_core
 xvok  vout vref vbn vok x_vok vss kazbo_vok
-xreg  vout vref vbn vok x_stop hs_ok vss kazbo_regcmp
+xreg  vout vref vbn vok clk x_stop hs_ok vss kazbo_regcmp
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads, dropped once drawn

@@ -24,7 +24,7 @@ rclk   clk_src   clk      1k
 * Bias, comparator and burst gate
 * ------------------------------------------------------------------------------
 xbias  vout vbn vbp 0 kazbo_bias
-xreg   vout vref vbn vout x_stop hs_ok 0 kazbo_regcmp
+xreg   vout vref vbn vout clk x_stop hs_ok 0 kazbo_regcmp
 xclk   clk x_stop x_hs_on x_burst ls_in vout vbn vbp 0 kazbo_clkin
 cstop  x_stop    0        10f
 chson  x_hs_on   0        10f
