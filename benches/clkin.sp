@@ -114,6 +114,8 @@ let fall_ns = (ls_fall - clock_fall) * 1e9
 echo "ls_rise_delay_ns = $&rise_ns"
 echo "ls_fall_delay_ns = $&fall_ns"
 
+* The release at 4.6 us falls in a high phase, so go cannot rise before the
+* falling edge at 5 us.
 meas tran stop_free when v(xdut.go)=$&half rise=1 from=4.602u
 meas tran hs_free when v(xdut.hs_off)=$&half rise=1 from=2.037u
 let stop_ns = (stop_free - 4.602u) * 1e9

@@ -2,10 +2,6 @@ KAZBO clock input: stop line released and asserted across the clock period
 * ==============================================================================
 * clkin_stop.sp             runt low-side phases and the low side's delay
 * ==============================================================================
-* Each stop copy of the block releases its line at one of 16 points across
-* the period and asserts it again 1.8 us later. The last copy holds the
-* high-side line past two rising edges instead.
-
 .include ../ip/kazbo_clkin.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -40,6 +36,7 @@ cclock    clk       0 10f
 vquiet    quiet_gate 0 {1.8 + 0}
 xquiet    x_hs_quiet quiet_gate out out sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 chs       x_hs_quiet 0 10f
+* stop line of the high-side copy, held released by its sink
 cfree     x_stop_free 0 10f
 
 * x_burst pull-up in the VOUT domain, about 45 nA
@@ -53,7 +50,8 @@ cburst    x_burst   0 10f
 * The sender is the regulation comparator's, w=1 l=0.5 from VOUT. Each line
 * carries the 10 fF of the wire and the block's own 20 nA sink, so it falls
 * over several hundred ns and crosses the receiver's threshold anywhere in
-* the period.
+* the period. Releases are 62.5 ns apart, and each line is asserted again
+* 1.8 us after its release.
 vstop0    stop_gate0   0 pwl(0 0 0.2000u 0 0.2020u 1.8 2.0000u 1.8 2.0020u 0)
 vstop1    stop_gate1   0 pwl(0 0 0.2625u 0 0.2645u 1.8 2.0625u 1.8 2.0645u 0)
 vstop2    stop_gate2   0 pwl(0 0 0.3250u 0 0.3270u 1.8 2.1250u 1.8 2.1270u 0)
@@ -158,6 +156,9 @@ cls16     ls16      0 20f
 
 .control
 set num_threads=1
+
+* The step is the converter benches' 1 ns, at which the heavy bench showed
+* the runt low-side phase of Design review, R30.
 tran 1n 4.01u
 
 * ------------------------------------------------------------------------------

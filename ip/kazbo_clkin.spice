@@ -27,9 +27,11 @@ xstop_sink  x_stop  vbn     vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5    ad
 xstop_input stop_b  x_stop  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * The pull-up and the keeper conduct only while the clock is low, so that a
-* release cannot complete while the burst flip-flop's master is closed. A line
-* that crosses during the high phase snaps at the falling edge, 0.5 us before
-* the rising edge that takes it.
+* release cannot complete while the clock is high. At the converter benches'
+* 1 ns step, the snap that ends a slow crossing moves several nodes within one
+* step, and in the heavy bench at ss_cold (seed 11) such a step flipped the
+* closed master beside it. A line that crosses during the high phase now snaps after the
+* falling edge, 0.5 us before the rising edge that takes it.
 xstop_gate  stop_up clock   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 20 nA pull-up
 xstop_pull  stop_b  vbp     stop_up vddc sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,45 +48,29 @@ xgo_n       go      stop    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 * x_hs_on receiver
 * ------------------------------------------------------------------------------
 
-* The low side waits for this receiver, so the line and hs_b must settle
-* well within the 0.45 us between a high-side phase and the next rising
-* edge. With a 100 nA sink and a 20 nA pull-up they took up to 0.4 us more
-* at ff_hot, and a late low side cut the peak to a quarter. The 400 nA sink
-* and the 100 nA pull-up conduct only while the line is high, so they draw
-* no static current.
+* The line and hs_b settle well within the 0.45 us between a high-side
+* phase and the next rising edge. With a 100 nA sink and a 20 nA pull-up they
+* took up to 0.4 us more at ff_hot, and a late low side cut the peak to a
+* quarter. The 400 nA sink and the 100 nA pull-up conduct only while the line
+* is high, so they draw no static current.
 xhs_sink    x_hs_on vbn     vss    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 * small gate, light line
 xhs_input   hs_b    x_hs_on vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* As for stop, hs_b rises only while the clock is low, so a line that is
+* still high at the rising edge skips the cycle instead of starting a late
+* low side. hs_off can still fall at any time, which ends the low side.
+xhs_gate    hs_up   clock   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 100 nA pull-up, which conducts only while the line is high
-xhs_pull    hs_b    vbp     vddc   vddc sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhs_pull    hs_b    vbp     hs_up  vddc sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 * off device, leaks hs_b up while the bias is off
-xhs_keep    hs_b    vddc    vddc   vddc sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhs_keep    hs_b    vddc    hs_up  vddc sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * snaps hs_b high once hs_on starts to fall
 xhs_snap    hs_b    hs_on   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhs_on_p    hs_on   hs_b    vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhs_on_n    hs_on   hs_b    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhs_off_p   hs_off  hs_on   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhs_off_n   hs_off  hs_on   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* ------------------------------------------------------------------------------
-* High-side interlock, taken at the rising edge
-* ------------------------------------------------------------------------------
-
-* hs_ok follows hs_off while the clock is low. While it is high, hs_ok can
-* only fall, and stays low until the clock falls, so a late hs_off skips the
-* cycle instead of starting a late low side. The latch opens on clock_n, which
-* rises after clock has fallen, so that hs_ok cannot rise while the low-side
-* gate still sees the clock high.
-xok_clk_p   clock_n clock   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xok_clk_n   clock_n clock   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xok_a_p     hs_ok_b hs_off  vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xok_b_p     ok_p    clock_n vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xok_c_p     hs_ok_b hs_ok   ok_p   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xok_a_n     hs_ok_b hs_off  ok_n   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xok_b_n     ok_n    clock_n vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xok_c_n     ok_n    hs_ok   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xok_p       hs_ok   hs_ok_b vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xok_n       hs_ok   hs_ok_b vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Burst flip-flop, positive edge
@@ -116,17 +102,17 @@ xs_fb_p     slave   clock   slave_in vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 
 
 * The gate takes the master's held copy of burst, which is already valid when
 * the clock rises, so ls_in has no clock-to-output glitch at that edge.
-* Neither master nor hs_ok can rise while the clock is high, so ls_in rises
-* only at the rising edge and ends at the falling edge, or at hs_ok's fall if
-* the high side conducts, which the phase logic allows only while the clock is
-* low. Every low-side phase thus lasts the whole high phase, and a phase too
-* short for the detector's 6 ns blanking never reaches the core.
+* Neither master nor hs_off can rise while the clock is high, so ls_in rises
+* only at the rising edge and ends at the falling edge, or earlier at hs_off's
+* fall if the high side conducts, which the phase logic allows only while the
+* clock is low. Every low-side phase thus lasts the whole high phase, and a
+* phase too short for the detector's 6 ns blanking never reaches the core.
 xls_b_p1    ls_b    clock   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xls_b_p2    ls_b    master  vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xls_b_p3    ls_b    hs_ok   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xls_b_p3    ls_b    hs_off  vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xls_b_n1    ls_b    clock   ls_n1  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xls_b_n2    ls_n1   master  ls_n2  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xls_b_n3    ls_n2   hs_ok   vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xls_b_n3    ls_n2   hs_off  vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * drives about 20 fF
 xls_p       ls_in   ls_b    vddc   vddc sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xls_n       ls_in   ls_b    vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
