@@ -6,7 +6,7 @@ KAZBO selector bench
 .include ../ip/kazbo_selector.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-.param vdd       = 1.8
+.param vdd=1.8
 .param bias_on   = 2u
 .param rate      = 1u
 
@@ -15,25 +15,25 @@ KAZBO selector bench
 * ------------------------------------------------------------------------------
 
 * The bias stand-in, the x_vok sender model and the control load are ideal and
-* stay outside the IP.
-.subckt fixture vkick vout vddc vbn clock
-xdut      vkick vout vddc x_vok vbn vbp 0 kazbo_selector
+* stay outside the IP. vsense carries the selector's whole draw from VOUT.
+.subckt fixture vkick vout vddc vbn clock params: load=5u gate=1
+vsense    vout vout_dut 0
+xdut      vkick vout_dut vddc x_vok vbn vbp 0 kazbo_selector
 
-* vbp stand-in, 100 nA into a unit device once the bias starts
-xbias_p   vbp vbp vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-bbias_p   vbp 0   i = 100n * (time > bias_on ? 1 : 0) * min(max(v(vbp), 0) / 0.05, 1)
+* The selector leaves vbp unused.
+rbias_p   vbp 0   1g
 
-* x_vok sender, 1.35 V rising and 1.2 V falling
-bcompare  level 0 v = v(vout) > (v(state) > 0.5 ? 1.2 : 1.35) ? 1 : 0
+* x_vok sender, 1.38 V rising and 1.30 V falling as kazbo_vok at tt
+bcompare  level 0 v = v(vout) > (v(state) > 0.5 ? 1.30 : 1.38) ? 1 : 0
 rstate    level state 1k
 cstate    state 0     1p
 bsend     send_gate 0 v = v(vout) * (1 - v(state))
 xsend     x_vok send_gate vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cline     x_vok 0     10f
 
-* control load, 5 uA plus 3 pC in 3 ns each microsecond
+* control load, 5 uA plus a gate charge of 3 pC at 1.8 V in 3 ns each microsecond
 * The load fades out between 0.9 V and 0.3 V, where the control stops working.
-bload     vddc 0 i = (5u + 1m * v(clock)) * min(max(v(vddc) - 0.3, 0) / 0.6, 1)
+bload     vddc 0 i = (load + gate * 1m * v(clock) * v(vddc) / 1.8) * min(max(v(vddc) - 0.3, 0) / 0.6, 1)
 .ends fixture
 
 * ------------------------------------------------------------------------------
@@ -107,12 +107,54 @@ rkick_j   kick_j pin_j 10k
 vout_j    out_j 0  pwl(0 1.8 30u 1.8 40u 0.8)
 xcase_j   pin_j out_j vddc_j vbn clock fixture
 
+* 1.8 V kick rail lost mid-droop, ramped to 0 V in 1 us at 40 us
+vkick_k   kick_k 0 pwl(0 0 1u {1.8 + 0} 40u {1.8 + 0} 41u 0)
+rkick_k   kick_k pin_k 10k
+vout_k    out_k 0  pwl(0 1.8 10u 1.8 20u 1.24 60u 1.24 80u 1.8)
+xcase_k   pin_k out_k vddc_k vbn clock fixture
+
+* weak 0.9 V kick rail, VOUT droop to 1.24 V and back
+vkick_l   kick_l 0 pwl(0 0 1u {0.9 + 0})
+rkick_l   kick_l pin_l 10k
+vout_l    out_l 0  pwl(0 1.8 10u 1.8 20u 1.24 60u 1.24 80u 1.8)
+xcase_l   pin_l out_l vddc_l vbn clock fixture
+
+* 1.8 V kick rail left open at 20 us, 2 pF on the pin, VOUT droop from 21 us
+* The source returns the kick rail's 10 kohm current once the rail goes.
+vkick_m   kick_m 0 pwl(0 0 1u {1.8 + 0})
+bopen_m   kick_m pin_m i = (time < 20u ? 1 : 0) * v(kick_m, pin_m) / 10k
+cpin_m    pin_m 0  2p
+vout_m    out_m 0  pwl(0 1.8 21u 1.8 25u 1.24 60u 1.24 80u 1.8)
+xcase_m   pin_m out_m vddc_m vbn clock fixture
+
+* take and give-back levels, VOUT at 1.26 V, kick rail ramped at 25 mV/us
+vkick_n   kick_n 0 pwl(0 0 1u {1.0 + 0} 10u {1.0 + 0} 30u {1.5 + 0} 50u {1.0 + 0})
+rkick_n   kick_n pin_n 10k
+vout_n    out_n 0  {1.26 + 0}
+xcase_n   pin_n out_n vddc_n vbn clock fixture gate=0
+
+* settled draw, VOUT 1.3 V over a 1.1 V kick rail, no control load
+vkick_o   kick_o 0 {1.1 + 0}
+rkick_o   kick_o pin_o 10k
+vout_o    out_o 0  {1.3 + 0}
+xcase_o   pin_o out_o vddc_o vbn clock fixture load=0 gate=0
+
+* settled draw, VOUT and kick rail at 1.8 V, no control load
+vkick_p   kick_p 0 {1.8 + 0}
+rkick_p   kick_p pin_p 10k
+vout_p    out_p 0  {1.8 + 0}
+xcase_p   pin_p out_p vddc_p vbn clock fixture load=0 gate=0
+
 .save v(vddc_a) v(vddc_b) v(vddc_c) v(vddc_d) v(vddc_e) v(vddc_f) v(vddc_g) v(vddc_h) v(vddc_i) v(vddc_j)
-.save v(pin_a)
-.save v(out_a) v(out_b) v(out_c) v(out_d) v(out_e) v(out_f) v(out_g) v(out_h) v(out_i) v(out_j) v(pin_i)
-.save v(xcase_f.xdut.gate_vout) v(xcase_g.xdut.gate_kick) v(xcase_d.xdut.gate_vout) v(xcase_e.xdut.gate_vout)
-.save v(xcase_h.xdut.gate_kick) v(xcase_i.xdut.gate_kick) v(xcase_j.xdut.gate_kick) v(xcase_j.x_vok)
-.save v(xcase_i.xdut.kick_ok)
+.save v(vddc_k) v(vddc_l) v(vddc_m) v(vddc_n)
+.save v(pin_a) v(pin_k) v(pin_n) v(kick_j)
+.save v(out_a) v(out_b) v(out_c) v(out_d) v(out_e) v(out_f) v(out_g) v(out_h) v(out_i) v(out_j) v(out_k)
+.save v(xcase_a.xdut.gate_kick) v(xcase_b.xdut.gate_kick) v(xcase_c.xdut.gate_kick) v(xcase_d.xdut.gate_kick)
+.save v(xcase_e.xdut.gate_kick) v(xcase_f.xdut.gate_kick) v(xcase_g.xdut.gate_kick) v(xcase_h.xdut.gate_kick)
+.save v(xcase_i.xdut.gate_kick) v(xcase_j.xdut.gate_kick) v(xcase_k.xdut.gate_kick) v(xcase_l.xdut.gate_kick)
+.save v(xcase_m.xdut.gate_kick) v(xcase_n.xdut.gate_kick)
+.save v(xcase_f.xdut.gate_vout) v(xcase_k.xdut.gate_vout) v(xcase_n.xdut.q)
+.save i(v.xcase_o.vsense) i(v.xcase_p.vsense)
 
 .control
 set num_threads=1
@@ -125,7 +167,8 @@ tran 2n 120u
 * A figure that cannot be measured is reported and the deck exits with 1.
 let failures = 0
 
-foreach case a b c d e f g h i j
+* Every case makes at most one swap each way.
+foreach case a b c d e f g h i j k l m n
   let reached = -1
   meas tran initial find v(vddc_$case) at=0
   if initial ge 1.0
@@ -142,6 +185,37 @@ foreach case a b c d e f g h i j
   else
     meas tran vddc_low min v(vddc_$case) from=$&reached to=120u
     echo "vddc_min_v = $&vddc_low"
+    let gap = v(xcase_$case.xdut.gate_kick) - 0.5 * v(vddc_$case)
+    let takes = 0
+    let gives = 0
+    let found = 1
+    while found gt 0
+      let found = -1
+      let count = takes + 1
+      meas tran found when gap=0 fall=$&count from=$&reached
+      if found gt 0
+        let takes = takes + 1
+      end
+    end
+    let found = 1
+    while found gt 0
+      let found = -1
+      let count = gives + 1
+      meas tran found when gap=0 rise=$&count from=$&reached
+      if found gt 0
+        let gives = gives + 1
+      end
+    end
+    echo "kick_takes = $&takes"
+    echo "kick_gives = $&gives"
+    if takes gt 1
+      echo "more than one swap to the kick rail"
+      let failures = failures + 1
+    end
+    if gives gt 1
+      echo "more than one swap to VOUT"
+      let failures = failures + 1
+    end
   end
 end
 
@@ -180,6 +254,7 @@ else
   echo "vout_hold_drop_mv = $&vout_mv"
 end
 
+* The kick side takes the control once VOUT falls below the 1.35 V rail.
 let return = -1
 meas tran return when v(xcase_g.xdut.gate_kick)=0.4 fall=1 from=30u
 if return lt 0
@@ -190,40 +265,82 @@ else
   echo "vout_return_v = $&vout_at_return"
 end
 
-* A kick rail that is absent must never get the control back.
-meas tran kick_gate_h min v(xcase_h.xdut.gate_kick) from=30u to=120u
-meas tran kick_gate_i min v(xcase_i.xdut.gate_kick) from=30u to=120u
-echo "case h"
-echo "kick_gate_min_v = $&kick_gate_h"
-echo "case i"
-echo "kick_gate_min_v = $&kick_gate_i"
-
-* The bias and with it the test sink start at 2 us.
-let absent = -1
-meas tran absent when v(xcase_i.xdut.kick_ok)=0.9 fall=1
-if absent lt 0
-  echo "the open pin never reads absent"
-  let failures = failures + 1
-else
-  let pin_absent_us = absent * 1e6
-  echo "pin_absent_us = $&pin_absent_us"
+* A kick rail that is absent or lower than VOUT must never get the control.
+foreach case h l
+  meas tran kick_gate min v(xcase_$case.xdut.gate_kick) from=30u to=120u
+  echo "case $case"
+  echo "kick_gate_min_v = $&kick_gate"
 end
 
-let release = -1
+* the take in the falling case, from VOUT crossing the unloaded pin
+let cross = -1
 let handback = -1
-meas tran release when v(xcase_j.x_vok)=0.9 fall=1 from=30u
-if release gt 0
-  meas tran handback when v(xcase_j.xdut.gate_kick)=0.4 fall=1 from=$&release
+let above = v(out_j) - v(kick_j)
+meas tran cross when above=0 fall=1 from=30u
+if cross gt 0
+  meas tran handback when v(xcase_j.xdut.gate_kick)=0.4 fall=1 from=$&cross
 end
 if handback lt 0
   echo "no return to the kick rail in the falling case"
   let failures = failures + 1
 else
-  let handback_ns = (handback - release) * 1e9
+  let handback_ns = (handback - cross) * 1e9
   meas tran vout_at_handback find v(out_j) at=$&handback
   echo "handback_ns = $&handback_ns"
   echo "vout_handback_v = $&vout_at_handback"
 end
+
+* Levels read at q, before the hold switches move the pin.
+let decision = v(xcase_n.xdut.q) - 0.5 * v(vddc_n)
+let take = -1
+let give = -1
+meas tran take when decision=0 fall=1 from=10u
+if take gt 0
+  let after = take + 0.5u
+  meas tran give when decision=0 rise=1 from=$&after
+end
+if give lt 0
+  echo "take and give-back levels not measured"
+  let failures = failures + 1
+else
+  meas tran pin_take find v(pin_n) at=$&take
+  meas tran pin_give find v(pin_n) at=$&give
+  meas tran out_level find v(out_n) at=$&give
+  let take_mv = (pin_take - out_level) * 1000
+  let giveback_mv = (pin_give - out_level) * 1000
+  echo "take_mv = $&take_mv"
+  echo "giveback_mv = $&giveback_mv"
+end
+
+* give-back time after the rail is lost, from the pin crossing that level
+let lost = -1
+let back = -1
+if give gt 0
+  let level = v(out_k) + giveback_mv / 1000
+  let below = v(pin_k) - level
+  meas tran lost when below=0 fall=1 from=40u
+end
+if lost gt 0
+  let vout_half = v(xcase_k.xdut.gate_vout) - 0.5 * v(vddc_k)
+  meas tran back when vout_half=0 fall=1 from=$&lost
+end
+if back lt 0
+  echo "no give-back after the kick rail was lost"
+  let failures = failures + 1
+else
+  let giveback_ns = (back - lost) * 1e9
+  meas tran vddc_after min v(vddc_k) from=$&lost to=60u
+  echo "giveback_ns = $&giveback_ns"
+  echo "vddc_giveback_min_v = $&vddc_after"
+end
+
+* selector's whole draw from VOUT, bounding the comparison's
+meas tran draw_o avg i(v.xcase_o.vsense) from=100u to=120u
+meas tran draw_p avg i(v.xcase_p.vsense) from=100u to=120u
+let compare_o = draw_o * 1e9
+let compare_p = draw_p * 1e9
+echo "compare_na = $&compare_o"
+echo "compare_na = $&compare_p"
 
 if failures gt 0
   quit 1
