@@ -147,7 +147,7 @@ xcase_p   pin_p out_p vddc_p vbn clock fixture load=0 gate=0
 
 .save v(vddc_a) v(vddc_b) v(vddc_c) v(vddc_d) v(vddc_e) v(vddc_f) v(vddc_g) v(vddc_h) v(vddc_i) v(vddc_j)
 .save v(vddc_k) v(vddc_l) v(vddc_m) v(vddc_n)
-.save v(pin_a) v(pin_k) v(pin_n) v(kick_j)
+.save v(pin_a) v(pin_k) v(pin_n) v(kick_j) v(out_n)
 .save v(out_a) v(out_b) v(out_c) v(out_d) v(out_e) v(out_f) v(out_g) v(out_h) v(out_i) v(out_j) v(out_k)
 .save v(xcase_a.xdut.gate_kick) v(xcase_b.xdut.gate_kick) v(xcase_c.xdut.gate_kick) v(xcase_d.xdut.gate_kick)
 .save v(xcase_e.xdut.gate_kick) v(xcase_f.xdut.gate_kick) v(xcase_g.xdut.gate_kick) v(xcase_h.xdut.gate_kick)
@@ -185,7 +185,7 @@ foreach case a b c d e f g h i j k l m n
   else
     meas tran vddc_low min v(vddc_$case) from=$&reached to=120u
     echo "vddc_min_v = $&vddc_low"
-    let gap = v(xcase_$case.xdut.gate_kick) - 0.5 * v(vddc_$case)
+    let gap = v(xcase_{$case}.xdut.gate_kick) - 0.5 * v(vddc_$case)
     let takes = 0
     let gives = 0
     let found = 1
@@ -237,7 +237,7 @@ let kick_gap = v(pin_a) - v(vddc_a)
 let vout_gap = v(out_a) - v(vddc_a)
 let kick_drop = -1
 let vout_drop = -1
-meas tran kick_drop avg kick_gap from=15u to=40u
+meas tran kick_drop avg kick_gap from=15u to=30u
 meas tran vout_drop avg vout_gap from=50u to=70u
 if kick_drop lt -0.5
   echo "kick hold drop not measured"
@@ -267,7 +267,7 @@ end
 
 * A kick rail that is absent or lower than VOUT must never get the control.
 foreach case h l
-  meas tran kick_gate min v(xcase_$case.xdut.gate_kick) from=30u to=120u
+  meas tran kick_gate min v(xcase_{$case}.xdut.gate_kick) from=30u to=120u
   echo "case $case"
   echo "kick_gate_min_v = $&kick_gate"
 end

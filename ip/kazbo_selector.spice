@@ -76,8 +76,13 @@ xq_pok      q     not_ok   vddc   vddc sky130_fd_pr__pfet_01v8     w=0.42 l=0.18
 xq_nc       q     c        q_n    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 xq_nok      q_n   not_ok   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-xqb_p       q_b   q        vddc   vddc sky130_fd_pr__pfet_01v8     w=0.84 l=0.18 ad=0.24  as=0.24  pd=2.26  ps=2.26
-xqb_n       q_b   q        vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+* The hysteresis switch follows q. At a give-back the keeper holds q_b high
+* until q has opened that switch, since the pin's step as the kick hold opens
+* would otherwise chatter the decision. At a take, the weak PMOS at a low VDDC
+* already holds q_b low until q has closed it.
+xqb_p       q_b   q        vddc   vddc sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xqb_n       q_b   q        vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xqbk_p      q_b   gate_kick vddc  vddc sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Hold switch gates
