@@ -16,9 +16,13 @@ KAZBO selector bench
 
 * The bias stand-in, the x_vok sender model and the control load are ideal and
 * stay outside the IP. vsense carries the selector's whole draw from VOUT.
-.subckt fixture vkick vout vddc vbn clock params: load=5u gate=1
+.subckt fixture vkick vout vddc clock params: load=5u gate=1
 vsense    vout vout_dut 0
 xdut      vkick vout_dut vddc x_vok vbn vbp 0 kazbo_selector
+
+* bias stand-in, a case of its own so that no case couples into another
+ibias_n   0 vbn   pwl(0 0 {bias_on} 0 {bias_on + 1u} 100n)
+xbias_n   vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The selector leaves vbp unused.
 rbias_p   vbp 0   1g
@@ -40,8 +44,6 @@ bload     vddc 0 i = (load + gate * 1m * v(clock) * v(vddc) / 1.8) * min(max(v(v
 * Shared sources
 * ------------------------------------------------------------------------------
 
-ibias_n   0 vbn   pwl(0 0 {bias_on} 0 {bias_on + 1u} 100n)
-xbias_n   vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vclock    clock 0 pulse(0 1 {bias_on + 1.5u} 0.5n 0.5n 2.5n {rate})
 
 * ------------------------------------------------------------------------------
@@ -52,72 +54,72 @@ vclock    clock 0 pulse(0 1 {bias_on + 1.5u} 0.5n 0.5n 2.5n {rate})
 vkick_a   kick_a 0 pwl(0 0 1u {1.1 + 0})
 rkick_a   kick_a pin_a 10k
 vout_a    out_a 0  pwl(0 0.3 10u 0.3 60u 1.9 110u 0.3)
-xcase_a   pin_a out_a vddc_a vbn clock fixture
+xcase_a   pin_a out_a vddc_a clock fixture
 
 * VOUT through a 1.95 V kick rail and back
 vkick_b   kick_b 0 pwl(0 0 1u {1.95 + 0})
 rkick_b   kick_b pin_b 10k
 vout_b    out_b 0  pwl(0 1.15 10u 1.15 60u 1.95 110u 1.15)
-xcase_b   pin_b out_b vddc_b vbn clock fixture
+xcase_b   pin_b out_b vddc_b clock fixture
 
 * VOUT through the corner kick rail and back
 vkick_c   kick_c 0 pwl(0 0 1u {vdd})
 rkick_c   kick_c pin_c 10k
 vout_c    out_c 0  pwl(0 {max(vdd - 0.8, 0)} 10u {max(vdd - 0.8, 0)} 60u {min(vdd + 0.8, 1.95)} 110u {max(vdd - 0.8, 0)})
-xcase_c   pin_c out_c vddc_c vbn clock fixture
+xcase_c   pin_c out_c vddc_c clock fixture
 
 * kick rail removed, VOUT rising
 vkick_d   kick_d 0 0
 rkick_d   kick_d pin_d 10k
 vout_d    out_d 0  pwl(0 0 10u 0 110u 1.95)
-xcase_d   pin_d out_d vddc_d vbn clock fixture
+xcase_d   pin_d out_d vddc_d clock fixture
 
 * kick rail open, VOUT rising
 rkick_e   pin_e 0 1g
 vout_e    out_e 0  pwl(0 0 10u 0 110u 1.95)
-xcase_e   pin_e out_e vddc_e vbn clock fixture
+xcase_e   pin_e out_e vddc_e clock fixture
 
 * start-up, 1.1 V kick rail, VOUT from 0 to 1.8 V
 vkick_f   kick_f 0 pwl(0 0 1u {1.1 + 0})
 rkick_f   kick_f pin_f 10k
 vout_f    out_f 0  pwl(0 0 10u 0 110u 1.8)
-xcase_f   pin_f out_f vddc_f vbn clock fixture
+xcase_f   pin_f out_f vddc_f clock fixture
 
 * VOUT collapse from 1.8 V to 0.8 V, 1.35 V kick rail
 vkick_g   kick_g 0 pwl(0 0 1u {1.35 + 0})
 rkick_g   kick_g pin_g 10k
 vout_g    out_g 0  pwl(0 1.8 30u 1.8 90u 0.8)
-xcase_g   pin_g out_g vddc_g vbn clock fixture
+xcase_g   pin_g out_g vddc_g clock fixture
 
 * VOUT droop to 1.1 V and back, kick rail removed
 vkick_h   kick_h 0 0
 rkick_h   kick_h pin_h 10k
 vout_h    out_h 0  pwl(0 1.8 30u 1.8 80u 1.1 110u 1.8)
-xcase_h   pin_h out_h vddc_h vbn clock fixture
+xcase_h   pin_h out_h vddc_h clock fixture
 
 * VOUT droop to 1.1 V and back, kick pin open with 2 pF precharged to 1.8 V
 cpin_i    pin_i 0  2p
 vout_i    out_i 0  pwl(0 1.8 30u 1.8 80u 1.1 110u 1.8)
-xcase_i   pin_i out_i vddc_i vbn clock fixture
+xcase_i   pin_i out_i vddc_i clock fixture
 .ic v(pin_i)=1.8
 
 * VOUT falls by 0.1 V/us through a 1.1 V kick rail
 vkick_j   kick_j 0 pwl(0 0 1u {1.1 + 0})
 rkick_j   kick_j pin_j 10k
 vout_j    out_j 0  pwl(0 1.8 30u 1.8 40u 0.8)
-xcase_j   pin_j out_j vddc_j vbn clock fixture
+xcase_j   pin_j out_j vddc_j clock fixture
 
 * 1.8 V kick rail lost mid-droop, ramped to 0 V in 1 us at 40 us
 vkick_k   kick_k 0 pwl(0 0 1u {1.8 + 0} 40u {1.8 + 0} 41u 0)
 rkick_k   kick_k pin_k 10k
 vout_k    out_k 0  pwl(0 1.8 10u 1.8 20u 1.24 60u 1.24 80u 1.8)
-xcase_k   pin_k out_k vddc_k vbn clock fixture
+xcase_k   pin_k out_k vddc_k clock fixture
 
 * weak 0.9 V kick rail, VOUT droop to 1.24 V and back
 vkick_l   kick_l 0 pwl(0 0 1u {0.9 + 0})
 rkick_l   kick_l pin_l 10k
 vout_l    out_l 0  pwl(0 1.8 10u 1.8 20u 1.24 60u 1.24 80u 1.8)
-xcase_l   pin_l out_l vddc_l vbn clock fixture
+xcase_l   pin_l out_l vddc_l clock fixture
 
 * 1.8 V kick rail left open at 20 us, 2 pF on the pin, VOUT droop from 21 us
 * The source returns the kick rail's 10 kohm current once the rail goes.
@@ -125,25 +127,25 @@ vkick_m   kick_m 0 pwl(0 0 1u {1.8 + 0})
 bopen_m   kick_m pin_m i = (time < 20u ? 1 : 0) * v(kick_m, pin_m) / 10k
 cpin_m    pin_m 0  2p
 vout_m    out_m 0  pwl(0 1.8 21u 1.8 25u 1.24 60u 1.24 80u 1.8)
-xcase_m   pin_m out_m vddc_m vbn clock fixture
+xcase_m   pin_m out_m vddc_m clock fixture
 
 * take and give-back levels, VOUT at 1.26 V, kick rail ramped at 25 mV/us
 vkick_n   kick_n 0 pwl(0 0 1u {1.0 + 0} 10u {1.0 + 0} 30u {1.5 + 0} 50u {1.0 + 0})
 rkick_n   kick_n pin_n 10k
 vout_n    out_n 0  {1.26 + 0}
-xcase_n   pin_n out_n vddc_n vbn clock fixture gate=0
+xcase_n   pin_n out_n vddc_n clock fixture gate=0
 
 * settled draw, VOUT 1.3 V over a 1.1 V kick rail, no control load
 vkick_o   kick_o 0 {1.1 + 0}
 rkick_o   kick_o pin_o 10k
 vout_o    out_o 0  {1.3 + 0}
-xcase_o   pin_o out_o vddc_o vbn clock fixture load=0 gate=0
+xcase_o   pin_o out_o vddc_o clock fixture load=0 gate=0
 
 * settled draw, VOUT and kick rail at 1.8 V, no control load
 vkick_p   kick_p 0 {1.8 + 0}
 rkick_p   kick_p pin_p 10k
 vout_p    out_p 0  {1.8 + 0}
-xcase_p   pin_p out_p vddc_p vbn clock fixture load=0 gate=0
+xcase_p   pin_p out_p vddc_p clock fixture load=0 gate=0
 
 .save v(vddc_a) v(vddc_b) v(vddc_c) v(vddc_d) v(vddc_e) v(vddc_f) v(vddc_g) v(vddc_h) v(vddc_i) v(vddc_j)
 .save v(vddc_k) v(vddc_l) v(vddc_m) v(vddc_n)
@@ -167,7 +169,9 @@ tran 2n 120u
 * A figure that cannot be measured is reported and the deck exits with 1.
 let failures = 0
 
-* Every case makes at most one swap each way.
+* Every case makes at most one swap each way, counted from 8 us. Before the
+* bias runs the x_vok receiver reads "not ok" and the fixture's first state
+* settles, which is no event.
 foreach case a b c d e f g h i j k l m n
   let reached = -1
   meas tran initial find v(vddc_$case) at=0
@@ -186,13 +190,17 @@ foreach case a b c d e f g h i j k l m n
     meas tran vddc_low min v(vddc_$case) from=$&reached to=120u
     echo "vddc_min_v = $&vddc_low"
     let gap = v(xcase_{$case}.xdut.gate_kick) - 0.5 * v(vddc_$case)
+    let counted = 8e-6
+    if reached gt counted
+      let counted = reached
+    end
     let takes = 0
     let gives = 0
     let found = 1
     while found gt 0
       let found = -1
       let count = takes + 1
-      meas tran found when gap=0 fall=$&count from=$&reached
+      meas tran found when gap=0 fall=$&count from=$&counted
       if found gt 0
         let takes = takes + 1
       end
@@ -201,7 +209,7 @@ foreach case a b c d e f g h i j k l m n
     while found gt 0
       let found = -1
       let count = gives + 1
-      meas tran found when gap=0 rise=$&count from=$&reached
+      meas tran found when gap=0 rise=$&count from=$&counted
       if found gt 0
         let gives = gives + 1
       end
