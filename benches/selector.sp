@@ -189,31 +189,17 @@ foreach case a b c d e f g h i j k l m n
   else
     meas tran vddc_low min v(vddc_$case) from=$&reached to=120u
     echo "vddc_min_v = $&vddc_low"
-    let gap = v(xcase_{$case}.xdut.gate_kick) - 0.5 * v(vddc_$case)
     let counted = 8e-6
     if reached gt counted
       let counted = reached
     end
-    let takes = 0
-    let gives = 0
-    let found = 1
-    while found gt 0
-      let found = -1
-      let count = takes + 1
-      meas tran found when gap=0 fall=$&count from=$&counted
-      if found gt 0
-        let takes = takes + 1
-      end
-    end
-    let found = 1
-    while found gt 0
-      let found = -1
-      let count = gives + 1
-      meas tran found when gap=0 rise=$&count from=$&counted
-      if found gt 0
-        let gives = gives + 1
-      end
-    end
+    let above = v(xcase_{$case}.xdut.gate_kick) gt 0.5 * v(vddc_$case)
+    let points = length(above)
+    let before = above[0,points-2]
+    let after = above[1,points-1]
+    let late = time[1,points-1] gt counted
+    let takes = floor(mean(before * (1 - after) * late) * (points - 1) + 0.5)
+    let gives = floor(mean((1 - before) * after * late) * (points - 1) + 0.5)
     echo "kick_takes = $&takes"
     echo "kick_gives = $&gives"
     if takes gt 1
