@@ -50,12 +50,12 @@ xnok_n      not_ok ok      vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 
 * reference diode on VOUT, 70 nA
 xref        g     g        vout   vout sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12  as=0.12  pd=1.42  ps=1.42
-xref_sink   g     vbn      vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xref_sink   g     vbn      vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * Keeps g on VOUT while the kick pin slews past the pin devices' gates.
 xg_hold     g     vout     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* pin side, one reference unit against a 95 nA sink
+* pin side, one reference unit against a 100 nA sink
 xpin        c     g        vkick  vkick sky130_fd_pr__pfet_01v8    w=0.42 l=0.18 ad=0.12  as=0.12  pd=1.42  ps=1.42
 xpin_sink   c     vbn      vss    vss  sky130_fd_pr__nfet_01v8     w=1.3  l=2    ad=0.38  as=0.38  pd=3.18  ps=3.18
 
