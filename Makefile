@@ -8,7 +8,7 @@ SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
 PLOT    = MPLCONFIGDIR=$${MPLCONFIGDIR:-$$(mktemp -d)} $(PYTHON) -m kazbo.plot
 
-.PHONY: deps test tables function signoff layout layout_png crossings overload_long recover_open logic flow \
+.PHONY: deps test tables function signoff layout layout_png crossings overload_long kick_cases clkin_seeds recover_open logic flow \
         oneshot oneshot_target plots sweep model_check
 
 # ------------------------------------------------------------------------------
@@ -107,6 +107,20 @@ LONG = benches/long/kazbo_long.toml
 
 overload_long: layout
 	signoff sim $(LONG) overload_long --samples 0
+
+# ------------------------------------------------------------------------------
+# Droops with a weak kick rail and with an open pin that holds its charge
+# ------------------------------------------------------------------------------
+kick_cases: layout
+	for bench in kick_weak kick_open_early; do \
+		signoff sim $(LONG) $$bench --samples 0 || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Clock input with 20 mismatch seeds at ss_cold, outside CI
+# ------------------------------------------------------------------------------
+clkin_seeds:
+	signoff sim $(LONG) clkin_stop --corner ss_cold --samples 20
 
 # ------------------------------------------------------------------------------
 # Recovery with the kick pin open at tt and ss_cold, outside CI

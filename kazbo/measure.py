@@ -73,10 +73,11 @@ BENCH_FIGURES = {
     "recover":  ["vout_min_v", "vddc_min_v", "recovery_us", "swaps"],
     "overload": ["vout_min_v", "vddc_min_v", "hs_off_pct", "diode_phases", "lx_max_v", "lx_over_ns", "swaps"],
     "kick_lost": ["vout_min_v", "vddc_min_v", "swaps", "vout_end_v"],
+    "droop":    ["vout_min_v", "vddc_min_v", "swaps", "vout_end_v"],
     "oneshot":  ["zero_ns", "zero_mean_ns"],
 }
 STEADY_BENCHES = ["light", "heavy", "function", "holdup", "sustain", "interrupt", "recover", "overload",
-                  "kick_lost"]
+                  "kick_lost", "droop"]
 
 
 

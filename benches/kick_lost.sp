@@ -1,0 +1,21 @@
+KAZBO kick rail lost mid-droop: 75 mV TEG, 10 uA load, 1.8 V kick rail removed while VOUT climbs
+* ==============================================================================
+* kick_lost.sp              kick rail removed below the hand-over level
+* ==============================================================================
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.param teg=0.075 iload=10u kick={1.8 + 0} kick_off=14u
+.include env.spice
+.include start.spice
+.include latch_vout.spice
+
+* A 90 uA pulse pulls VOUT to about 1.24 V, below the hand-over level, and
+* the control moves to the kick rail. The rail is 1.8 V at every corner, so
+* that it stands above the drooped VOUT even at ss_cold. It ramps to 0 V
+* from 14 us while VOUT climbs back.
+iextra vout 0 pwl(0 0 5u 0 5.1u 90u 12u 90u 12.1u 0)
+
+.options trtol=40
+.tran 5n 45u
+.include record.spice
+.end
