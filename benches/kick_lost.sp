@@ -4,18 +4,20 @@ KAZBO kick rail lost mid-droop: 75 mV TEG, 10 uA load, 1.8 V kick rail removed w
 * ==============================================================================
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.param teg=0.075 iload=10u kick={1.8 + 0} kick_off=14u
+.param teg=0.075 iload=10u kick={1.8 + 0} kick_off=20u
 .include env.spice
 .include start.spice
 .include latch_vout.spice
 
-* A 90 uA pulse pulls VOUT to about 1.24 V, below the hand-over level, and
-* the control moves to the kick rail. The rail is 1.8 V at every corner, so
-* that it stands above the drooped VOUT even at ss_cold. It ramps to 0 V
-* from 14 us while VOUT climbs back.
-iextra vout 0 pwl(0 0 5u 0 5.1u 90u 12u 90u 12.1u 0)
+* A 90 uA pulse pulls VOUT to about 1.13 V, below the hand-over level at
+* every corner (1.17 V at ff_hot), and the control moves to the kick rail.
+* The rail is 1.8 V at every corner, so that it stands above the drooped VOUT
+* even at ss_cold. It ramps to 0 V from 20 us, while VOUT climbs back near
+* 1.2 V, and the run ends once VOUT has passed the hand-over level, which
+* is highest at ss_cold (1.47 V).
+iextra vout 0 pwl(0 0 5u 0 5.1u 90u 13u 90u 13.1u 0)
 
 .options trtol=40
-.tran 5n 45u
+.tran 5n 65u
 .include record.spice
 .end

@@ -4,9 +4,9 @@
 * Each converter deck gives its own .tran line and includes this file last.
 .save v(vout) v(lx) i(lind) v(xdut.hs_gate) v(teg) i(vload) v(xdut.vddc) i(vpin)
 
-* kick pin and the selector's kick hold gate, low while the kick side
-* carries the control
-.save v(vkick) v(xdut.xsel.gate_kick)
+* kick pin, the selector's kick hold gate, low while the kick side carries
+* the control, and the VOUT domain's power-on output
+.save v(vkick) v(xdut.xsel.gate_kick) v(xdut.vok)
 
 * Channel current of the high-side switch and of the detector's sense slice,
 * positive from LX to VOUT. The slice is device X83 of the extracted core,
@@ -26,9 +26,10 @@ let vddc = v(xdut.vddc)
 let ipin = i(vpin)
 let vkick = v(vkick)
 let gkick = v(xdut.xsel.gate_kick)
+let vok = v(xdut.vok)
 let isw = @m.xdut.xhs.xsw.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.x83.msky130_fd_pr__pfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata wave.txt vout lx il hsg vteg iload vddc ipin isw vkick gkick
+wrdata wave.txt vout lx il hsg vteg iload vddc ipin isw vkick gkick vok
 .endc

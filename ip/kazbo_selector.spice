@@ -55,15 +55,23 @@ xref_sink   g     vbn      vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=2   
 * Keeps g on VOUT while the kick pin slews past the pin devices' gates.
 xg_hold     g     vout     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* pin side, one reference unit against a 100 nA sink
+* pin side, one reference unit against a 140 nA sink, twice the reference,
+* which sets the take 20 to 40 mV above VOUT and speeds the give-back
 xpin        c     g        vkick  vkick sky130_fd_pr__pfet_01v8    w=0.42 l=0.18 ad=0.12  as=0.12  pd=1.42  ps=1.42
-xpin_sink   c     vbn      vss    vss  sky130_fd_pr__nfet_01v8     w=1.3  l=2    ad=0.38  as=0.38  pd=3.18  ps=3.18
+xpin_sink   c     vbn      pin_en vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* The pin side runs only below the hand-over level, where its decision is
+* read, so a kick rail in regulation feeds it nothing. The reference stays
+* on, so that g is settled when the pin side wakes, and c is held low until
+* then.
+xpin_en     pin_en not_ok  vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xc_clear    c     ok       vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * The hysteresis device joins while the kick side carries, so the give-back
 * level sits about 0.1 V below VOUT, past the kick side's drop under the
 * control's load. Its drain is folded in four fingers to keep c light.
 xhyst_on    hs    q        vkick  vkick sky130_fd_pr__pfet_01v8    w=1    l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xhyst       c     g        hs     vkick sky130_fd_pr__pfet_01v8    w=7.5  l=0.18 ad=1.09  as=1.63  pd=8.08  ps=11.66
+xhyst       c     g        hs     vkick sky130_fd_pr__pfet_01v8    w=6.3  l=0.18 ad=0.92  as=1.37  pd=6.8   ps=9.8
 
 * ------------------------------------------------------------------------------
 * Decision
@@ -88,12 +96,14 @@ xqbk_p      q_b   gate_kick vddc  vddc sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 
 * Hold switch gates
 * ------------------------------------------------------------------------------
 
-* Both gates come from q_b alone, so one decision never turns on both hold
-* switches.
-xgk_p       gate_kick q_b  vddc   vddc sky130_fd_pr__pfet_01v8     w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Both gates follow q alone, so no settled state turns on both hold switches.
+* At a take the VOUT hold opens one stage before the kick hold closes. At a
+* give-back the VOUT hold closes first and the two overlap for a few tens of
+* ns while the kick side falls, which keeps VDDC off the falling pin.
+xgk_p       gate_kick q_b  vddc   vddc sky130_fd_pr__pfet_01v8     w=6    l=0.18 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ 0.3 pF of gate and hold cap
 xgk_n       gate_kick q_b  vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xgv_p       gate_vout gate_kick vddc vddc sky130_fd_pr__pfet_01v8  w=0.84 l=0.18 ad=0.24  as=0.24  pd=2.26  ps=2.26
-xgv_n       gate_vout gate_kick vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xgv_p       gate_vout q    vddc   vddc sky130_fd_pr__pfet_01v8     w=0.84 l=0.18 ad=0.24  as=0.24  pd=2.26  ps=2.26
+xgv_n       gate_vout q    vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58 $ closes the VOUT hold fast at a give-back
 
 * The kick rail couples into gate_kick through the hold switch while VDDC is
 * too low to drive it, so this capacitor keeps the kick hold on at power-up.

@@ -56,8 +56,9 @@ KICK_ON_SHARE      = 0.3
 KICK_OFF_SHARE     = 0.7
 SELECTOR_VDDC_V    = 0.6
 
-# VOUT above the power-on detector's rising level at every corner
-HANDOVER_V         = 1.40
+# Benches whose end must also find VOUT past the hand-over level, with the
+# VOUT domain's power-on output high
+HANDED_OVER_BENCHES = ["kick_lost"]
 
 BENCH_FIGURES = {
     "light":    ["vout_mean_v", "ripple_mv", "hs_off_pct", "diode_phases", "duty_pct", "lx_max_v", "lx_min_v",
@@ -356,14 +357,17 @@ def kick_carries(time, gkick, vddc, instant):
     return bool(states[index] == 1)
 
 
-def vout_end_v(time, vout, vkick, gkick, vddc):
+def vout_end_v(time, vout, vkick, gkick, vddc, vok, handed_over):
     # VOUT at the end of a run whose control must be back on VOUT, with VOUT
-    # above the kick pin or past the hand-over level
+    # past the hand-over level or above the kick pin
     if kick_carries(time, gkick, vddc, time[-1]):
         raise NotReached(f"the kick side still carries the control at the end, {1e6 * time[-1]:.6g} us")
-    if vout[-1] <= vkick[-1] and vout[-1] < HANDOVER_V:
-        raise NotReached(f"vout ends at {vout[-1]:.6g} V, below the kick pin at {vkick[-1]:.6g} V "
-                         f"and below the hand-over level, {HANDOVER_V} V")
+    awake = vok[-1] > 0.5 * vout[-1]
+    if handed_over and not awake:
+        raise NotReached(f"vout ends at {vout[-1]:.6g} V, below the hand-over level")
+    if not awake and vout[-1] <= vkick[-1]:
+        raise NotReached(f"vout ends at {vout[-1]:.6g} V, below the hand-over level and below the kick pin "
+                         f"at {vkick[-1]:.6g} V")
     return float(vout[-1])
 
 
@@ -560,13 +564,13 @@ FIGURE_COLUMNS = {
     "efficiency_pct": ["vteg", "il", "vout", "iload", "hsg"],
     "control_ua":     ["ivout"],
     "swaps":          ["gkick", "vddc"],
-    "vout_end_v":     ["vout", "vkick", "gkick", "vddc"],
+    "vout_end_v":     ["vout", "vkick", "gkick", "vddc", "vok"],
     "zero_ns":        ["hsg", "vout", "il"],
     "zero_mean_ns":   ["hsg", "vout", "il"],
 }
 
 
-def figure(name, wave, part, start, stop, period, cout, release):
+def figure(name, wave, part, start, stop, period, cout, release, bench=None):
     full = wave["time"]
     if name == "vout_mean_v":
         return [vout_mean_v(part["time"], part["vout"])]
@@ -608,7 +612,8 @@ def figure(name, wave, part, start, stop, period, cout, release):
         return [max(selector_swaps(wave["gkick"], wave["vddc"]))]
     if name == "vout_end_v":
         try:
-            return [vout_end_v(full, wave["vout"], wave["vkick"], wave["gkick"], wave["vddc"])]
+            return [vout_end_v(full, wave["vout"], wave["vkick"], wave["gkick"], wave["vddc"], wave["vok"],
+                               bench in HANDED_OVER_BENCHES)]
         except NotReached as error:
             print(f"kazbo.measure: vout_end_v: {error}", file=sys.stderr)
             return [None]
@@ -635,7 +640,7 @@ def measure(bench, wave, start=None, stop=None, period=PERIOD_S, cout=COUT_F, re
     start, stop = resolve_window(wave["time"], start, stop)
     part = window(wave, start, stop)
     return [(name, value) for name in names
-            for value in figure(name, wave, part, start, stop, period, cout, release)]
+            for value in figure(name, wave, part, start, stop, period, cout, release, bench)]
 
 
 # ------------------------------------------------------------------------------

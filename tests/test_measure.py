@@ -1047,9 +1047,11 @@ def kick_lost_wave(give_back=16 * US, toggles=0, end_vout=1.45):
     for number in range(toggles):
         begin = give_back + (2 * number + 1) * US
         on_kick |= (time > begin) & (time < begin + US)
-    return {"time": time, "vout": ramp(time, vout_corners), "vddc": vddc,
+    vout = ramp(time, vout_corners)
+    return {"time": time, "vout": vout, "vddc": vddc,
             "ipin": np.zeros_like(time), "gkick": np.where(on_kick, 0.0, vddc),
-            "vkick": ramp(time, [(0, 1.79), (14 * US, 1.79), (15 * US, 0.0), (40 * US, 0.0)])}
+            "vkick": ramp(time, [(0, 1.79), (14 * US, 1.79), (15 * US, 0.0), (40 * US, 0.0)]),
+            "vok": np.where(vout > 1.40, vout, 0.0)}
 
 
 def test_kick_lost_bench_prints_its_figures(tmp_path):
@@ -1088,8 +1090,18 @@ def test_control_left_on_the_kick_side_fails_the_end_figure(tmp_path):
 
 def test_vout_below_the_hand_over_level_fails_the_end_figure(tmp_path):
     wave = kick_lost_wave(end_vout=1.30)
-    wave["vkick"] = np.full_like(wave["time"], 1.8)
     result = run("kazbo.measure", "kick_lost", write_wave(tmp_path / "kick_lost.dat", wave), "--removal", 14e-6)
+    assert result.stdout.splitlines()[-1] == "vout_end_v = failed"
+    assert "below the hand-over level" in result.stderr
+
+
+def test_droop_ends_above_the_kick_pin_below_the_hand_over_level(tmp_path):
+    wave = kick_lost_wave(end_vout=1.30)
+    wave["vkick"] = np.full_like(wave["time"], 0.9)
+    result = run("kazbo.measure", "droop", write_wave(tmp_path / "droop.dat", wave))
+    assert result.stdout.splitlines()[-1] == "vout_end_v = 1.3"
+    wave["vkick"] = np.full_like(wave["time"], 1.35)
+    result = run("kazbo.measure", "droop", write_wave(tmp_path / "droop.dat", wave))
     assert result.stdout.splitlines()[-1] == "vout_end_v = failed"
     assert "below the kick pin" in result.stderr
 
