@@ -17,9 +17,10 @@ KAZBO TEG interruption: 75 mV TEG pauses with the kick rail present
 
 iextra vout 0 pwl(0 9u 5u 9u 5.1u 99u 15u 99u 15.1u 9u 16u 9u 16.1u 0)
 
-* This bench reads VOUT and VDDC alone, so it takes a 5 ns step limit and
-* trtol 40.
+* The control was back on VOUT by 34 us at ss_cold and 43.5 us at tt, so
+* the run ends at 52 us. This bench reads VOUT and VDDC alone, so it takes a
+* 5 ns step limit and trtol 40.
 .options trtol=40
-.tran 5n 70u
+.tran 5n 52u
 .include record.spice
 .end

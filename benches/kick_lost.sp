@@ -13,11 +13,11 @@ KAZBO kick rail lost mid-droop: 75 mV TEG, 10 uA load, 1.8 V kick rail removed w
 * every corner (1.17 V at ff_hot), and the control moves to the kick rail.
 * The rail is 1.8 V at every corner, so that it stands above the drooped VOUT
 * even at ss_cold. It ramps to 0 V from 20 us, while VOUT climbs back near
-* 1.2 V, and the run ends once VOUT has passed the hand-over level, which
-* is highest at ss_cold (1.47 V).
+* 1.2 V. The run ends once VOUT has passed the hand-over level, which is
+* highest at ss_cold (1.47 V, passed near 65 us).
 iextra vout 0 pwl(0 0 5u 0 5.1u 90u 13u 90u 13.1u 0)
 
 .options trtol=40
-.tran 5n 65u
+.tran 5n 72u
 .include record.spice
 .end

@@ -15,8 +15,9 @@ bopen  vkick kick_src i = v(kick_src, vkick) / 10k
 cpin   vkick 0 2p
 .ic v(vkick)=1.79
 
-* The test sink drains the pin below its sense threshold in about 16 us, so
-* the pulse starts at 25 us. It is released at 28 us.
+* The pulse starts at 25 us, with the pin still near 1.79 V, and is released
+* at 28 us. The comparison may hand the control to the charged pin once and
+* must give it back as the control's load drains it.
 iextra vout 0 pwl(0 0 25u 0 25.1u 250u 27.9u 250u 28u 0)
 
 * The run ends 100 us after the release, as in the recovery bench.
