@@ -138,7 +138,7 @@ recover_open: layout
 SECTION ?= tt
 TEMP    ?= 27
 VDD     ?= 1.8
-HAND     = zcd regcmp selector clkin startup_weak interrupt
+HAND     = zcd regcmp selector clkin vok startup_weak interrupt
 MEASURE_startup_weak = startup
 MEASURE_interrupt    = interrupt
 KIT_LIB  = sky130A/libs.tech/combined/sky130.lib.spice

@@ -15,9 +15,9 @@ bopen  vkick kick_src i = v(kick_src, vkick) / 10k
 cpin   vkick 0 2p
 .ic v(vkick)=1.79
 
-* VOUT passes the hand-over level near 4 us and ends the pulse near 1.2 V,
+* The pulse ends near 1.14 V, below the hand-over level at every corner,
 * while the pin still holds most of its charge.
-iextra vout 0 pwl(0 0 2u 0 2.1u 250u 4.3u 250u 4.4u 0)
+iextra vout 0 pwl(0 0 2u 0 2.1u 250u 4.6u 250u 4.7u 0)
 
 .options trtol=40
 .tran 5n 45u

@@ -1,4 +1,4 @@
-KAZBO weak kick rail: 75 mV TEG, 10 uA load, a droop to 1.24 V with a 0.9 V kick rail
+KAZBO weak kick rail: 75 mV TEG, 10 uA load, a droop to 1.13 V with a 0.9 V kick rail
 * ==============================================================================
 * kick_weak.sp              droop with a kick rail below VOUT
 * ==============================================================================
@@ -9,9 +9,10 @@ KAZBO weak kick rail: 75 mV TEG, 10 uA load, a droop to 1.24 V with a 0.9 V kick
 .include start.spice
 .include latch_vout.spice
 
-* The droop of the kick-lost bench. The kick rail stays below VOUT
-* throughout, so the control must stay on VOUT.
-iextra vout 0 pwl(0 0 5u 0 5.1u 90u 12u 90u 12.1u 0)
+* The droop of the kick-lost bench, to about 1.13 V, below the hand-over
+* level at every corner. The kick rail stays below VOUT throughout, so the
+* control must stay on VOUT.
+iextra vout 0 pwl(0 0 5u 0 5.1u 90u 13u 90u 13.1u 0)
 
 .options trtol=40
 .tran 5n 45u

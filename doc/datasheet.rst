@@ -87,7 +87,8 @@ The blocks are listed in the table below.
      - beta-multiplier bias with start-up
    * - selector
      - VDDC
-     - cross-coupled PMOS selector and hand-over latch for the control rail
+     - hold switches of the control rail, and a comparison of the kick pin
+       with VOUT that picks the higher rail below the hand-over level
        VDDC, which returns the control to the kick side only while a kick
        rail holds its pin up against a 200 nA test sink
 
@@ -504,8 +505,17 @@ was not searched. A load beyond what the input carries has no resting point
 above the floor (at 50 mV the IP carries about 5 uA at tt), so an overload
 must end before VOUT reaches it. Below 1.646 V (1.673 V rising) the high
 side is held off and its body diode ends each phase, so an overload never
-returns charge to the TEG. With a kick rail present, the control moves to
-the kick rail once VOUT falls below the power-on level.
+returns charge to the TEG. The hold-off changes only while the clock is
+high, so it never opens the high side's window inside a phase.
+
+Above the hand-over level (the VOUT power-on level, 1.27 to 1.47 V rising
+and 1.17 to 1.37 V falling over the corners, ``make vok``) VOUT carries the control
+whatever the kick rail does. Below it the control runs from the higher
+rail. The selector takes the kick side only while the unloaded pin stands
+32 to 54 mV above VOUT, and gives it back once the pin falls 58 to 74 mV
+below VOUT, 49 to 63 ns after the crossing (selector bench at the three
+corners, this release). A kick rail removed during a droop, a pin left open
+with its charge, and a rail below VOUT therefore never hold the control.
 
 The table gives the runs, each with the extracted core. The recovery bench
 pulls VOUT to about 1.1 V with a 250 uA pulse at 75 mV and 10 uA. The

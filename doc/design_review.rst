@@ -10,10 +10,12 @@ added two cases about the hand-over between the kick rail and VOUT. The table
 below lists each fault with its failing case, severity, fix and the test or
 run that covers it. Cases S1 and S2 come from the second review, R10 to R15
 from the review of the first transistor-level converter, R16 to R19, R22
-and part of R23 from the review of the corners-and-layout release, and P1
-to P3 from the review of the plan for the modes and recovery work. The
-figures of the last group come from the CI run named in the README,
-section 2, unless a row names another run.
+and part of R23 from the review of the corners-and-layout release, P1 to
+P3 from the review of the plan for the modes and recovery work, R25 to R30
+from the review of the modes-and-recovery release, and P6 to P10 from the
+review of the plan for the selector work. The figures of the last groups
+come from the CI run named in the README, section 2, unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -289,11 +291,10 @@ section 2, unless a row names another run.
      - A kick-present test against VDDC reads its own drop once the kick
        hold conducts, and an open pin charged by leakage reads present.
      - high
-     - The test loads the pin with 200 nA and reads its level, so a rail
-       through 10 kohm drops 2 mV while an open pin drains in about 16 us.
-     - recovery benches with the pin at 0 V and open; selector bench cases
-       with the rail removed, the pin open and a 1.1 V rail crossed at
-       0.1 V/us.
+     - First a 200 nA test sink on the pin. That test was replaced by the
+       comparison of the pin with VOUT (R25), which needs no presence test.
+     - recovery benches with the pin at 0 V and open; kick-lost bench;
+       selector bench cases with the rail removed and the pin open.
    * - P2
      - An overload beyond what the input carries has no resting point above
        the control's floor.
@@ -311,3 +312,114 @@ section 2, unless a row names another run.
        whose channel conducted is read.
      - diode_phases printed by the light, heavy and overload benches; pytest
        cases of diode-ended phases.
+   * - R25
+     - A droop moves the control to a kick rail that then goes while VOUT
+       is below the hand-over level. The latch only returned the control to
+       VOUT above that level, so VDDC followed the pin down (0.55 V at tt on
+       the kick-lost bench) and VOUT never returned.
+     - high
+     - The latch, its kick-presence test and the VDDC power-on reset are
+       gone. Below the hand-over level a common-gate comparison of the pin
+       with VOUT decides: the kick side carries only while it is higher.
+       The give-back comes 49 to 63 ns after the pin crosses its level
+       (selector bench), and the VOUT hold closes from the decision at once.
+     - kick_lost_vddc, kick_lost_vout_end and kick_lost_swaps at every
+       corner; planted fault selector_no_giveback (VDDC 0.48 V at tt).
+   * - R26
+     - A 0.9 V kick rail takes the control from a VOUT of 1.24 V, and VDDC
+       sits at 0.86 V (0.862 V at tt on the weak-kick bench, old selector).
+     - medium
+     - The comparison takes the kick side only while the unloaded pin is
+       32 to 54 mV above VOUT (selector bench at the three corners).
+     - ``make kick_cases``: weak kick rail and an open pin that still holds
+       1.79 V, at every corner (doc/modes.rst).
+   * - R27
+     - The high-side switch's drain is the emitter of the kit's vertical
+       PNP, which the pfet model leaves out.
+     - medium
+     - Every deck that places kazbo_top also places two PNP units on LX,
+       VOUT and the substrate, and the switch's own drain junction is set to
+       1e-6 um2 (a value of 0 makes the kit put back a default junction).
+       The block benches of the switch keep its junction.
+     - every converter row. The PNP sends most of the body-diode current
+       into the substrate, which slows the climb below the hold-off level:
+       start-up 49.8 us at tt (33.8 us before), and the recovery row is
+       missed at ss_cold (R28).
+   * - R28
+     - Below the hold-off level the body diode ends every phase. LX stays
+       above 1.95 V for about 10 ns a cycle in overload and 20 ns a cycle in
+       start-up (lx_over_ns, start-up bench), and with the PNP in the climb
+       from 1.1 V to 1.74 V takes more than 100 us at ss_cold.
+     - medium
+     - Not fixed. A channel turn-off that tracks VOUT below the level needs
+       the drawn core's phase logic, and a fixed offset or on-time brings
+       R19 back (P9). The body diode stays, its stress is stated in the
+       datasheet (section 7), and the recovery row stands in the pending
+       list with its figure.
+     - lx_over_ns of the start-up and overload benches; recover_time
+       (pending at ss_cold).
+   * - R29
+     - hs_ok entered the phase window with no tie to the clock. The power-on
+       reset's sink and the x_vok receiver drew other currents than their
+       comments stated (8 nA against 20 nA, 80 nA at ff_hot).
+     - low
+     - hs_ok passes a latch that is open only while the clock is high and
+       shut while vok is low. The power-on reset is gone with the latch
+       (R25). The x_vok receiver lost its 48 nA leaking keeper, and its
+       line sink is 30, 34 and 27 nA at tt, ss_cold and ff_hot.
+     - regcmp bench rows hold_off_falling and hold_off_rising; overload
+       bench.
+   * - R30
+     - A runt low-side pulse 465 ns after the clock's rising edge (heavy,
+       ss_cold, seed 11), after which the current reversed to -466 % of that
+       phase's peak. A snap of the stop receiver during the high phase moved
+       the closed master latch at the converter benches' 1 ns step.
+     - high
+     - The stop and high-side receivers' pull-ups conduct only while the
+       clock is low, so both lines settle before the rising edge that reads
+       them, and a high-side line still high at that edge skips the cycle.
+       The low side runs a whole high phase or not at all.
+     - runt_pulses and ls_delay at ss_cold and ff_hot (clock-input bench,
+       16 release points); ``make clkin_seeds`` with 20 seeds at ss_cold;
+       seed 11 read +3.1 to +4.2 % by hand.
+   * - P6
+     - Hysteresis on the take side would move the take to about 1.0 V at
+       ss_cold, and one smaller than the kick side's loaded drop would
+       toggle the selector.
+     - high
+     - The hysteresis sits on the give-back side: 107 to 113 mV between
+       take and give-back, against a loaded drop of about 65 mV at ss_cold.
+       The give-back level is 58 to 74 mV below VOUT, and every converter
+       bench with a selector event counts the moves.
+     - swaps rows of the start-up, interrupt, kick-lost, recovery,
+       hold-up and overload benches (at most one each way).
+   * - P7
+     - A class-A comparison at 100 nA would give back too late, and a VDDC
+       row below the control's floor would hide it.
+     - high
+     - The pin side's sink runs at 140 nA and only below the hand-over
+       level. The kick-lost bench reads VDDC at least 1.0 V, and a 1 ns run
+       at ss_cold read 1.021 V.
+     - kick_lost_vddc at every corner; giveback_ns of the selector bench.
+   * - P8
+     - A kick-lost bench at the corner's rail cannot fail at ss_cold, where
+       1.1 V sits below the drooped VOUT.
+     - medium
+     - The bench uses a 1.8 V rail at every corner, droops VOUT to about
+       1.13 V, below the hand-over level of every corner (1.17 V at
+       ff_hot), and fails unless the kick side carried the control when the
+       rail began to go.
+     - kick_lost bench's post check.
+   * - P9
+     - An early turn-off below the hold-off level at a fixed offset or
+       on-time returns charge to the TEG at low VOUT.
+     - high
+     - Not built, see R28.
+     - hs_off_overload at every corner.
+   * - P10
+     - The new benches do not fit the CI budget.
+     - medium
+     - The kick-lost bench ends past the hand-over level at 72 us, the
+       interrupt bench at 52 us, and the clock input's 20 seeds run outside
+       CI. The weak-kick and open-pin droops run by a make target.
+     - README, section 8.

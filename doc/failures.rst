@@ -317,3 +317,62 @@ cleared, and the charge read 0.58 pC.
 The control parameter deck read its second microsecond, which at ff_hot
 still held the start's settling (-1.0 uA, against 4.5 uA after it), so the
 model bench failed. The deck now reads its fourth microsecond.
+
+31. A drain area of zero put back a larger junction
+---------------------------------------------------
+
+The first runs with the switch drain's PNP set the pfet's drain area and
+perimeter to 0. The kit reads 0 as not given and puts back its own default
+junction, which at 0.7 V passed 1.5 times the current of the real drain.
+Those runs were discarded, and the switch's drain junction is now off as
+1e-6 um2 and 1e-6 um.
+
+32. The PNP slowed every climb below the hold-off level
+-------------------------------------------------------
+
+With the PNP in, most of the body-diode current goes to the substrate. The
+start-up at tt took 49.8 us instead of 33.8 us, and the start-up bench,
+which ended at 45 us, failed. The bench now runs to 80 us (62 us at
+ss_cold). The recovery from 1.1 V at ss_cold climbed from 1.5 to 1.6 V in
+31 us, against 11 us without the PNP (recovery bench, this commit), and
+took more than 100 us. That row stands in the pending list until the high
+side conducts below the hold-off level (design review R28).
+
+33. The selector chattered when its reference woke with the pin side
+--------------------------------------------------------------------
+
+A first change switched the whole comparison off above the hand-over level.
+When it woke, the take came while its reference line was still settling,
+and the pin's drop under the control's load then read as a give-back. The
+kick-lost bench counted 13 to 23 moves. The reference now stays on, and
+only the pin side's sink is switched.
+
+34. The give-back came after VDDC had followed the pin
+------------------------------------------------------
+
+At ss_cold the kick-lost bench read VDDC at 0.972 V. The decision node took
+80 ns to fall after the pin crossed the give-back level, and the kick
+hold's gate, with its 200 fF hold capacitor, took 40 ns more, while VDDC
+fell with the pin at 1.6 V/us. The pin side's sink went from 100 to 140 nA,
+the hysteresis device from 7.5 to 6.3 um, the gate driver from 2 to 6 um,
+and the VOUT hold now closes from the decision at once. A 1 ns run at
+ss_cold then read 1.021 V.
+
+35. The hand-over level spans 1.17 to 1.47 V over the corners
+-------------------------------------------------------------
+
+The kick-lost bench first pulled VOUT to 1.24 V. At ff_hot the VOUT power-on
+detector falls only at 1.17 V, so the control never moved to the kick rail
+and the run showed nothing. The droop now reaches about 1.13 V, and the
+bench fails unless the kick side carries the control when the rail goes.
+At ss_cold the detector rises at 1.47 V, so the run lasts 72 us.
+
+36. A runt low-side pulse came from a snap inside the high phase
+----------------------------------------------------------------
+
+The heavy bench's seed 11 at ss_cold started a 35 ns low-side pulse late in
+the clock's high phase. The stop receiver's snap moved its output between
+two time points while the clock was high, and in the same step the closed
+master latch of the burst flip-flop changed state. A 0.2 ns step limit kept
+the latch. The receivers' pull-ups now conduct only while the clock is low,
+so no snap falls inside the high phase.

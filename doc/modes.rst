@@ -8,17 +8,17 @@ Modes and recovery
 1. Operation
 ------------
 
-KAZBO keeps its control on VOUT whenever no kick rail is present. The
-hand-over latch in the selector returns the control to the kick side only
-while kick_ok shows a rail that holds the VKICK pin up against a 200 nA
-test sink, so a droop with the rail removed or the pin open leaves the VOUT
-hold on, and the control runs from VOUT down to its floor of about 1.0 V.
-Below 1.646 V (1.673 V rising) a comparator on the regulation divider holds
-the high side off, and its body diode ends each phase. The converter then
-climbs back once the load or pause ends. The charge that the output can
-lose from regulation at 1.8 V before the floor is about 0.8 nC on 1 nF.
-The return was shown from 1.1 V, 0.7 nC below regulation, and the floor
-itself was not searched.
+Above the hand-over level (the VOUT power-on level) KAZBO keeps its control
+on VOUT. Below it the selector compares the VKICK pin with VOUT and runs
+the control from the higher rail, with the hysteresis on the give-back
+side. A droop with the kick rail removed, the pin left open or a rail below
+VOUT therefore leaves the VOUT hold on, and the control runs from VOUT down
+to its floor of about 1.0 V. Below 1.646 V (1.673 V rising) a comparator
+on the regulation divider holds the high side off, and its body diode ends
+each phase. The converter then climbs back once the load or pause ends.
+The charge that the output can lose from regulation at 1.8 V before the
+floor is about 0.8 nC on 1 nF. The return was shown from 1.1 V, 0.7 nC
+below regulation, and the floor itself was not searched.
 
 The runs below are too long for CI. They simulate the extracted core and
 the schematics of the other blocks, with the kick rail removed.

@@ -156,9 +156,13 @@ with 70 C and at ff with 70 C and a 1.1 V kick rail, outside CI.
 `doc/crossings.rst` records the result. `make overload_long` runs the
 overload bench on to VOUT's return at 1.74 V at the three corners, and
 `make recover_open` the recovery with the kick pin open at tt and ss_cold,
-both outside CI and recorded in `doc/modes.rst`. Other targets run a bench that no row reads, by hand: `make zcd`
-(trip point and delay), `make regcmp` (decision time and hysteresis),
-`make selector`, `make clkin`, and the two cases of the second design review,
+both outside CI and recorded in `doc/modes.rst`. `make kick_cases` runs the
+droop with a 0.9 V kick rail and with an open pin that still holds its
+charge at the three corners, and `make clkin_seeds` the clock-input bench
+with 20 mismatch seeds at ss_cold. Other targets run a bench that no row
+reads, by hand: `make zcd` (trip point and delay), `make regcmp` (decision
+time and hysteresis), `make selector`, `make clkin`, `make vok` (the VOUT
+power-on detector's levels), and the two cases of the second design review,
 `make startup_weak` (start-up at 50 mV from a 1.1 V kick rail) and
 `make interrupt` (the TEG pauses with a kick rail present). They run at tt
 and 27 C unless SECTION, TEMP and VDD name another corner, for example
@@ -287,14 +291,19 @@ bench of its own). The done latch is reset only after the armed latch, so
 the end of the window cannot reopen the high side.
 
 The selector feeds VDDC from the kick rail through a hold switch until the
-VOUT power-on detector (kazbo_vok) sees VOUT above 1.38 V (tt). The hand-over
-latch then moves VDDC to VOUT. It returns VDDC to the kick rail when VOUT
-falls below 1.30 V only while a kick rail is present, and always when VDDC
-falls below its own power-on level. A 200 nA sink from the bias loads the
-VKICK pin, so a rail through its 10 kohm reads present while a pin at 0 V or
-left open reads absent. Without a kick rail the control therefore stays on
-VOUT through a droop, down to its floor of about 1.0 V, and the converter
-climbs back when the droop ends (doc/modes.rst).
+VOUT power-on detector (kazbo_vok) sees VOUT above 1.38 V (tt; 1.27 to
+1.47 V over the corners, `make vok`). Above that hand-over level VOUT always
+carries the control. Below it, a common-gate comparison of the VKICK pin
+with VOUT picks the higher rail. It takes the kick side only while the
+unloaded pin stands 32 to 54 mV above VOUT, and gives it back once the pin
+falls 58 to 74 mV below VOUT, within 49 to 63 ns of the crossing (selector
+bench at the three corners). The hysteresis thus sits on the give-back side
+and exceeds the pin's drop under the control's load. A kick rail removed
+during a droop, a pin left open with its charge and a rail below VOUT
+therefore never hold the control, and the control runs from VOUT down to
+its floor of about 1.0 V while the converter climbs back (doc/modes.rst).
+The pin side of the comparison runs only below the hand-over level, so in
+regulation the comparison draws its 72 to 81 nA reference from VOUT alone.
 
 A second comparator on the regulation divider holds the high side off below
 1.646 V of VOUT (1.673 V rising). Below that level the detector and the gate
