@@ -6,8 +6,8 @@ KAZBO clock input bench
 .include ../ip/kazbo_clkin.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-.param vdd       = 1.8
-.param vout      = 1.8
+.param vdd=1.8
+.param vout=1.8
 
 * ------------------------------------------------------------------------------
 * Supplies and bias stand-in
@@ -56,11 +56,38 @@ cburst    x_burst   0 10f
 
 xdut      clk x_stop x_hs_on x_burst ls_in vddc vbn vbp 0 kazbo_clkin
 
+* in operation from the start, ready set
+.ic v(xdut.ready)={vdd}
+
 * first inverter of the low-side stage, about 20 fF
 xload_p   load_out ls_in rail rail sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload_n   load_out ls_in 0    0    sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
 cload     load_out  0 10f
 
+* ------------------------------------------------------------------------------
+* Copies whose bias starts in a low phase and in a high phase
+* ------------------------------------------------------------------------------
+
+* The copies' rail ramps from 0 V, as VDDC does at start-up, and each copy
+* has its own bias stand-in and its stop and high-side lines released.
+vstart    start_rail 0 pwl(0 0 20n {vdd})
+istart_n1 0 start_vbn1 pwl(0 0 0.05u 0 0.06u 100n)
+xstart_n1 start_vbn1 start_vbn1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_p1 start_vbp1 start_vbp1 start_rail start_rail sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+istart_p1 start_vbp1 0 pwl(0 0 0.05u 0 0.06u 100n)
+istart_n2 0 start_vbn2 pwl(0 0 0.60u 0 0.61u 100n)
+xstart_n2 start_vbn2 start_vbn2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_p2 start_vbp2 start_vbp2 start_rail start_rail sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+istart_p2 start_vbp2 0 pwl(0 0 0.60u 0 0.61u 100n)
+
+xstart1   clk 0 0 start_burst1 ls_start1 start_rail start_vbn1 start_vbp1 0 kazbo_clkin
+xstart2   clk 0 0 start_burst2 ls_start2 start_rail start_vbn2 start_vbp2 0 kazbo_clkin
+rstart1   out start_burst1 40meg
+rstart2   out start_burst2 40meg
+cstart1   ls_start1 0 20f
+cstart2   ls_start2 0 20f
+
+.save v(ls_start1) v(ls_start2)
 .save v(xdut.go) v(xdut.hs_off)
 .save v(vddc) v(clk) v(ls_in) v(x_burst) v(x_stop) v(x_hs_on) i(vvddc)
 
@@ -77,6 +104,14 @@ let want = vector(12) * 0 + 1
 let want[3] = 0
 let want[4] = 0
 let want[8] = 0
+
+* Bias started at 0.05 us skips the edge at 0.5 us, and bias started at
+* 0.6 us skips the edges at 0.5 and 1.5 us.
+let want_start1 = vector(12) * 0 + 1
+let want_start1[0] = 0
+let want_start2 = vector(12) * 0 + 1
+let want_start2[0] = 0
+let want_start2[1] = 0
 let errors = 0
 meas tran rail_level find v(vddc) at=0.1u
 let half = rail_level / 2
@@ -96,6 +131,18 @@ while cycle lt 12
   if burst_seen ne want[cycle]
     let errors = errors + 1
     echo "cycle $&cycle x_burst wrong"
+  end
+  meas tran start1_peak max v(ls_start1) from=$&early to=$&late
+  meas tran start2_peak max v(ls_start2) from=$&early to=$&late
+  let start1_seen = start1_peak gt half
+  let start2_seen = start2_peak gt half
+  if start1_seen ne want_start1[cycle]
+    let errors = errors + 1
+    echo "cycle $&cycle ls_start1 wrong"
+  end
+  if start2_seen ne want_start2[cycle]
+    let errors = errors + 1
+    echo "cycle $&cycle ls_start2 wrong"
   end
   let cycle = cycle + 1
 end

@@ -130,6 +130,14 @@ chs16    x_hs_on16    0 10f
 xdut16    clk x_stop_free x_hs_on16    x_burst ls16  vddc vbn vbp 0 kazbo_clkin
 
 * ------------------------------------------------------------------------------
+* Every copy in operation from the start, ready set
+* ------------------------------------------------------------------------------
+
+.ic v(xdut0.ready)=1.8 v(xdut1.ready)=1.8 v(xdut2.ready)=1.8 v(xdut3.ready)=1.8 v(xdut4.ready)=1.8 v(xdut5.ready)=1.8
+.ic v(xdut6.ready)=1.8 v(xdut7.ready)=1.8 v(xdut8.ready)=1.8 v(xdut9.ready)=1.8 v(xdut10.ready)=1.8 v(xdut11.ready)=1.8
+.ic v(xdut12.ready)=1.8 v(xdut13.ready)=1.8 v(xdut14.ready)=1.8 v(xdut15.ready)=1.8 v(xdut16.ready)=1.8
+
+* ------------------------------------------------------------------------------
 * Low-side stage stand-in
 * ------------------------------------------------------------------------------
 

@@ -10,3 +10,7 @@
 * point, one mismatch seed of the heavy bench drove an xhigh_po resistor far
 * out of its range on the way (seed 17 at tt, an error that voided the run).
 .ic v(xdut.xreg.upper_middle)=1.193 v(xdut.xreg.floor_tap)=0.643 v(xdut.xreg.tap)=0.597
+
+* The clock input's ready latch holds either state while the clock is low, so
+* it is set here, as in operation, to avoid a start with the first cycles held.
+.ic v(xdut.xclk.ready)=1.79

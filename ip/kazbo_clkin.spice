@@ -41,8 +41,6 @@ xstop_keep  stop_b  vddc    stop_up vddc sky130_fd_pr__pfet_01v8 w=1    l=0.15 a
 xstop_snap  stop_b  stop    vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstop_p     stop    stop_b  vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstop_n     stop    stop_b  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgo_p       go      stop    vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgo_n       go      stop    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * x_hs_on receiver
@@ -71,6 +69,73 @@ xhs_on_p    hs_on   hs_b    vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 xhs_on_n    hs_on   hs_b    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhs_off_p   hs_off  hs_on   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhs_off_n   hs_off  hs_on   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Ready delay
+* ------------------------------------------------------------------------------
+
+* The first low-side phase after the bias starts comes at the second rising
+* edge, 1 to 2 us later, so that VDDC has settled on its ramp before the
+* first gate charge. Three latches, open while the clock is low, high and
+* low, carry awake to waiting, and idle clears all three at once. Waiting
+* falls only just after a falling edge, so go never moves near a rising edge.
+* Every PMOS here sits off across the rail in one of its states, so each is
+* drawn at L = 0.18.
+
+* bias sense, high while the bias is off
+xidle_sink  idle    vbn     vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* off device, holds idle up while the bias is off
+xidle_keep  idle    vddc    vddc   vddc sky130_fd_pr__pfet_01v8 w=1    l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Lifts idle to about 0.9 of the rail during a VDDC ramp, which starts every
+* node low. The sink takes it below half the rail about 0.3 us after the
+* bias starts.
+xidle_lift  idle    vddc    sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xawake_p    awake   idle    vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xawake_n    awake   idle    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* first latch, open while the clock is low
+xarm_in_n   awake   clock_b arm_in vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_in_p   awake   clock   arm_in vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_b_p1   arm_b   arm_in  vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_b_p2   arm_b   awake   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_b_n1   arm_b   arm_in  arm_s  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_b_n2   arm_s   awake   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_p      arm     arm_b   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_n      arm     arm_b   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_fb_n   arm     clock   arm_in vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_fb_p   arm     clock_b arm_in vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Second latch, open while the clock is high. With the bias on and the clock
+* low, both of its states are operating points, so a bench that starts in
+* operation sets ready by .ic.
+xready_in_n arm_b   clock   ready_in vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xready_in_p arm_b   clock_b ready_in vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xready_p    ready   ready_in vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xready_n    ready   ready_in vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xready_b_p1 ready_b ready   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xready_b_p2 ready_b awake   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xready_b_n1 ready_b ready   ready_s vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xready_b_n2 ready_s awake   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xready_fb_n ready_b clock_b ready_in vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xready_fb_p ready_b clock   ready_in vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* third latch, open while the clock is low
+xrun_in_n   ready   clock_b run_in vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrun_in_p   ready   clock   run_in vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwait_p1    waiting run_in  vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwait_p2    waiting awake   vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwait_n1    waiting run_in  wait_s vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwait_n2    wait_s  awake   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrun_p      run     waiting vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrun_n      run     waiting vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrun_fb_n   run     clock   run_in vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrun_fb_p   run     clock_b run_in vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* go, stop released and ready
+xgo_p1      go_s    stop    vddc   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgo_p2      go      waiting go_s   vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgo_n1      go      stop    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgo_n2      go      waiting vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Burst flip-flop, positive edge

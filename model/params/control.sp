@@ -35,6 +35,8 @@ rkick kick_src vkick 10k
 xdut  lx vout vkick vref clk 0 kazbo_top drain_junction=0
 xpnp  lx vout 0 kazbo_switch_pnp
 .ic v(xdut.vddc)=1.85 v(teg)={teg} v(xdut.vbn)=0.544
+* ready delay over, as in operation
+.ic v(xdut.xclk.ready)=1.85
 .include ../../benches/latch_vout.spice
 
 .control

@@ -39,6 +39,8 @@ ilx   0 lx pwl(0 0 20n 0 56n 4.4m 62.5n 4.4m 87.64n 0 100n 0 100.3n -1m 122.5n -
 xdut  lx vout vkick vref clk 0 kazbo_top drain_junction=0
 xpnp  lx vout 0 kazbo_switch_pnp
 .ic v(xdut.vddc)={held} v(xdut.vbn)=0.544
+* ready delay over, as in operation
+.ic v(xdut.xclk.ready)={held}
 .include ../../benches/latch_vout.spice
 .options trtol=1
 

@@ -36,7 +36,9 @@ cvbn   vbn       0        50f
 * The clock is held low, so the burst latch holds whatever state the
 * operating point gives it. At ff_hot that was its balance point, where it
 * drew 44 uA from VOUT and spoiled the charge figures, so it starts cleared.
+* The ready latch holds in the same way, and starts set as in operation.
 .ic v(xclk.burst)=0 v(xclk.slave)=1.74
+.ic v(xclk.ready)=1.74
 
 .control
 set num_threads=1

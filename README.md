@@ -270,6 +270,15 @@ At the falling edge the low side turns off and the inductor lifts LX. An
 inverter on LX arms the set-reset gate in phase, which turns the high side
 on.
 
+After the bias starts, the burst gate holds the low side off until the
+second rising edge, 1 to 2 us later. By then the kick rail has charged
+VDDC's decoupling through its 10 kohm, and in the start-up bench each
+low-side phase dips VDDC to no lower than 1.043 V at ff_hot, 1.051 V at tt
+and 1.056 V at ss_cold. Three latches count the edges. They are cleared
+while the bias is off, and the last of them changes only just after a
+falling edge, so the delay never moves the burst decision near a rising
+edge. The steady-state benches start with the delay over.
+
 The detector is powered only while the high side is on. Its sense slice
 and reference slice are single 5 um fingers of the high-side switch on the
 switch's own gate, so they conduct exactly while the switch does. A
