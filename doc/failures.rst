@@ -376,3 +376,28 @@ two time points while the clock was high, and in the same step the closed
 master latch of the burst flip-flop changed state. A 0.2 ns step limit kept
 the latch. The receivers' pull-ups now conduct only while the clock is low,
 so no snap falls inside the high phase.
+
+37. The first low-side phase pulled VDDC below 1.0 V at start-up
+-----------------------------------------------------------------
+
+At ff_hot the bias came up 1.25 us into the start-up, while the kick rail
+was still charging VDDC through its 10 kohm, and the first low-side gate
+charge took VDDC to 0.991 V (start-up bench, 5 ns and 1 ns steps). The
+clock input now holds the burst gate off until the second rising edge after
+the bias starts. The first phase came at 3.26, 4.26 and 2.25 us at tt,
+ss_cold and ff_hot, and the lowest dip after the ramp was 1.051, 1.056 and
+1.044 V. Start-up took about 1 us longer at every corner.
+
+38. The model decks started with the first-phase delay armed
+------------------------------------------------------------
+
+With the clock low at time zero, the second latch of the delay can settle
+either way. The model's phase and control decks came up waiting, the low
+side never turned on in their first phase, and the detector's trip read
+14988 uA instead of 1448 uA at ff_hot. Every deck that starts in operation
+now sets the delay's output latch with an initial condition. In the
+kick-lost bench at ff_hot, with its 5 ns step and trtol 40, all three
+latches cleared at one rising edge while the bias sense stayed high, and
+one cycle was skipped. A 1 ns run of the same span kept the latches. A
+clear can only drop a cycle, never start a late one, and every row of the
+bench is met.
