@@ -586,10 +586,11 @@ When the low side turns off, the inductor lifts LX above VOUT. The body
 diode of the high side carries the current for about 0.5 ns before the
 channel takes it, and at 100 mV the channel's own drop (4.4 mA through
 about 40 ohm) keeps LX near 1.98 V. LX therefore passes the 1.95 V rating
-of the 1.8 V devices once in every switching cycle. The table gives the
-highest LX (lx_max_v) and the longest single stay above 1.95 V
-(lx_over_ns) that the light and heavy benches printed in the CI run of
-section 5.
+of the 1.8 V devices once in every switching cycle. Below the hold-off
+level the high side stays off and its body diode carries the whole phase,
+so LX stands near VOUT plus 0.7 V for longer. The table gives the highest
+LX (lx_max_v) and the longest single stay above 1.95 V (lx_over_ns) that
+the benches printed in the CI run of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -599,40 +600,59 @@ section 5.
      - ss_cold
      - ff_hot
    * - light, 50 mV, 1 uA: lx_max_v (V)
-     - 2.61
-     - 2.67
-     - 2.51
+     - 2.60
+     - 2.66
+     - 2.50
    * - light: lx_over_ns (ns)
-     - 2.2
+     - 2.1
      - 1.8
      - 2.9
    * - heavy, 100 mV, 20 uA: lx_max_v (V)
-     - 2.63
-     - 2.69
+     - 2.65
+     - 2.70
      - 2.57
    * - heavy: lx_over_ns (ns)
-     - 3.0
-     - 2.0
-     - 4.0
+     - 2.9
+     - 2.1
+     - 4.1
    * - start-up, 1.1 V kick rail: lx_max_v (V)
      - 2.67
-     - 2.70
-     - 2.58
+     - 2.74
+     - 2.63
+   * - start-up: lx_over_ns (ns)
+     - 20.1
+     - 20.2
+     - 19.9
    * - overload, high side held off: lx_max_v (V)
-     - 2.59
-     - 2.65
-     - 2.50
+     - 2.58
+     - 2.64
+     - 2.49
    * - overload: lx_over_ns (ns)
-     - 10.3
+     - 10.2
      - 10.3
      - 10.2
 
-LX thus stands up to 0.75 V above the rating for at most 4.0 ns in a cycle
-of 1 us in regulation, the longest at ff_hot and 100 mV, where the
-channel's drop keeps LX above 1.95 V for most of the high-side phase. Below
-the hold-off level the body diode carries the whole phase, and LX stays
-above the rating for about 10 ns a cycle. This is the open part of design
-review case R4.
+In regulation LX stands up to 0.75 V above the rating for at most 4.1 ns
+in a cycle of 1 us, the longest at ff_hot and 100 mV, where the channel's
+drop keeps LX above 1.95 V for most of the high-side phase. In the
+hold-off mode (overload, recovery from a droop, and the start-up between
+the VOUT power-on level and 1.673 V) the body diode ends every phase, and
+LX stays above the rating for about 10 ns a cycle in overload and 20 ns a
+cycle in start-up, where VOUT is lower and the phase longer.
+
+Three groups of devices see the stress:
+
+- the low-side switch, whose drain sits at LX with its gate and source at
+  0 V, so that its drain-source and drain-gate voltages reach 2.74 V;
+- the detector's arming inverter (xna and xpa in ``ip/kazbo_zcd.spice``),
+  whose gates sit on LX, so that the NMOS gate oxide sees up to 2.74 V;
+- the high-side switch and the detector's sense slice, whose drains sit on
+  LX. They see at most 0.75 V between their own terminals, but their drain
+  junctions conduct into the VOUT n-well, which is the vertical PNP of
+  design review R27.
+
+No channel path ends the phase below the hold-off level yet (design review
+R28), so the body diode and these figures stand in this release.
 
 8. Detector noise
 -----------------

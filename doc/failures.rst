@@ -401,3 +401,16 @@ latches cleared at one rising edge while the bias sense stayed high, and
 one cycle was skipped. A 1 ns run of the same span kept the latches. A
 clear can only drop a cycle, never start a late one, and every row of the
 bench is met.
+
+39. The clear of the comparison drew from a kick rail above VOUT
+----------------------------------------------------------------
+
+Above the hand-over level the comparison's output node is held low, but the
+pin device stayed connected to the pin. A kick rail above VOUT then drove
+1.1 uA through that device into the clear, at tt and ff_hot with a 1.95 V
+rail (a by-hand operating run of the selector). It also drained an open pin
+that still held its charge, so the early open-pin droop never moved the
+control at all. A switch on the pin device's source now opens with the
+clear, and the same run read 6.6 nA at ff_hot. The early open-pin droop now
+takes the charged pin and gives it back, one move each way, with VDDC at
+1.094 V or more at the three corners.

@@ -57,7 +57,7 @@ xg_hold     g     vout     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * pin side, one reference unit against a 140 nA sink, twice the reference,
 * which sets the take 20 to 40 mV above VOUT and speeds the give-back
-xpin        c     g        vkick  vkick sky130_fd_pr__pfet_01v8    w=0.42 l=0.18 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpin        c     g        pin_on vkick sky130_fd_pr__pfet_01v8    w=0.42 l=0.18 ad=0.12  as=0.12  pd=1.42  ps=1.42
 xpin_sink   c     vbn      pin_en vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * The pin side runs only below the hand-over level, where its decision is
@@ -66,6 +66,10 @@ xpin_sink   c     vbn      pin_en vss  sky130_fd_pr__nfet_01v8     w=2    l=2   
 * then.
 xpin_en     pin_en not_ok  vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xc_clear    c     ok       vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* Cuts the pin device's source while c is held low. A kick rail above VOUT
+* would otherwise drive about 1.1 uA through the pin device into the clear.
+xpin_cut    pin_on ok      vkick  vkick sky130_fd_pr__pfet_01v8    w=0.42 l=0.18 ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * The hysteresis device joins while the kick side carries, so the give-back
 * level sits about 0.1 V below VOUT, past the kick side's drop under the
