@@ -323,6 +323,8 @@ another run.
        with VOUT decides: the kick side carries only while it is higher.
        The give-back comes 49 to 63 ns after the pin crosses its level
        (selector bench), and the VOUT hold closes from the decision at once.
+       Above the level the pin device's source is opened, so a kick rail
+       above VOUT feeds 7 nA instead of 1.1 uA (failure note 39).
      - kick_lost_vddc, kick_lost_vout_end and kick_lost_swaps at every
        corner; planted fault selector_no_giveback (VDDC 0.48 V at tt).
    * - R26
