@@ -16,7 +16,10 @@ on the schematics. The light, heavy and function benches of the converter
 ran at ss_hot and ff_hot_low on the same commit, with the extracted core.
 The x_hs_on receiver changed after that run (commit 47a58b4), and the
 clock bench and the converter benches were not run at the crossings again.
-The kick rail is the corner's supply.
+The selector, the clock input and the hold-off latch were redrawn later,
+and the switch drain's PNP joined the converter benches, so the selector,
+clock and converter figures below describe the blocks of commit 56b17d4
+and were not rerun on this release. The kick rail is the corner's supply.
 
 .. list-table::
    :header-rows: 1

@@ -311,14 +311,27 @@ and exceeds the pin's drop under the control's load. A kick rail removed
 during a droop, a pin left open with its charge and a rail below VOUT
 therefore never hold the control, and the control runs from VOUT down to
 its floor of about 1.0 V while the converter climbs back (doc/modes.rst).
-The pin side of the comparison runs only below the hand-over level, so in
-regulation the comparison draws its 72 to 81 nA reference from VOUT alone.
+The pin side of the comparison runs only below the hand-over level, and
+its source is switched off above it, so in regulation the comparison draws
+its 72 to 81 nA reference from VOUT alone, and a 1.95 V kick rail feeds it
+about 7 nA.
 
 A second comparator on the regulation divider holds the high side off below
 1.646 V of VOUT (1.673 V rising). Below that level the detector and the gate
 are too slow for the detector's offset, and the high side would turn off
 after the current had reversed. The body diode ends each phase there, as it
-does during start-up below the power-on level.
+does during start-up below the power-on level. The decision reaches the
+phase window through a latch that is open only while the clock is high, so
+it never opens the window inside a phase.
+
+The high-side switch's drain is a p+ diffusion in the VOUT n-well over the
+substrate, so it is also the emitter of the kit's vertical PNP. Every
+converter bench places two pnp_05v5 units (23.1 um2 of emitter against the
+drain's 23.2 um2) from LX to VOUT and the substrate, and sets the switch's
+own drain junction to 1e-6 um2 (`benches/switch_pnp.spice`), so every
+converter figure in this README and the datasheet includes the PNP. Most
+of the body diode's current then goes to the substrate, which slows every
+climb below the hold-off level.
 
 ## 7. Measurement
 
