@@ -126,9 +126,9 @@ clkin_seeds:
 # Recovery with the kick pin open at tt and ss_cold, outside CI
 # ------------------------------------------------------------------------------
 recover_open: layout
-	for corner in tt ss_cold; do \
-		$(SIM) recover_open --corner $$corner --samples 0 || exit 1; \
-	done
+	status=0; for corner in tt ss_cold; do \
+		$(SIM) recover_open --corner $$corner --samples 0 || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Benches that no row reads, by hand at one corner

@@ -81,7 +81,9 @@ The blocks are listed in the table below.
      - VOUT power-on detector
    * - clkin
      - VDDC
-     - clock buffer and burst gate
+     - clock buffer, stop and high-side line receivers, and burst gate, which
+       holds the low side off until the second rising edge after the bias
+       starts
    * - bias
      - VDDC
      - beta-multiplier bias with start-up
@@ -89,8 +91,6 @@ The blocks are listed in the table below.
      - VDDC
      - hold switches of the control rail, and a comparison of the kick pin
        with VOUT that picks the higher rail below the hand-over level
-       VDDC, which returns the control to the kick side only while a kick
-       rail holds its pin up against a 200 nA test sink
 
 3. Pins
 -------
@@ -849,11 +849,14 @@ the specification's window, and ``make model_check`` catches it.
 12. Open items
 --------------
 
-The items below are measured and written down but not closed. None of them
-gates a row of the specification.
+The items below are measured and written down but not closed.
 
-* LX passes the 1.95 V rating once a cycle, and for about 10 ns a cycle
-  while the high side is held off (section 7, design review R4).
+* The return to 1.74 V after a droop to 1.1 V takes 135.8 us at ss_cold
+  with the switch drain's PNP in, against the project's row of 100 us. The
+  row stands in the pending list (section 6.4, design review R28).
+* LX passes the 1.95 V rating once a cycle, and for about 10 ns a cycle in
+  overload and 20 ns a cycle in start-up while the high side is held off
+  (section 7, design review R4 and R28).
 * The efficiency goal of 55 % is missed at ff_hot (section 5), where the
   control current and the faster driver edges cost more.
 * At ff_hot the light bench switches on every clock cycle, because the
@@ -863,20 +866,23 @@ gates a row of the specification.
   aimed for at most corners and crossings (design review R6). The ripple
   rows bound the effect.
 * At 35 mV the high-side phase is shorter than the detector's blanking, so
-  the trip can act only after the current has reversed. The model at 1 uA
-  holds VOUT at no corner (``doc/model_sweep.rst``). The 35 mV bench starts
-  at 1.79 V and reads 11 us, so a converter that delivers nothing would
-  still pass it (design review R20), and its stretch row is printed, not
-  claimed.
-* VDDC dipped to 0.991 V during start-up at ff_hot, 9 mV under the plan's
-  floor of 1.0 V (section 5). No row reads it.
+  the trip can act only after the current has reversed. The 35 mV bench
+  starts at 1.79 V and reads 11 us, so a converter that delivers nothing
+  would still pass it (design review R20), and its stretch row is printed,
+  not claimed.
 * The benches that read VOUT and VDDC alone run with a 5 ns step limit and
   trtol 40. Against a 1 ns run at tt, the recovery bench read VDDC's
   minimum 23 mV high and the return 8 us early (README, section 8).
-* The return after an overload (110 to 150 us) and the open-pin recovery at
-  tt and ss_cold run outside CI (``doc/modes.rst``).
+* The return after an overload, the open-pin recovery at tt and ss_cold,
+  and the weak-kick and early open-pin droops run outside CI
+  (``doc/modes.rst``). The open-pin recovery at tt and ss_cold did not
+  return within 100 us.
 * The floor below which the converter no longer climbs back without a kick
   rail was not searched. The return was shown from 1.1 V.
-* The low side's on-time still waits for the x_hs_on receiver. Its block
-  bench with 20 seeds at ss_cold, and the 20-seed light and heavy runs at
-  ss_cold and ff_hot (design review R23), are not built.
+* The light bench with 20 seeds at ss_cold, and both benches with 20 seeds
+  at ff_hot, were not run (design review R23). The heavy bench with 20
+  seeds at ss_cold is in ``doc/mismatch.rst``.
+* The selector's give-back sits 58 to 74 mV below VOUT, short of the 65 mV
+  that the rule asks at ss_cold (58.2 mV there), while the 107 to 113 mV
+  hysteresis exceeds the kick side's drop under load (section 6.4).
+* Every block but the core is a schematic with estimated wire loads.

@@ -353,11 +353,14 @@ another run.
        start-up (lx_over_ns, start-up bench), and with the PNP in the climb
        from 1.1 V to 1.74 V takes more than 100 us at ss_cold.
      - medium
-     - Not fixed. A channel turn-off that tracks VOUT below the level needs
-       the drawn core's phase logic, and a fixed offset or on-time brings
-       R19 back (P9). The body diode stays, its stress is stated in the
-       datasheet (section 7), and the recovery row stands in the pending
-       list with its figure.
+     - Not fixed in this release. A channel turn-off that tracks VOUT
+       below the level needs either the drawn core's phase logic or a path
+       of its own, and a fixed offset or on-time brings R19 back (P9). An
+       active rectifier of its own, which reads its channel's drop, met the
+       recovery row (36.8 to 39.8 us) on a branch but broke the kick-lost
+       VDDC row at ss_cold and is not merged (failure note 40). The body
+       diode stays, its stress is stated in the datasheet (section 7), and
+       the recovery row stands in the pending list with its figure.
      - lx_over_ns of the start-up and overload benches; recover_time
        (pending at ss_cold).
    * - R29

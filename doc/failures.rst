@@ -335,8 +335,8 @@ start-up at tt took 49.8 us instead of 33.8 us, and the start-up bench,
 which ended at 45 us, failed. The bench now runs to 80 us (62 us at
 ss_cold). The recovery from 1.1 V at ss_cold climbed from 1.5 to 1.6 V in
 31 us, against 11 us without the PNP (recovery bench, this commit), and
-took more than 100 us. That row stands in the pending list until the high
-side conducts below the hold-off level (design review R28).
+took more than 100 us (135.8 us in a longer copy of the deck). That row
+stands in the pending list (entry 40).
 
 33. The selector chattered when its reference woke with the pin side
 --------------------------------------------------------------------
@@ -414,3 +414,27 @@ control at all. A switch on the pin device's source now opens with the
 clear, and the same run read 6.6 nA at ff_hot. The early open-pin droop now
 takes the charged pin and gives it back, one move each way, with VDDC at
 1.094 V or more at the three corners.
+
+40. Recovery time at ss_cold, second attempt: an active rectifier
+-----------------------------------------------------------------
+
+A separate active rectifier was built on the branch ``holdoff`` to end
+each phase below the hold-off level through a channel: a 40 um PMOS from LX
+to VOUT, driven by a common-gate comparison of LX with VOUT that runs only
+while the clock is low and the high side is held off. On its own it held
+the row. The recovery from 1.1 V took 36.8, 36.8 and 39.8 us at tt,
+ss_cold and ff_hot, and its phases ended at -8.4 to +14.1 % of their peak
+from 1.646 V down to 1.1 V at 50 to 100 mV (its block bench at the three
+corners and three seeds at ss_cold, and the overload and recovery benches).
+
+It was not merged, because the CI run of the merged tree failed three
+rows. With the rectifier the converter carries about 31 uA at 75 mV below
+the hold-off level, so the kick-lost droop had to be held near 1.17 V by a
+tail of the load pulse until the rail went, and under that droop VDDC fell
+to 0.998 V at ss_cold, as the give-back came about 200 ns after the pin had
+crossed VOUT. One heavy seed at tt (seed 18) failed its start check with
+46 uA on the VOUT pin until the first clock edge, and the model bench's
+transistor run lacked the rectifier's gate column. The overload bench also
+needed 90 us instead of 58 us. Each of these needs its fix and a CI run
+before the rectifier can join, and the recovery row stays in the pending
+list meanwhile.

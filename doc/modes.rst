@@ -78,11 +78,12 @@ for about 10 ns a cycle, three to five times as long as in regulation
 ----------------------------------
 
 The open-pin recovery bench leaves 2 pF on the VKICK pin, precharged to
-1.79 V, with no rail. The test sink drains the pin below its sense
-threshold about 16 us after the bias starts, and a 250 uA pulse from 25 to
-28 us pulls VOUT to about 1.1 V at 75 mV and 10 uA. CI runs it at ff_hot,
-where the off kick hold leaks most. ``make recover_open`` ran it at tt and
-ss_cold on commit 56b17d4, with a 5 ns step limit and trtol 40.
+1.79 V, with no rail, and a 250 uA pulse from 25 to 28 us pulls VOUT to
+about 1.1 V at 75 mV and 10 uA. The selector takes the charged pin once
+VOUT passes the hand-over level and gives it back as the control's load
+drains it. CI runs the bench at ff_hot, where the off kick hold leaks
+most. ``make recover_open`` ran it at tt and ss_cold on commit 3513984,
+with a 5 ns step limit and trtol 40.
 
 .. list-table::
    :header-rows: 1
@@ -91,17 +92,23 @@ ss_cold on commit 56b17d4, with a 5 ns step limit and trtol 40.
      - tt
      - ss_cold
    * - lowest VOUT, V
-     - 1.104
-     - 1.123
+     - 1.078
+     - 1.061
    * - VDDC minimum, V
-     - 1.075
-     - 1.098
+     - 1.027
+     - 1.023
+   * - moves each way
+     - 1
+     - 1
    * - return to 1.74 V after the release, us
-     - 53.8
-     - 54.8
+     - more than 100
+     - more than 100
 
-Both meet the rows that CI holds at ff_hot (a return within 100 us and VDDC
-at least 1.0 V).
+VDDC stays above 1.0 V, but neither run returns to 1.74 V within the
+100 us that CI holds at ff_hot, for the reason of the recovery row's miss
+at ss_cold: below the hold-off level the body diode ends every phase, and
+with the PNP in most of its current goes to the substrate (design review
+R28).
 
 4. Kick-rail events
 -------------------

@@ -384,15 +384,25 @@ load. A heavy window ending at 14 us lost the largest ripple at tt (68.6 mV
 to 51.1 mV) and left one seed with a single burst end, too few for the
 efficiency figure, so the heavy bench keeps 16 us.
 
-The start-up bench ends at 45 us, past the 33 to 37 us that start-up takes
+The start-up bench ends at 80 us, past the 42 to 62 us that start-up takes
 at the three corners, so a slower start-up reads as a failure. The hold-up
 bench removes the kick rail at 2 us and runs to 103 us, since its row asks
 for 100 us after the removal. The recovery benches end 100 us after the
-load's release, the bound of their row. The interrupt bench ends at 40 us,
-because VDDC at ss_cold sat at the same minimum from 10 to 60 us of a
-110 us run (commit df2c665). The overload bench ends at 58 us, after the
-release at 1.1 V, which came at 51.7 to 55.5 us, and its return to 1.74 V
-runs outside CI by `make overload_long`.
+load's release, the bound of their row. The interrupt bench ends at 52 us
+and the kick-lost bench at 72 us, once VOUT has passed the hand-over level
+with the control back on VOUT at every corner (at ss_cold the level rises
+at 1.47 V). The overload bench ends at 58 us, after the release at 1.1 V,
+which came at 51.6 to 53.3 us, and its return to 1.74 V runs outside CI by
+`make overload_long`. The clock input's runt bench runs 4 us at ss_cold
+and ff_hot only, and its 20 seeds run outside CI by `make clkin_seeds`.
+
+The switch drain's PNP was timed on the heavy bench at tt before it went
+into every converter bench: 177.5 CPU-seconds with it and 174.2 without,
+run side by side on a shared machine, with the same number of time points.
+The first-phase delay of the clock input was timed the same way by
+ngspice's own count, 71.2 s of analysis against 60.4 s without it over the
+heavy bench's 16 us, with 54,248 and 53,755 iterations, so its latches cost
+about 18 % of each converter run.
 
 The settings below were tried one at a time on the light and heavy benches
 at tt, on an earlier detector, by `ngspice -b` on the deck that `signoff
