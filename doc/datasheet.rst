@@ -517,12 +517,16 @@ below VOUT, 49 to 63 ns after the crossing (selector bench at the three
 corners, this release). A kick rail removed during a droop, a pin left open
 with its charge, and a rail below VOUT therefore never hold the control.
 
-The table gives the runs, each with the extracted core. The recovery bench
-pulls VOUT to about 1.1 V with a 250 uA pulse at 75 mV and 10 uA. The
-overload bench loads 20 uA at 50 mV until VOUT falls to 1.1 V, then 1 uA.
-The interrupt bench pauses the TEG with a kick rail at the corner's supply.
-The CI runs are those of section 5. The return after the overload comes
-from ``make overload_long`` (``doc/modes.rst``).
+The table gives the runs, each with the extracted core and the switch
+drain's PNP. The recovery bench pulls VOUT to about 1.1 V with a 250 uA
+pulse at 75 mV and 10 uA. The overload bench loads 20 uA at 50 mV until
+VOUT falls to 1.1 V, then 1 uA. The interrupt bench pauses the TEG with a
+kick rail at the corner's supply and pulls VOUT to 0.8 V. The kick-lost
+bench droops VOUT to about 1.13 V at 75 mV and 10 uA with a 1.8 V rail
+through 10 kohm, then removes the rail in 1 us. The CI runs are those of
+section 5. The return after the overload and the open-pin recovery at tt
+and ss_cold come from ``make overload_long`` and ``make recover_open`` on
+commit 3513984 (``doc/modes.rst``).
 
 .. list-table::
    :header-rows: 1

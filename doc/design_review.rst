@@ -386,7 +386,8 @@ another run.
        The low side runs a whole high phase or not at all.
      - runt_pulses and ls_delay at ss_cold and ff_hot (clock-input bench,
        16 release points); ``make clkin_seeds`` with 20 seeds at ss_cold;
-       seed 11 read +3.1 to +4.2 % by hand.
+       the heavy bench's 20 seeds at ss_cold turned off at -4.4 to +4.2 %,
+       seed 11 at +0.2 to +3.3 % (``doc/mismatch.rst``).
    * - P6
      - Hysteresis on the take side would move the take to about 1.0 V at
        ss_cold, and one smaller than the kick side's loaded drop would

@@ -137,3 +137,14 @@ clock input was changed, read +0.2 to +3.3 %, and seed 8, whose VOUT
 then averaged 1.7275 V and was still falling, averaged 1.758 V. The light
 bench with seeds at ss_cold and both benches with seeds at ff_hot were not
 run.
+
+2. Clock input at ss_cold
+-------------------------
+
+``make clkin_seeds`` runs the clock input's runt bench (16 release points
+of the stop line across the clock period) with 20 seeds at ss_cold. It ran
+on the clock input of commit c1d86ec, before the first-phase delay was
+added, and found no runt low-side phase in any seed, with the low side's
+command 0.29 to 0.65 ns after the clock's rising edge. It was not rerun on
+this release, whose CI runs the same bench without mismatch at ss_cold and
+ff_hot.
