@@ -144,7 +144,8 @@ run.
 ``make clkin_seeds`` runs the clock input's runt bench (16 release points
 of the stop line across the clock period) with 20 seeds at ss_cold. It ran
 on the clock input of commit c1d86ec, before the first-phase delay was
-added, and found no runt low-side phase in any seed, with the low side's
-command 0.29 to 0.65 ns after the clock's rising edge. It was not rerun on
+added, and found no runt low-side phase in any seed. Over those runs and
+one each at tt and ff_hot, the low side's command came 0.29 to 0.65 ns
+after the clock's rising edge. It was not rerun on
 this release, whose CI runs the same bench without mismatch at ss_cold and
 ff_hot.
