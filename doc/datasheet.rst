@@ -160,7 +160,7 @@ The corner's kick rail applies where a bench has one. The mismatch rows run
 -----------------------------
 
 The table gives every row of the specification and the rows of the
-project's own, marked "own", from the CI run of commit 47a58b4 (``.ci/run``
+project's own, marked "own", from the CI run of commit 8ff8c1d (``.ci/run``
 on a clean clone with an empty HOME), which runs ``signoff run`` on
 ``signoff/kazbo.toml`` and ``signoff/kazbo_core.toml`` and ended SIGNOFF
 PASS for both. The source column says what was simulated. "Extracted core"
@@ -180,224 +180,300 @@ the high side stops is read at the switch's channel. No figure is trimmed.
      - ss_cold
      - ff_hot
      - Source
-   * - VOUT mean, 50 mV, 1 uA (V)
-     - 1.74 to 1.86
+   * - VOUT mean, 50 mV, 1 uA
+     - 1.74 to 1.86 V
      - 1.790
-     - 1.789
+     - 1.788
      - 1.777
      - extracted core
-   * - VOUT mean, 100 mV, 20 uA (V)
-     - 1.74 to 1.86
-     - 1.767
-     - 1.774
+   * - VOUT mean, 100 mV, 20 uA
+     - 1.74 to 1.86 V
      - 1.770
+     - 1.773
+     - 1.767
      - extracted core
-   * - ripple, 50 mV, 1 uA (mV)
+   * - ripple, 50 mV, 1 uA, mV
      - at most 100
-     - 16.2
-     - 25.5
-     - 23.3
+     - 15.9
+     - 26.7
+     - 22.6
      - extracted core
-   * - ripple, 100 mV, 20 uA (mV)
+   * - ripple, 100 mV, 20 uA, mV
      - at most 100
-     - 51.7
-     - 45.7
-     - 65.2
+     - 75.4
+     - 70.3
+     - 67.5
      - extracted core
-   * - current where the high side stops, 50 mV (% of peak)
+   * - turn-off current, 50 mV, %
      - -30 to +40
-     - +8.5 to +11.5
-     - -4.8 to -3.9
-     - -2.6 to -1.9
+     - +8.2 to +10.2
+     - -5.0 to -4.1
+     - -2.5 to -1.8
      - extracted core
-   * - current where the high side stops, 100 mV (% of peak)
+   * - turn-off current, 100 mV, %
      - -30 to +40
-     - +5.8 to +8.1
-     - -0.7 to -0.5
-     - +0.4 to +0.5
+     - +6.5 to +8.1
+     - -1.0 to +1.5
+     - +0.4 to +0.7
      - extracted core
-   * - the same, 50 mV, 20 seeds (% of peak)
+   * - turn-off current, 50 mV, 20 seeds, %
      - -30 to +40
-     - -0.5 to +12.9
-     - \-
-     - \-
+     - +4.1 to +13.4
+     - -
+     - -
      - extracted core
-   * - the same, 100 mV, 20 seeds (% of peak)
+   * - turn-off current, 100 mV, 20 seeds, %
      - -30 to +40
-     - +0.3 to +8.3
-     - \-
-     - \-
+     - +0.3 to +8.0
+     - -
+     - -
      - extracted core
-   * - start-up from a 1.1 V kick rail, 100 mV, 1 uA (us)
+   * - start-up from a 1.1 V kick rail, us
      - at most 100
-     - 33.8
-     - 36.8
-     - 32.8
+     - 50.8
+     - 61.8
+     - 42.8
      - extracted core
-   * - VOUT minimum for 100 us after the kick rail goes, 50 mV, 1 uA (V)
+   * - VOUT minimum after the kick rail goes, V
      - at least 1.70
-     - 1.782
+     - 1.778
      - 1.783
      - 1.784
      - extracted core
-   * - control current from VOUT, switching held off (uA)
+   * - control current, switching off, uA
      - at most 4
-     - 1.78
-     - \-
-     - \-
+     - 1.81
+     - -
+     - -
      - extracted core
-   * - efficiency, 100 mV, 20 uA (%)
+   * - efficiency, 100 mV, 20 uA, %
      - at least 40
-     - 59.4
-     - 61.5
-     - 53.2
+     - 57.4
+     - 58.7
+     - 52.2
      - extracted core
-   * - efficiency goal, 100 mV, 20 uA (%)
-     - at least 55 (stretch)
-     - 59.4
-     - 61.5
-     - 53.2
+   * - stretch: efficiency, 100 mV, 20 uA, %
+     - at least 55
+     - 57.4
+     - 58.7
+     - 52.2
      - extracted core
-   * - VOUT minimum at 35 mV, no load, no kick rail (V)
-     - at least 1.70 (stretch)
-     - 1.772
-     - \-
-     - \-
+   * - VOUT mean, 75 mV, 10 uA, tt alone
+     - 1.74 to 1.86 V
+     - 1.780
+     - -
+     - -
      - extracted core
-   * - VOUT mean, 75 mV, 10 uA, corner's kick rail (V)
-     - 1.74 to 1.86
+   * - VOUT mean, 75 mV, 10 uA
+     - 1.74 to 1.86 V
+     - 1.780
      - 1.781
-     - 1.783
-     - 1.777
+     - 1.778
      - extracted core
-   * - bias settling after a control rail ramp (us)
+   * - bias settling after a rail ramp, us
      - at most 20
      - 0.00 to 2.12
      - 0.00 to 3.88
      - 0.00 to 1.57
      - schematic
-   * - detector noise, input-referred, .noise estimate (uV rms)
+   * - stretch: VOUT minimum at 35 mV, no load
+     - at least 1.70 V
+     - 1.769
+     - -
+     - -
+     - extracted core
+   * - detector input noise, .noise estimate, uV rms
      - none (stretch)
      - 689
      - 659
      - 734
      - schematic
-   * - model against transistors, efficiency at 100 mV, 20 uA (points)
+   * - model against transistors, efficiency, points
      - at most 5
-     - 0.55
-     - 0.06
-     - 0.18
+     - 2.69
+     - 2.84
+     - 1.02
      - model and extracted core
    * - phase logic, self-checking bench failures
      - 0
      - 0
-     - \-
-     - \-
+     - -
+     - -
      - logic, Icarus
    * - phase logic, outputs unknown after reset
      - 0
      - 0
-     - \-
-     - \-
+     - -
+     - -
      - logic, Icarus
-   * - own: detector trip current (uA)
+   * - phase logic, worst setup slack, slow corner, 5 % derate, ns
+     - at least 0
+     - 0.111
+     - -
+     - -
+     - logic, OpenROAD
+   * - phase logic, worst hold slack, fast corner, 5 % derate, ns
+     - at least 0
+     - 996.88
+     - -
+     - -
+     - logic, OpenROAD
+   * - phase logic, detailed-route violations
+     - 0
+     - 0
+     - -
+     - -
+     - logic, OpenROAD
+   * - own: detector trip, uA
      - 1000 to 2100
      - 1460
      - 1273
      - 1709
      - schematic
-   * - own: LX - VOUT at the trip (mV)
+   * - own: LX - VOUT at the trip, mV
      - 40 to 85
      - 58.7
      - 55.4
      - 63.4
      - schematic
-   * - own: detector delay on a 0.175 mA/ns ramp (ns)
+   * - own: detector delay, ns
      - 2 to 7
      - 3.37
      - 3.66
      - 3.07
      - schematic
-   * - own: detector trip current, 20 seeds (uA)
+   * - own: detector trip, 20 seeds, uA
      - 1000 to 2100
      - 1172 to 1613
-     - \-
-     - \-
+     - -
+     - -
      - schematic
-   * - own: VOUT below which the high side is held off (V)
+   * - own: high side held off below, V
      - 1.60 to 1.70
-     - 1.646
-     - 1.646
-     - 1.646
+     - 1.647
+     - 1.647
+     - 1.647
      - schematic
-   * - own: VOUT above which it is allowed again (V)
+   * - own: high side allowed again above, V
      - 1.60 to 1.70
      - 1.673
      - 1.673
      - 1.673
      - schematic
-   * - own: return to 1.74 V after a droop to 1.1 V, 75 mV, 10 uA, no kick rail (us)
-     - at most 100
-     - 54.8
-     - 56.8
-     - 58.8
-     - extracted core
-   * - own: VDDC minimum in that droop (V)
-     - at least 1.0
-     - 1.062
-     - 1.073
-     - 1.069
-     - extracted core
-   * - own: the same return with the kick pin open (us)
-     - at most 100
-     - \-
-     - \-
-     - 58.8
-     - extracted core
-   * - own: VDDC minimum with the kick pin open (V)
-     - at least 1.0
-     - \-
-     - \-
-     - 1.062
-     - extracted core
-   * - own: VDDC minimum, TEG paused, kick rail present (V)
-     - at least 1.0
-     - 1.134
-     - 1.056
-     - 1.109
-     - extracted core
-   * - own: current where the high side stops, 50 mV, 20 uA down to 1.1 V (% of peak)
+   * - own: turn-off current, overload at 50 mV down to 1.1 V, %
      - -30 to +40
-     - -3.3 to +8.0
-     - -21.5 to -0.8
-     - -2.5 to +11.8
+     - -4.0 to +8.3
+     - -21.9 to -0.7
+     - -2.7 to +11.2
      - extracted core
-   * - own: lowest VOUT of that overload run (V)
+   * - own: lowest VOUT of the overload run, V
      - at most 1.15
+     - 1.099
      - 1.100
-     - 1.100
-     - 1.100
+     - 1.099
      - extracted core
-   * - own: VDDC minimum in that overload run (V)
+   * - own: VDDC minimum in the overload run, V
      - at least 1.0
-     - 1.071
-     - 1.076
-     - 1.068
+     - 1.066
+     - 1.079
+     - 1.065
      - extracted core
-   * - drawn core alone: current where the high side stops, 50 mV (% of peak)
+   * - own: return to 1.74 V after a droop to 1.1 V, no kick rail, us
+     - at most 100
+     - more than 100
+     - more than 100
+     - 91.8
+     - extracted core
+   * - own: VDDC minimum in that droop, V
+     - at least 1.0
+     - 1.054
+     - 1.060
+     - 1.060
+     - extracted core
+   * - own: the same return with the kick pin open, us
+     - at most 100
+     - -
+     - -
+     - 91.8
+     - extracted core
+   * - own: VDDC minimum with the kick pin open, V
+     - at least 1.0
+     - -
+     - -
+     - 1.038
+     - extracted core
+   * - own: VDDC minimum, TEG paused with a kick rail, V
+     - at least 1.0
+     - 1.135
+     - 1.023
+     - 1.047
+     - extracted core
+   * - own: VOUT at the interrupt run's end, control back on VOUT, V
+     - at least 1.0
+     - 1.534
+     - 1.429
+     - 1.597
+     - extracted core
+   * - own: VDDC minimum, 1.8 V kick rail removed mid-droop, V
+     - at least 1.0
+     - 1.069
+     - 1.032
+     - 1.115
+     - extracted core
+   * - own: VOUT at the kick-lost run's end, control back on VOUT, V
+     - at least 1.0
+     - 1.560
+     - 1.494
+     - 1.605
+     - extracted core
+   * - own: VDDC minimum over the start-up, V
+     - at least 1.0
+     - 1.001
+     - 1.000
+     - 1.000
+     - extracted core
+   * - own: selector moves each way, kick-lost / interrupt / start-up
+     - at most 1
+     - 1 / 1 / 1
+     - 1 / 1 / 1
+     - 1 / 1 / 1
+     - extracted core
+   * - own: selector moves each way, recovery / open pin / hold-up / overload
+     - at most 1
+     - 0 / - / 0 / 0
+     - 0 / - / 0 / 0
+     - 0 / 1 / 0 / 0
+     - extracted core
+   * - own: runt low-side phases, clock input, 16 release points
+     - 0
+     - -
+     - 0
+     - 0
+     - schematic
+   * - own: clock's rising edge to the low side's command, ns
+     - at most 20
+     - -
+     - 0.59
+     - 0.37
+     - schematic
+   * - drawn core alone: turn-off current, 50 mV (% of peak)
      - -30 to +40
-     - +8.5 to +11.5
-     - -4.8 to -3.9
-     - -2.6 to -1.9
+     - +8.2 to +10.2
+     - -5.0 to -4.1
+     - -2.5 to -1.8
      - extracted core
 
-Every row is met. The efficiency goal is a stretch that is missed at
-ff_hot, and the 35 mV stretch row is read on a bench that cannot fail
-(section 12). The same runs printed a light-load duty (the share of clock
-cycles with a phase) of 64, 64 and 100 % at tt, ss_cold and ff_hot. VDDC
-stayed at or above 1.000 V in start-up at tt and ss_cold, dipped to
-0.991 V at ff_hot, and stayed at or above 1.703 V in the function bench.
-The flow rows of the phase logic are given in section 10.
+Every row is met but one. The return after a droop to 1.1 V takes more
+than 100 us at tt and ss_cold and stands in the pending list (section 12). The
+efficiency goal is a stretch that is missed at ff_hot, and the 35 mV
+stretch row is read on a bench that cannot fail (section 12). The same runs
+printed a light-load duty (the share of clock cycles with a phase) of 64,
+73 and 100 % at tt, ss_cold and ff_hot. VDDC's start-up figure reads from
+its first reaching 1.0 V on the kick rail's ramp, and the lowest dip after
+the ramp, read by hand on the start-up runs of commit dccdea4, was 1.044
+to 1.056 V. VDDC stayed at or above
+1.704 V in the function bench. The flow rows of the phase logic are given
+in section 10.
 
 6. Typical characteristics
 --------------------------
@@ -538,49 +614,69 @@ commit 3513984 (``doc/modes.rst``).
      - ff_hot
      - Run
    * - recovery: return to 1.74 V after the pulse (us)
-     - 54.8
-     - 56.8
-     - 58.8
-     - CI
+     - more than 100
+     - more than 100
+     - 91.8
+     - CI (pending)
    * - recovery: VDDC minimum (V)
-     - 1.062
-     - 1.073
-     - 1.069
+     - 1.054
+     - 1.060
+     - 1.060
      - CI
    * - recovery, kick pin open: return (us)
-     - 53.8
-     - 54.8
-     - 58.8
+     - more than 100
+     - more than 100
+     - 91.8
      - make recover_open, CI at ff_hot
    * - recovery, kick pin open: VDDC minimum (V)
-     - 1.075
-     - 1.098
-     - 1.062
+     - 1.027
+     - 1.023
+     - 1.038
      - make recover_open, CI at ff_hot
    * - interrupt: VDDC minimum (V)
-     - 1.134
-     - 1.056
-     - 1.109
+     - 1.135
+     - 1.023
+     - 1.047
+     - CI
+   * - interrupt: VOUT at the run's end, control on VOUT (V)
+     - 1.534
+     - 1.429
+     - 1.597
+     - CI
+   * - kick lost mid-droop: VDDC minimum (V)
+     - 1.069
+     - 1.032
+     - 1.115
+     - CI
+   * - kick lost mid-droop: VOUT at the run's end, control on VOUT (V)
+     - 1.560
+     - 1.494
+     - 1.605
+     - CI
+   * - selector moves each way: kick lost, interrupt, start-up
+     - 1 / 1 / 1
+     - 1 / 1 / 1
+     - 1 / 1 / 1
      - CI
    * - high side held off below / allowed above (V)
-     - 1.646 / 1.673
-     - 1.646 / 1.673
-     - 1.646 / 1.673
+     - 1.647 / 1.673
+     - 1.647 / 1.673
+     - 1.647 / 1.673
      - CI, comparator bench
    * - overload: current where the high side stops (% of peak)
-     - -3.3 to +8.0
-     - -21.5 to -0.8
-     - -2.5 to +11.8
+     - -4.0 to +8.3
+     - -21.9 to -0.7
+     - -2.7 to +11.2
      - CI
    * - overload: VDDC minimum (V)
-     - 1.071
-     - 1.076
-     - 1.068
+     - 1.066
+     - 1.079
+     - 1.065
      - CI
    * - overload: return to 1.74 V after the release (us)
-     - 113.3
-     - 112.3
-     - 149.1
+     - 127.5
+     - 134.1
+     - 159.2
      - make overload_long
 
 7. Switch node above the device rating
@@ -608,7 +704,7 @@ the benches printed in the CI run of section 5.
      - 2.66
      - 2.50
    * - light: lx_over_ns (ns)
-     - 2.1
+     - 1.9
      - 1.8
      - 2.9
    * - heavy, 100 mV, 20 uA: lx_max_v (V)
@@ -616,24 +712,24 @@ the benches printed in the CI run of section 5.
      - 2.70
      - 2.57
    * - heavy: lx_over_ns (ns)
-     - 2.9
+     - 3.0
      - 2.1
      - 4.1
    * - start-up, 1.1 V kick rail: lx_max_v (V)
-     - 2.67
+     - 2.69
      - 2.74
-     - 2.63
+     - 2.59
    * - start-up: lx_over_ns (ns)
-     - 20.1
+     - 20.3
      - 20.2
-     - 19.9
+     - 19.8
    * - overload, high side held off: lx_max_v (V)
      - 2.58
      - 2.64
      - 2.49
    * - overload: lx_over_ns (ns)
-     - 10.2
      - 10.3
+     - 10.4
      - 10.2
 
 In regulation LX stands up to 0.75 V above the rating for at most 4.1 ns
@@ -855,9 +951,10 @@ the specification's window, and ``make model_check`` catches it.
 
 The items below are measured and written down but not closed.
 
-* The return to 1.74 V after a droop to 1.1 V takes 135.8 us at ss_cold
-  with the switch drain's PNP in, against the project's row of 100 us. The
-  row stands in the pending list (section 6.4, design review R28).
+* The return to 1.74 V after a droop to 1.1 V takes more than 100 us at tt
+  and ss_cold with the switch drain's PNP in (135.8 us at ss_cold in a
+  longer run), against the project's row of 100 us. The row stands in the
+  pending list (section 6.4, design review R28).
 * LX passes the 1.95 V rating once a cycle, and for about 10 ns a cycle in
   overload and 20 ns a cycle in start-up while the high side is held off
   (section 7, design review R4 and R28).

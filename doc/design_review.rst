@@ -427,5 +427,8 @@ another run.
      - medium
      - The kick-lost bench ends past the hand-over level at 72 us, the
        interrupt bench at 52 us, and the clock input's 20 seeds run outside
-       CI. The weak-kick and open-pin droops run by a make target.
+       CI. The weak-kick and open-pin droops run by a make target. The CI
+       run of commit 8ff8c1d still took 232.5 CPU-minutes with eight runs
+       at once, against the budget of 150, so the budget is not met in
+       this release.
      - README, section 8.

@@ -438,3 +438,14 @@ transistor run lacked the rectifier's gate column. The overload bench also
 needed 90 us instead of 58 us. Each of these needs its fix and a CI run
 before the rectifier can join, and the recovery row stays in the pending
 list meanwhile.
+
+41. The recovery at tt slowed past its row
+------------------------------------------
+
+In the CI run of commit 8ff8c1d, with the first-phase delay and the
+selector's pin switch in, the recovery bench at tt no longer returned to
+1.74 V within 100 us, where the CI run of commit ce856a5 had read 95.8 us,
+and the return at ff_hot went from 92.8 to 91.8 us. The margin at tt was
+4 us, and the cause of the loss was not found in this release. The
+recovery row stood in the pending list already, and its reason now names
+tt as well.

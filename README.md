@@ -37,7 +37,7 @@ about 1.38 V, and from VOUT after that.
 ## 2. Results
 
 The table below gives every row of the specification and the rows of the
-project's own, marked "own", from the CI run of commit 47a58b4 (`.ci/run` on
+project's own, marked "own", from the CI run of commit 8ff8c1d (`.ci/run` on
 a clean clone with an empty HOME, made on 2026-12-21), which runs `signoff
 run` on `signoff/kazbo.toml` and `signoff/kazbo_core.toml`. The datasheet,
 `doc/datasheet.rst`, gives the same figures with the curves. Every converter
@@ -55,25 +55,25 @@ channel (section 7).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| VOUT mean, 50 mV, 1 uA | 1.74 to 1.86 V | 1.790 | 1.789 | 1.777 | met |
-| VOUT mean, 100 mV, 20 uA | 1.74 to 1.86 V | 1.767 | 1.774 | 1.770 | met |
-| ripple, 50 mV, 1 uA, mV | at most 100 | 16.2 | 25.5 | 23.3 | met |
-| ripple, 100 mV, 20 uA, mV | at most 100 | 51.7 | 45.7 | 65.2 | met |
-| turn-off current, 50 mV, % | -30 to +40 | +8.5 to +11.5 | -4.8 to -3.9 | -2.6 to -1.9 | met |
-| turn-off current, 100 mV, % | -30 to +40 | +5.8 to +8.1 | -0.7 to -0.5 | +0.4 to +0.5 | met |
-| turn-off current, 50 mV, 20 seeds, % | -30 to +40 | -0.5 to +12.9 | - | - | met |
-| turn-off current, 100 mV, 20 seeds, % | -30 to +40 | +0.3 to +8.3 | - | - | met |
-| start-up from a 1.1 V kick rail, us | at most 100 | 33.8 | 36.8 | 32.8 | met |
-| VOUT minimum after the kick rail goes, V | at least 1.70 | 1.782 | 1.783 | 1.784 | met |
-| control current, switching off, uA | at most 4 | 1.78 | - | - | met |
-| efficiency, 100 mV, 20 uA, % | at least 40 | 59.4 | 61.5 | 53.2 | met |
-| stretch: efficiency, 100 mV, 20 uA, % | at least 55 | 59.4 | 61.5 | 53.2 | missed at ff_hot (stretch) |
-| VOUT mean, 75 mV, 10 uA, tt alone | 1.74 to 1.86 V | 1.781 | - | - | met |
-| VOUT mean, 75 mV, 10 uA | 1.74 to 1.86 V | 1.781 | 1.783 | 1.777 | met |
+| VOUT mean, 50 mV, 1 uA | 1.74 to 1.86 V | 1.790 | 1.788 | 1.777 | met |
+| VOUT mean, 100 mV, 20 uA | 1.74 to 1.86 V | 1.770 | 1.773 | 1.767 | met |
+| ripple, 50 mV, 1 uA, mV | at most 100 | 15.9 | 26.7 | 22.6 | met |
+| ripple, 100 mV, 20 uA, mV | at most 100 | 75.4 | 70.3 | 67.5 | met |
+| turn-off current, 50 mV, % | -30 to +40 | +8.2 to +10.2 | -5.0 to -4.1 | -2.5 to -1.8 | met |
+| turn-off current, 100 mV, % | -30 to +40 | +6.5 to +8.1 | -1.0 to +1.5 | +0.4 to +0.7 | met |
+| turn-off current, 50 mV, 20 seeds, % | -30 to +40 | +4.1 to +13.4 | - | - | met |
+| turn-off current, 100 mV, 20 seeds, % | -30 to +40 | +0.3 to +8.0 | - | - | met |
+| start-up from a 1.1 V kick rail, us | at most 100 | 50.8 | 61.8 | 42.8 | met |
+| VOUT minimum after the kick rail goes, V | at least 1.70 | 1.778 | 1.783 | 1.784 | met |
+| control current, switching off, uA | at most 4 | 1.81 | - | - | met |
+| efficiency, 100 mV, 20 uA, % | at least 40 | 57.4 | 58.7 | 52.2 | met |
+| stretch: efficiency, 100 mV, 20 uA, % | at least 55 | 57.4 | 58.7 | 52.2 | missed at ff_hot (stretch) |
+| VOUT mean, 75 mV, 10 uA, tt alone | 1.74 to 1.86 V | 1.780 | - | - | met |
+| VOUT mean, 75 mV, 10 uA | 1.74 to 1.86 V | 1.780 | 1.781 | 1.778 | met |
 | bias settling after a rail ramp, us | at most 20 | 0.00 to 2.12 | 0.00 to 3.88 | 0.00 to 1.57 | met |
-| stretch: VOUT minimum at 35 mV, no load | at least 1.70 V | 1.772 | - | - | met (stretch); the bench cannot fail (design review R20) |
+| stretch: VOUT minimum at 35 mV, no load | at least 1.70 V | 1.769 | - | - | met (stretch); the bench cannot fail (design review R20) |
 | detector input noise, .noise estimate, uV rms | none (stretch) | 689 | 659 | 734 | estimate |
-| model against transistors, efficiency, points | at most 5 | 0.55 | 0.06 | 0.18 | met (model and extracted core) |
+| model against transistors, efficiency, points | at most 5 | 2.69 | 2.84 | 1.02 | met (model and extracted core) |
 | phase logic, self-checking bench failures | 0 | 0 | - | - | met (Icarus) |
 | phase logic, outputs unknown after reset | 0 | 0 | - | - | met (Icarus) |
 | phase logic, worst setup slack, slow corner, 5 % derate, ns | at least 0 | 0.111 | - | - | met (routed, sky130hd) |
@@ -83,32 +83,48 @@ channel (section 7).
 | own: LX - VOUT at the trip, mV | 40 to 85 | 58.7 | 55.4 | 63.4 | met |
 | own: detector delay, ns | 2 to 7 | 3.37 | 3.66 | 3.07 | met |
 | own: detector trip, 20 seeds, uA | 1000 to 2100 | 1172 to 1613 | - | - | met |
-| own: return to 1.74 V after a droop to 1.1 V, no kick rail, us | at most 100 | 54.8 | 56.8 | 58.8 | met |
-| own: VDDC minimum in that droop, V | at least 1.0 | 1.062 | 1.073 | 1.069 | met |
-| own: the same return with the kick pin open, us | at most 100 | - | - | 58.8 | met |
-| own: VDDC minimum with the kick pin open, V | at least 1.0 | - | - | 1.062 | met |
-| own: VDDC minimum, TEG paused with a kick rail, V | at least 1.0 | 1.134 | 1.056 | 1.109 | met |
-| own: high side held off below, V | 1.60 to 1.70 | 1.646 | 1.646 | 1.646 | met |
+| own: high side held off below, V | 1.60 to 1.70 | 1.647 | 1.647 | 1.647 | met |
 | own: high side allowed again above, V | 1.60 to 1.70 | 1.673 | 1.673 | 1.673 | met |
-| own: turn-off current, overload at 50 mV down to 1.1 V, % | -30 to +40 | -3.3 to +8.0 | -21.5 to -0.8 | -2.5 to +11.8 | met |
-| own: lowest VOUT of the overload run, V | at most 1.15 | 1.100 | 1.100 | 1.100 | met |
-| own: VDDC minimum in the overload run, V | at least 1.0 | 1.071 | 1.076 | 1.068 | met |
-| drawn core: turn-off current, 50 mV, extracted, % | -30 to +40 | +8.5 to +11.5 | -4.8 to -3.9 | -2.6 to -1.9 | met |
+| own: turn-off current, overload at 50 mV down to 1.1 V, % | -30 to +40 | -4.0 to +8.3 | -21.9 to -0.7 | -2.7 to +11.2 | met |
+| own: lowest VOUT of the overload run, V | at most 1.15 | 1.099 | 1.100 | 1.099 | met |
+| own: VDDC minimum in the overload run, V | at least 1.0 | 1.066 | 1.079 | 1.065 | met |
+| own: return to 1.74 V after a droop to 1.1 V, no kick rail, us | at most 100 | more than 100 | more than 100 | 91.8 | missed at ss_cold, pending (design review R28) |
+| own: VDDC minimum in that droop, V | at least 1.0 | 1.054 | 1.060 | 1.060 | met |
+| own: the same return with the kick pin open, us | at most 100 | - | - | 91.8 | met |
+| own: VDDC minimum with the kick pin open, V | at least 1.0 | - | - | 1.038 | met |
+| own: VDDC minimum, TEG paused with a kick rail, V | at least 1.0 | 1.135 | 1.023 | 1.047 | met |
+| own: VOUT at the interrupt run's end, control back on VOUT, V | at least 1.0 | 1.534 | 1.429 | 1.597 | met |
+| own: VDDC minimum, 1.8 V kick rail removed mid-droop, V | at least 1.0 | 1.069 | 1.032 | 1.115 | met |
+| own: VOUT at the kick-lost run's end, control back on VOUT, V | at least 1.0 | 1.560 | 1.494 | 1.605 | met |
+| own: VDDC minimum over the start-up, V | at least 1.0 | 1.001 | 1.000 | 1.000 | met |
+| own: selector moves each way, kick-lost / interrupt / start-up | at most 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 | met |
+| own: selector moves each way, recovery / open pin / hold-up / overload | at most 1 | 0 / - / 0 / 0 | 0 / - / 0 / 0 | 0 / 1 / 0 / 0 | met |
+| own: runt low-side phases, clock input, 16 release points | 0 | - | 0 | 0 | met |
+| own: clock's rising edge to the low side's command, ns | at most 20 | - | 0.59 | 0.37 | met |
+| drawn core: turn-off current, 50 mV, extracted, % | -30 to +40 | +8.2 to +10.2 | -5.0 to -4.1 | -2.5 to -1.8 | met |
 
-The same run printed, beside the rows, a light-load duty (duty_pct, the
-share of clock cycles with a phase) of 64, 64 and 100 % at tt, ss_cold and
-ff_hot, and no phase whose gate stayed off in the light and heavy
-benches. The overload bench counted 47, 47 and 49 phases whose gate the
-hold-off kept off. LX peaked at 2.50 to 2.70 V over the light, heavy and
-start-up benches, above the 1.95 V rating of the 1.8 V devices (design
-review R4), and stayed above that rating for at most 4.0 ns a cycle in
-regulation (heavy bench at ff_hot) and 10.3 ns a cycle while the high side
-was held off (overload bench). The control rail stayed at or above
-1.000 V during start-up at tt and ss_cold, dipped to 0.991 V at ff_hot, and
-stayed at or above 1.703 V in the function bench. The overload's return
-to 1.74 V and the open-pin recovery at tt and ss_cold ran outside CI and
-are in `doc/modes.rst`, and the converter at the corner crossings in
-`doc/crossings.rst`.
+Every converter figure includes the switch drain's PNP (section 6). The
+same run printed, beside the rows, a light-load duty (duty_pct, the share
+of clock cycles with a phase) of 64, 73 and 100 % at tt, ss_cold and
+ff_hot, and no phase whose gate stayed off in the light and heavy benches.
+The overload bench counted 47, 47 and 49 phases whose gate the hold-off kept
+off. LX peaked at 2.50 to 2.74 V over the light, heavy and start-up
+benches, above the 1.95 V rating of the 1.8 V devices (design review R4),
+and stayed above that rating for at most 4.1 ns a cycle in regulation
+(heavy bench at ff_hot), 10.2 to 10.4 ns a cycle in overload and 19.8 to
+20.3 ns a cycle in start-up, where the body diode ends every phase below
+the hold-off level (datasheet, section 7). The start-up's VDDC figure reads
+from VDDC's first reaching 1.0 V, so 1.000 V there means that no later dip
+went lower. The lowest dip after the ramp, read by hand in the start-up
+runs of commit dccdea4, which added the first-phase delay, was 1.044
+to 1.056 V. VDDC
+stayed at or above 1.704 V in the function bench. The recovery row is
+missed at tt and ss_cold and stands in `signoff/pending`, so the verdict of
+`kazbo.toml` is SIGNOFF OPEN. The overload's return to 1.74 V, the
+open-pin recovery at tt and ss_cold, and the weak-kick and early open-pin
+droops ran outside CI and are in `doc/modes.rst`, the heavy bench with 20
+seeds at ss_cold in `doc/mismatch.rst`, and the converter at the corner
+crossings in `doc/crossings.rst`.
 
 The function bench at tt in the CI run of commit 97b1888, from 4 to 14 us,
 before it took a 2 ns step, is drawn below:
@@ -474,20 +490,23 @@ last a few nanoseconds. The rows of that bench still hold at 1 ns (62.8 us
 against 100 us, 1.039 V against 1.0 V), and the recovery and VDDC rows are
 read with that bias in mind.
 
-The CI run of section 2 took 22.9 minutes of wall time on the 8 cores of
-this machine and 142.9 CPU-minutes (8,502 s of user and 72 s of system
-time, from `/usr/bin/time -v` around `.ci/run`), with every bench of the
-modes and recovery work in it, and ended SIGNOFF PASS for both
-configurations. An earlier run of the same benches (commit ffe5caf), on the
-idle machine, took 146.1 CPU-minutes with the model bench stopping early at
-ff_hot, and one (commit 56b17d4) that shared the machine with the corner
-crossings took 158.0. The new benches were paid for by the 5 ns step limit
-and trtol 40 of the benches that read VOUT and VDDC alone, which took the
-hold-up bench from about 290 to 140 CPU-seconds a corner, by ending the
-interrupt bench at 40 us, and by keeping the overload's return outside
-CI. The budget of 150 CPU-minutes therefore holds with about 5 % to spare.
-On a 2-core machine the same CPU time would take about 72 minutes, inside
-CI's 120, but this was not measured.
+The CI run of section 2 (commit 8ff8c1d) took 36.9 minutes of wall time on
+the 8 cores of this machine and 232.5 CPU-minutes (13,859 s of user and
+93 s of system time, from `/usr/bin/time -v` around `.ci/run`), and ended
+SIGNOFF OPEN for `kazbo.toml`, whose only open row is the pending recovery
+time, and SIGNOFF PASS for `kazbo_core.toml`. That is over the budget of
+150 CPU-minutes, which the CI run of commit 47a58b4 met at 142.9. The
+CPU time
+of a run depends on how many runs share the machine: the heavy bench at tt
+took about 71 s of ngspice analysis alone and 170 to 200 CPU-seconds with
+five to eight other runs beside it, so this figure overstates what a
+2-core machine would spend, but a 2-core run was not measured. The added
+cost comes from the clock input's first-phase delay (about 18 % of every
+converter run, above), the kick-lost bench at three corners, the runt bench
+at two, the longer start-up and interrupt runs, and the planted faults on
+the kick-lost and open-pin benches. The budget is therefore not shown to
+hold in this release. A smaller first-phase delay and a measured run on 2
+cores are the next steps.
 
 ## 9. Layout
 
