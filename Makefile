@@ -8,7 +8,7 @@ SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff
 PLOT    = MPLCONFIGDIR=$${MPLCONFIGDIR:-$$(mktemp -d)} $(PYTHON) -m kazbo.plot
 
-.PHONY: deps test tables function signoff layout layout_png crossings overload_long kick_cases clkin_seeds recover_open logic flow \
+.PHONY: deps test tables function signoff layout layout_png crossings overload_long rectifier kick_cases clkin_seeds recover_open logic flow \
         oneshot oneshot_target plots sweep model_check
 
 # ------------------------------------------------------------------------------
@@ -107,6 +107,12 @@ LONG = benches/long/kazbo_long.toml
 
 overload_long: layout
 	signoff sim $(LONG) overload_long --samples 0
+
+# ------------------------------------------------------------------------------
+# Rectifier's turn-off below the hold-off level at the three corners
+# ------------------------------------------------------------------------------
+rectifier:
+	signoff sim $(LONG) rectifier --samples 0
 
 # ------------------------------------------------------------------------------
 # Droops with a weak kick rail and with an open pin that holds its charge

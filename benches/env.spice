@@ -18,6 +18,7 @@
 .include ../ip/kazbo_phase.spice
 .include ../ip/kazbo_vok.spice
 .include ../ip/kazbo_regcmp.spice
+.include ../ip/kazbo_rectifier.spice
 .include switch_pnp.spice
 
 * LX rings near 70 MHz after every turn-off. Gear damps the integration

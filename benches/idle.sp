@@ -16,6 +16,7 @@ KAZBO idle: VOUT held at 1.85 V, no kick rail, clock running
 .include ../ip/kazbo_zcd.spice
 .include ../ip/kazbo_phase.spice
 .include ../ip/kazbo_regcmp.spice
+.include ../ip/kazbo_rectifier.spice
 .include switch_pnp.spice
 
 * ------------------------------------------------------------------------------

@@ -22,6 +22,7 @@ xhs   lx vout hs_gate x_hs_on vss kazbo_hs_switch drain_junction={drain_junction
 xcore lx vout clk x_burst vbn hs_gate hs_ok vss kazbo_core
 xvok  vout vref vbn vok x_vok vss kazbo_vok
 xreg  vout vref vbn vok clk x_stop hs_ok vss kazbo_regcmp
+xrect lx vout clk hs_ok vss kazbo_rectifier drain_junction={drain_junction}
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads, dropped once drawn

@@ -459,12 +459,12 @@ def hs_off_pct(time, lx, vout, il, isw, start, stop):
     return float(np.min(shares)), float(np.max(shares))
 
 
-def diode_phases(time, lx, vout, il, isw, hsg, start, stop):
-    # Phases that the high side's gate never turned on. With the gate held at
-    # VOUT the switch can still conduct with LX as its source, about 0.7 V up,
-    # so these phases may have a share as well.
+def diode_phases(time, lx, vout, il, isw, hsg, rg, start, stop):
+    # Phases that neither the high side's gate nor the rectifier's turned on.
+    # With the gates held at VOUT the switches can still conduct with LX as
+    # their source, about 0.7 V up, so these phases may have a share as well.
     return sum(1 for begin, end, _ in phases(time, lx, vout, il, isw, start, stop)
-               if not gate_on(time, hsg, vout, begin, end))
+               if not (gate_on(time, hsg, vout, begin, end) or gate_on(time, rg, vout, begin, end)))
 
 
 def duty_pct(time, lx, vout, il, isw, start, stop, period=PERIOD_S):
@@ -559,7 +559,7 @@ FIGURE_COLUMNS = {
     "startup_us":     ["vout"],
     "recovery_us":    ["vout"],
     "hs_off_pct":     ["lx", "vout", "il", "isw"],
-    "diode_phases":   ["lx", "vout", "il", "isw", "hsg"],
+    "diode_phases":   ["lx", "vout", "il", "isw", "hsg", "rg"],
     "duty_pct":       ["lx", "vout", "il", "isw"],
     "efficiency_pct": ["vteg", "il", "vout", "iload", "hsg"],
     "control_ua":     ["ivout"],
@@ -599,7 +599,8 @@ def figure(name, wave, part, start, stop, period, cout, release, bench=None):
     if name == "hs_off_pct":
         return list(hs_off_pct(full, wave["lx"], wave["vout"], wave["il"], wave["isw"], start, stop))
     if name == "diode_phases":
-        return [diode_phases(full, wave["lx"], wave["vout"], wave["il"], wave["isw"], wave["hsg"], start, stop)]
+        return [diode_phases(full, wave["lx"], wave["vout"], wave["il"], wave["isw"], wave["hsg"], wave["rg"],
+                             start, stop)]
     if name == "duty_pct":
         return [duty_pct(full, wave["lx"], wave["vout"], wave["il"], wave["isw"], start, stop, period)]
     if name == "efficiency_pct":

@@ -302,6 +302,7 @@ def phase_train(cycles, period=1 * US, lx_high=0.3, lx_low=-0.4, extra_breaks=()
         "lx":   np.interp(time, *zip(*lx_points)),
         "il":   il,
         "hsg":  vout * gate,
+        "rg":   vout.copy(),
         "ipin": ipin,
         "isw":  isw,
     }
@@ -314,7 +315,7 @@ def shares_of(wave, start=None, stop=None):
 
 def diodes_of(wave, start=None, stop=None):
     start, stop = measure.resolve_window(wave["time"], start, stop)
-    return measure.diode_phases(wave["time"], wave["lx"], wave["vout"], wave["il"], wave["isw"], wave["hsg"],
+    return measure.diode_phases(wave["time"], wave["lx"], wave["vout"], wave["il"], wave["isw"], wave["hsg"], wave["rg"],
                                 start, stop)
 
 
@@ -407,6 +408,26 @@ def test_held_off_gate_with_a_conducting_channel_counts_as_diode_phase():
     wave["isw"][held] = wave["il"][held]
     assert diodes_of(wave) == 1
     assert shares_of(wave) == pytest.approx((100 * measure.CHANNEL_SHARE, 20.0), abs=0.05)
+
+
+def test_rectifier_phase_counts_as_channel_ended():
+    # Below the hold-off level the main gate stays at VOUT and the rectifier's
+    # gate carries the phase. Its channel's cut gives the share, and the phase
+    # is not diode-ended.
+    wave = phase_train([DIODE, (3e-3, 0.25, -0.10, 1.40)])
+    held = wave["time"] > 1.0 * US
+    wave["rg"] = np.where(held, wave["hsg"], wave["vout"])
+    wave["hsg"] = np.where(held, wave["vout"], wave["hsg"])
+    assert diodes_of(wave) == 1
+    assert shares_of(wave) == pytest.approx((-10.0, -10.0), abs=0.01)
+
+
+def test_rectifier_gate_in_another_phase_leaves_a_diode_phase():
+    wave = phase_train([FORWARD, DIODE])
+    wave["rg"] = wave["hsg"].copy()
+    assert diodes_of(wave) == 1
+    wave["rg"] = np.where(wave["time"] > 1.0 * US, 0.0, wave["vout"])
+    assert diodes_of(wave) == 0
 
 
 def test_diode_phases_alone_give_no_share():
@@ -589,10 +610,11 @@ def test_start_needs_the_record_from_time_zero():
 def test_false_start_fails_the_bench(tmp_path, bench):
     # The first 500 ns of the heavy bench at ss, 70 C and a 1.1 V kick rail
     # that started from rt at -257 V, every 25 ns. That run saved no switch
-    # current, so a column of zeros stands in for it. The start check does
-    # not read it.
+    # or rectifier gate, so a column of zeros and VOUT stand in for them. The
+    # start check does not read them.
     wave = measure.read_waveform(CASES / "false_start.dat")
     wave["isw"] = np.zeros_like(wave["time"])
+    wave["rg"] = wave["vout"].copy()
     wave["gkick"] = np.full_like(wave["time"], 1.8)
     result = run("kazbo.measure", bench, write_wave(tmp_path / "false_start.dat", wave), "--netlist", NETLIST)
     assert_fails(result, "false start", "on average from 50 to 240 ns")
@@ -760,6 +782,7 @@ def burst_train(bursts, gaps, period=1 * US):
         "lx":    np.where(gate < 1, vout + 0.2, np.where(il > 0, 0.0, VTEG)),
         "il":    il,
         "hsg":   vout * gate,
+        "rg":    vout.copy(),
         "vteg":  np.full_like(time, VTEG),
         "iload": LOAD_W / vout,
         "ipin":  ipin,
