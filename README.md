@@ -28,9 +28,9 @@ until VOUT is up, and VOUT powers it from then on.
                                                         VOUT --+-- 1 nF
 ```
 
-The VOUT domain (hs_switch, hs_driver, zcd, phase, vok, regcmp) is unpowered at
-the start of start-up, which leaves the high side off and lets its body diode
-conduct. The VDDC domain (ls_stage, clkin, bias, selector) runs from the
+The VOUT domain (hs_switch, hs_driver, zcd, phase, vok, regcmp, rectifier) is
+unpowered at the start of start-up, which leaves the high side off and lets
+its body diode conduct. The VDDC domain (ls_stage, clkin, bias, selector) runs from the
 control rail that the selector takes from the kick rail until VOUT passes
 about 1.38 V, and from VOUT after that.
 
@@ -156,7 +156,10 @@ with 70 C and at ff with 70 C and a 1.1 V kick rail, outside CI.
 `doc/crossings.rst` records the result. `make overload_long` runs the
 overload bench on to VOUT's return at 1.74 V at the three corners, and
 `make recover_open` the recovery with the kick pin open at tt and ss_cold,
-both outside CI and recorded in `doc/modes.rst`. `make kick_cases` runs the
+both outside CI and recorded in `doc/modes.rst`. `make rectifier` runs one
+phase of the power stage with the high side held off at four levels of VOUT
+from 1.1 to 1.646 V, at 50 and 75 mV and the three corners, and holds the
+rectifier's turn-off to the window of the turn-off row. `make kick_cases` runs the
 droop with a 0.9 V kick rail and with an open pin that still holds its
 charge at the three corners, and `make clkin_seeds` the clock-input bench
 with 20 mismatch seeds at ss_cold. Other targets run a bench that no row
