@@ -45,7 +45,7 @@ cw1   lx 0 0.2p
 
 .control
 set num_threads=1
-foreach teg 0.05 0.075
+foreach teg 0.05 0.075 0.1
   alter vteg dc=$teg
   foreach vo 1.1 1.3 1.5 1.646
     alter vout dc=$vo

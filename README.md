@@ -158,7 +158,7 @@ overload bench on to VOUT's return at 1.74 V at the three corners, and
 `make recover_open` the recovery with the kick pin open at tt and ss_cold,
 both outside CI and recorded in `doc/modes.rst`. `make rectifier` runs one
 phase of the power stage with the high side held off at four levels of VOUT
-from 1.1 to 1.646 V, at 50 and 75 mV and the three corners, and holds the
+from 1.1 to 1.646 V, at 50, 75 and 100 mV and the three corners, and holds the
 rectifier's turn-off to the window of the turn-off row. `make kick_cases` runs the
 droop with a 0.9 V kick rail and with an open pin that still holds its
 charge at the three corners, and `make clkin_seeds` the clock-input bench
