@@ -99,8 +99,8 @@ xp10 x_stop       send_bar     vout         vout         sky130_fd_pr__pfet_01v8
 * ------------------------------------------------------------------------------
 * Below about 1.65 V the detector, gate and driver grow too slow for the
 * detector's offset, and the high side would turn off after the current has
-* reversed. The high side is held off there, so that its body diode ends
-* each phase. The tap 62 um above the regulation tap gives 1.67 V rising.
+* reversed. The high side is held off there, and kazbo_rectifier ends each
+* phase. The tap 62 um above the regulation tap gives 1.67 V rising.
 
 * one tail unit, 100 nA
 xf1  floor_tail   tail_gate    vout         vout         sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
