@@ -111,7 +111,7 @@ overload_long: layout
 # ------------------------------------------------------------------------------
 # Rectifier's turn-off below the hold-off level at the three corners
 # ------------------------------------------------------------------------------
-rectifier:
+rectifier: layout
 	signoff sim $(LONG) rectifier --samples 0
 
 # ------------------------------------------------------------------------------
