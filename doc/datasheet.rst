@@ -588,9 +588,9 @@ Above the hand-over level (the VOUT power-on level, 1.27 to 1.47 V rising
 and 1.17 to 1.37 V falling over the corners, ``make vok``) VOUT carries the control
 whatever the kick rail does. Below it the control runs from the higher
 rail. The selector takes the kick side only while the unloaded pin stands
-32 to 54 mV above VOUT, and gives it back once the pin falls 58 to 74 mV
+34 to 59 mV above VOUT, and gives it back once the pin falls 58 to 74 mV
 below VOUT, 49 to 63 ns after the crossing (selector bench at the three
-corners, this release). A kick rail removed during a droop, a pin left open
+corners, commit 3513984). A kick rail removed during a droop, a pin left open
 with its charge, and a rail below VOUT therefore never hold the control.
 
 The table gives the runs, each with the extracted core and the switch

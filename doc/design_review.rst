@@ -332,7 +332,7 @@ another run.
        sits at 0.86 V (0.862 V at tt on the weak-kick bench, old selector).
      - medium
      - The comparison takes the kick side only while the unloaded pin is
-       32 to 54 mV above VOUT (selector bench at the three corners).
+       34 to 59 mV above VOUT (selector bench at the three corners).
      - ``make kick_cases``: weak kick rail and an open pin that still holds
        1.79 V, at every corner (doc/modes.rst).
    * - R27

@@ -320,9 +320,9 @@ VOUT power-on detector (kazbo_vok) sees VOUT above 1.38 V (tt; 1.27 to
 1.47 V over the corners, `make vok`). Above that hand-over level VOUT always
 carries the control. Below it, a common-gate comparison of the VKICK pin
 with VOUT picks the higher rail. It takes the kick side only while the
-unloaded pin stands 32 to 54 mV above VOUT, and gives it back once the pin
+unloaded pin stands 34 to 59 mV above VOUT, and gives it back once the pin
 falls 58 to 74 mV below VOUT, within 49 to 63 ns of the crossing (selector
-bench at the three corners). The hysteresis thus sits on the give-back side
+bench at the three corners, commit 3513984). The hysteresis thus sits on the give-back side
 and exceeds the pin's drop under the control's load. A kick rail removed
 during a droop, a pin left open with its charge and a rail below VOUT
 therefore never hold the control, and the control runs from VOUT down to
