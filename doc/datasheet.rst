@@ -466,7 +466,8 @@ the high side stops is read at the switch's channel. No figure is trimmed.
 Every row is met but one. The return after a droop to 1.1 V takes more
 than 100 us at tt and ss_cold and stands in the pending list (section 12). The
 efficiency goal is a stretch that is missed at ff_hot, and the 35 mV
-stretch row is read on a bench that cannot fail (section 12). The same runs
+stretch row is not met, since VOUT is not held at 35 mV (section 6.1), and
+its 1.769 V comes from a bench that cannot fail (section 12). The same runs
 printed a light-load duty (the share of clock cycles with a phase) of 64,
 73 and 100 % at tt, ss_cold and ff_hot. VDDC's start-up figure reads from
 its first reaching 1.0 V on the kick rail's ramp, and the lowest dip after

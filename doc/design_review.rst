@@ -9,7 +9,7 @@ The plan was reviewed before design work, and a second review of the plan
 added two cases about the hand-over between the kick rail and VOUT. The table
 below lists each fault with its failing case, severity, fix and the test or
 run that covers it. Cases S1 and S2 come from the second review, R10 to R15
-from the review of the first transistor-level converter, R16 to R19, R22
+from the review of the first transistor-level converter, R16 to R20, R22
 and part of R23 from the review of the corners-and-layout release, P1 to
 P3 from the review of the plan for the modes and recovery work, R25 to R30
 from the review of the modes-and-recovery release, and P6 to P10 from the
@@ -265,6 +265,13 @@ another run.
        overload_vddc), hold-off rows hold_off_falling and hold_off_rising of
        the regulation comparator bench; the return to 1.74 V by ``make
        overload_long`` (doc/modes.rst).
+   * - R20
+     - The 35 mV bench starts at 1.79 V and ends at 14 us, so it cannot
+       fail, yet its row read met.
+     - high
+     - Its status is not met: VOUT is not held at 35 mV (datasheet,
+       section 6.1).
+     - no bench yet.
    * - R22
      - The turn-off share read the VOUT pin, which also carries the driver's
        and the arming inverter's current, and landed on the switch node's

@@ -71,7 +71,7 @@ channel (section 7).
 | VOUT mean, 75 mV, 10 uA, tt alone | 1.74 to 1.86 V | 1.780 | - | - | met |
 | VOUT mean, 75 mV, 10 uA | 1.74 to 1.86 V | 1.780 | 1.781 | 1.778 | met |
 | bias settling after a rail ramp, us | at most 20 | 0.00 to 2.12 | 0.00 to 3.88 | 0.00 to 1.57 | met |
-| stretch: VOUT minimum at 35 mV, no load | at least 1.70 V | 1.769 | - | - | met (stretch); the bench cannot fail (design review R20) |
+| stretch: VOUT minimum at 35 mV, no load | at least 1.70 V | 1.769 | - | - | not met (stretch): VOUT is not held at 35 mV (datasheet, section 6.1); the 14 us bench cannot show it (design review R20) |
 | detector input noise, .noise estimate, uV rms | none (stretch) | 689 | 659 | 734 | estimate |
 | model against transistors, efficiency, points | at most 5 | 2.69 | 2.84 | 1.02 | met (model and extracted core) |
 | phase logic, self-checking bench failures | 0 | 0 | - | - | met (Icarus) |
