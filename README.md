@@ -495,9 +495,8 @@ the 8 cores of this machine and 232.5 CPU-minutes (13,859 s of user and
 93 s of system time, from `/usr/bin/time -v` around `.ci/run`), and ended
 SIGNOFF OPEN for `kazbo.toml`, whose only open row is the pending recovery
 time, and SIGNOFF PASS for `kazbo_core.toml`. That is over the budget of
-150 CPU-minutes, which the CI run of commit 47a58b4 met at 142.9. The
-CPU time
-of a run depends on how many runs share the machine: the heavy bench at tt
+150 CPU-minutes, which the CI run of commit 47a58b4 met at 142.9. The CPU
+time of a run depends on how many runs share the machine: the heavy bench at tt
 took about 71 s of ngspice analysis alone and 170 to 200 CPU-seconds with
 five to eight other runs beside it, so this figure overstates what a
 2-core machine would spend, but a 2-core run was not measured. The added
@@ -507,6 +506,13 @@ at two, the longer start-up and interrupt runs, and the planted faults on
 the kick-lost and open-pin benches. The budget is therefore not shown to
 hold in this release. A smaller first-phase delay and a measured run on 2
 cores are the next steps.
+
+The CI run of commit 9801d39, which changed documents only, took 14.9
+minutes of wall time on the same 8 cores and 87.4 CPU-minutes (5,177 s of
+user and 64 s of system time, from the shell's `time` and `times` around
+`.ci/run`), with the same verdicts. No other run of this project shared the
+machine. Why it took less than half the CPU time of the run of commit
+8ff8c1d was not found, and one run does not show the budget to hold.
 
 ## 9. Layout
 
